@@ -1,0 +1,137 @@
+# cli.tcl --
+#
+#	The commands a teacher types:
+#	  zosdlab list
+#	  zosdlab fetch N DIR
+#	  zosdlab check N DIR [--corners tt,ss,ff] [--mc N] [--post] [--long]
+#	  zosdlab ref N [--mc N] [--long]
+#	  zosdlab faults
+#	Exit: 0 every gating line passes, 1 a miss, 2 an error (bad input, no kit, a tool).
+
+namespace eval ::zosdlab::cli {
+    variable usage {usage: zosdlab list
+       zosdlab fetch N DIR
+       zosdlab check N DIR [--corners tt,ss,ff] [--mc N] [--post] [--long]
+       zosdlab ref N [--mc N] [--long]
+       zosdlab faults}
+}
+
+# ::zosdlab::main --
+#	Arguments: the command line. Results: the exit code.
+proc ::zosdlab::main {argv} {
+    set cmd [lindex $argv 0]
+    if {$cmd ni {list fetch check ref faults}} {
+	note $::zosdlab::cli::usage
+	return 2
+    }
+    if {[catch {::zosdlab::cli::$cmd {*}[lrange $argv 1 end]} rc opts]} {
+	set ec [dict get $opts -errorcode]
+	if {[string match "TCL WRONGARGS" $ec] || [string match {TCL LOOKUP*} $ec]} {
+	    note $::zosdlab::cli::usage
+	} else {
+	    note "zosdlab $cmd: $rc"
+	    if {[info exists ::env(ZOSDLAB_DEBUG)]} {note [dict get $opts -errorinfo]}
+	}
+	return 2
+    }
+    return $rc
+}
+
+proc ::zosdlab::cli::list {} {
+    ::zosdlab::say [format {%-3s %-14s %-14s %s} lab folder state title]
+    foreach l [::zosdlab::spec::labs] {
+	::zosdlab::say [format {%-3s %-14s %-14s %s} [dict get $l n] [dict get $l dir] [dict get $l state] [dict get $l title]]
+    }
+    return 0
+}
+
+# fetch: the stub's files into DIR; refuses before copying anything if one is there.
+proc ::zosdlab::cli::fetch {n dir} {
+    set lab [::zosdlab::spec::lab $n]
+    set stub [file join [dict get $lab dir] stub]
+    set files [lsort [glob -nocomplain -directory $stub -tails *]]
+    foreach f $files {
+	# lstat: a dangling link is "there" too
+	if {![catch {file lstat [file join $dir $f] st}]} {
+	    return -code error "$dir/$f is already there; nothing was copied (fetch overwrites nothing)"
+	}
+    }
+    file mkdir $dir
+    foreach f $files {file copy [file join $stub $f] [file join $dir $f]}
+    ::zosdlab::say "lab $n ([dict get $lab title]): copied [join $files {, }] into $dir"
+    ::zosdlab::say "next: edit them, then  zosdlab check $n $dir --corners tt,ss,ff --post"
+    return 0
+}
+
+proc ::zosdlab::cli::Options {args} {
+    set o [dict create corners tt mc 0 post 0 long 0]
+    while {[llength $args]} {
+	set args [lassign $args a]
+	switch -- $a {
+	    --corners {
+		set args [lassign $args v]
+		if {$v eq ""} {return -code error "--corners needs a list, e.g. tt,ss,ff"}
+		dict set o corners [split $v ,]
+		::zosdlab::spec::corners [dict get $o corners]
+	    }
+	    --mc {
+		set args [lassign $args v]
+		if {![string is integer -strict $v] || $v < 0 || $v > 1000} {
+		    return -code error "--mc needs a sample count from 0 to 1000, not '$v'"
+		}
+		dict set o mc $v
+	    }
+	    --post {dict set o post 1}
+	    --long {dict set o long 1}
+	    default {return -code error "unknown option '$a'\n$::zosdlab::cli::usage"}
+	}
+    }
+    return $o
+}
+
+# A new run root: DIR/.zosdlab/<time>-<pid>; never a path reached through a link.
+proc ::zosdlab::cli::RunRoot {base} {
+    set hidden [file join $base .zosdlab]
+    if {[file exists $hidden] && [file type $hidden] ne "directory"} {
+	return -code error "$hidden is not a folder of zosdlab's: remove it or rename it"
+    }
+    file join $hidden [clock format [clock seconds] -format %Y%m%d-%H%M%S]-[pid]
+}
+
+proc ::zosdlab::cli::check {n dir args} {
+    set o [Options {*}$args]
+    set lab [::zosdlab::spec::lab $n]
+    if {![file isdirectory $dir]} {return -code error "no folder $dir (fetch the stub first: zosdlab fetch $n $dir)"}
+    ::zosdlab::kit::root
+    ::zosdlab::kit::tools {ngspice magic klayout netgen bash}
+    Grade $n $dir [RunRoot $dir] $o "lab $n: [dict get $lab title] -- $dir"
+}
+
+proc ::zosdlab::cli::ref {n args} {
+    set o [Options {*}$args]
+    set lab [::zosdlab::spec::lab $n]
+    ::zosdlab::kit::root
+    ::zosdlab::kit::tools {ngspice magic klayout netgen bash}
+    dict set o corners [dict keys [::zosdlab::spec::corners]]
+    dict set o post 1
+    set root [RunRoot [file join $::zosdlab::root runs ref$n]]
+    set src [file join $root src]
+    file mkdir $src
+    foreach f [glob -directory [file join [dict get $lab dir] ref] *] {file copy $f $src}
+    Grade $n $src $root $o "lab $n reference: [dict get $lab title]"
+}
+
+proc ::zosdlab::cli::Grade {n dir root o heading} {
+    set r [::zosdlab::grade::check $n $dir $root $o]
+    ::zosdlab::say ""
+    set t [::zosdlab::table::print $heading [dict get $r lines]]
+    if {[dict get $t errors]} {return 2}
+    expr {[dict get $t missed] ? 1 : 0}
+}
+
+proc ::zosdlab::cli::faults {} {
+    ::zosdlab::kit::root
+    ::zosdlab::kit::tools {ngspice magic klayout netgen bash}
+    set root [file join $::zosdlab::root runs faults-[clock format [clock seconds] -format %Y%m%d-%H%M%S]-[pid]]
+    expr {[::zosdlab::faults::run $root] ? 1 : 0}
+}

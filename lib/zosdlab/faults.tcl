@@ -1,0 +1,95 @@
+# faults.tcl --
+#
+#	Planted faults. Each lab's faults.tsv edits a copy of the reference (a literal find
+#	that must occur exactly once, and its replacement); the grader then checks the copy
+#	and must miss the fault's stage: sim (a simulated row), drc, lvs or layout (the
+#	project's own layout check). labs/faults.tsv is the written spec's list; a fault of
+#	it that no built lab plants is printed as not built.
+
+namespace eval ::zosdlab::faults {}
+
+# ::zosdlab::faults::plant --
+#	Arguments: the reference folder, a fault dict (faults.tsv), the target folder.
+#	Copies the reference into the target and applies the edit. Errors when the find
+#	string does not occur exactly once (the reference changed under the fault).
+proc ::zosdlab::faults::plant {ref fault dst} {
+    file mkdir $dst
+    foreach f [glob -nocomplain -directory $ref *] {file copy $f $dst}
+    set path [file join $dst [dict get $fault file]]
+    set f [open $path r]
+    set text [read $f]
+    close $f
+    set find [string map {\\n \n \\t \t} [dict get $fault find]]
+    set repl [string map {\\n \n \\t \t} [dict get $fault replace]]
+    set n 0
+    for {set i [string first $find $text]} {$i >= 0} {set i [string first $find $text [expr {$i + 1}]]} {incr n}
+    if {$n != 1} {
+	return -code error "fault [dict get $fault id]: its find text occurs $n times in [dict get $fault file], not once"
+    }
+    set i [string first $find $text]
+    set text [string replace $text $i [expr {$i + [string length $find] - 1}] $repl]
+    set f [open $path w]
+    puts -nonewline $f $text
+    close $f
+}
+
+# ::zosdlab::faults::stages --
+#	Arguments: a lab's rows and the lines of a check.
+#	Results: the stages (sim drc lvs layout) at which a gating line missed.
+proc ::zosdlab::faults::stages {rows lines} {
+    set gate [dict create]
+    foreach r $rows {dict set gate [dict get $r row] [::zosdlab::grade::Gate $r]}
+    set out {}
+    foreach l $lines {
+	if {[dict get $l kind] eq "stretch" || [dict get $l status] in {pass unmet}} continue
+	set g [dict get $gate [dict get $l row]]
+	if {$g ni $out} {lappend out $g}
+    }
+    return $out
+}
+
+# ::zosdlab::faults::run --
+#	Arguments: the run root. Plants every fault of every built lab, checks each copy at
+#	tt (with --post for a layout-side fault) and prints one table.
+#	Results: the number of faults that escaped or could not be planted.
+proc ::zosdlab::faults::run {runroot} {
+    set planted [dict create]
+    set results {}
+    foreach l [::zosdlab::spec::labs] {
+	set dir [file join $::zosdlab::root labs [dict get $l dir]]
+	if {![file exists [file join $dir faults.tsv]]} continue
+	set lab [::zosdlab::spec::lab [dict get $l n]]
+	set rows [::zosdlab::spec::rows $lab]
+	foreach fault [::zosdlab::spec::tsv [file join $dir faults.tsv]] {
+	    set id [dict get $fault id]
+	    set stage [dict get $fault stage]
+	    dict set planted $id 1
+	    ::zosdlab::note "fault $id (lab [dict get $l n]): planting, expecting a miss at $stage"
+	    set src [file join $runroot $id src]
+	    if {[catch {plant [file join $dir ref] $fault $src} err]} {
+		lappend results [list $id [dict get $l n] $stage - "error: $err"]
+		continue
+	    }
+	    set post [expr {$stage ne "sim"}]
+	    set r [::zosdlab::grade::check [dict get $l n] $src [file join $runroot $id run] \
+		[dict create corners tt post $post]]
+	    set got [stages $rows [dict get $r lines]]
+	    lappend results [list $id [dict get $l n] $stage [expr {[llength $got] ? [join $got ,] : "none"}] \
+		[expr {$stage in $got ? "caught" : "escaped"}]]
+	}
+    }
+    set f {%-14s %-4s %-8s %-18s %s}
+    ::zosdlab::say [format $f fault lab expected "missed at" verdict]
+    set bad 0
+    foreach r $results {
+	::zosdlab::say [format $f {*}$r]
+	if {[lindex $r end] ne "caught"} {incr bad}
+    }
+    foreach s [::zosdlab::spec::tsv [file join $::zosdlab::root labs faults.tsv]] {
+	if {![dict exists $planted [dict get $s id]]} {
+	    ::zosdlab::say [format $f [dict get $s id] [dict get $s lab] [dict get $s stage] - "not built: [dict get $s fault]"]
+	}
+    }
+    ::zosdlab::say "faults: [expr {[llength $results] - $bad}] of [llength $results] caught"
+    return $bad
+}

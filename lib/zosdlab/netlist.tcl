@@ -1,0 +1,194 @@
+# netlist.tcl --
+#
+#	A student's SPICE netlist is read as data and written out again, never run as it
+#	came. What a lab netlist may hold: comments, one or more .subckt ... .ends blocks
+#	with X instances of the kit's devices (or of subcircuits of the same file), .param
+#	lines with plain numbers, and .end. Everything else (.control, shell, .include or .lib
+#	of a path, a voltage source, an expression) is refused with its line number, so a
+#	deck can neither reach outside its run folder nor hide an ideal element.
+
+namespace eval ::zosdlab::netlist {
+    # kit device -> number of terminals
+    variable devices {sg13_hv_nmos 4 sg13_hv_pmos 4 cap_cmim 2 rppd 3}
+    variable number {^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?(meg|[afpnumkgt])?$}
+    variable name {^[A-Za-z_][A-Za-z0-9_]*$}
+    variable node {^[A-Za-z0-9_][A-Za-z0-9_.#]*$}
+}
+
+# ::zosdlab::netlist::clean --
+#	Arguments: the netlist's text, its file name (for messages), the lab's top
+#	subcircuit name and its pins in order.
+#	Results: the netlist re-written from what was parsed. Errors with every problem
+#	found, one a line, "file:line: what is wrong and what to write instead".
+proc ::zosdlab::netlist::clean {text fname top pins} {
+    variable devices
+    variable number
+    variable name
+    variable node
+    set errs {}
+    set subckts [dict create]	;# name -> {pins lines}
+    set cur ""
+    set lines [Join $text]
+    # first pass: which subcircuits the file defines, so X lines may name them
+    foreach {lno line} $lines {
+	if {[regexp -nocase {^\.subckt\s+(\S+)} $line -> s]} {dict set subckts [string tolower $s] {}}
+    }
+    set known [dict keys $subckts]
+    set subckts [dict create]
+    foreach {lno line} $lines {
+	set w [regexp -all -inline {\S+} $line]
+	set head [string tolower [lindex $w 0]]
+	set at "$fname:$lno"
+	switch -glob -- $head {
+	    .subckt {
+		if {$cur ne ""} {lappend errs "$at: .subckt inside .subckt $cur: close it with .ends first"; continue}
+		set cur [string tolower [lindex $w 1]]
+		if {[dict exists $subckts $cur]} {lappend errs "$at: .subckt $cur is defined twice"}
+		set bad [lmap p [lrange $w 2 end] {if {[regexp $node $p]} continue; set p}]
+		if {$cur eq "" || ![regexp $name $cur]} {lappend errs "$at: .subckt needs a name made of letters, digits and _"}
+		if {[llength $bad]} {lappend errs "$at: pin names must be letters, digits and _ : [join $bad]"}
+		if {[llength [lsearch -all -inline -regexp [lrange $w 2 end] =]]} {
+		    lappend errs "$at: no parameters on a .subckt line"
+		}
+		dict set subckts $cur [list [lrange $w 2 end] {}]
+	    }
+	    .ends {
+		if {$cur eq ""} {lappend errs "$at: .ends without .subckt"; continue}
+		set cur ""
+	    }
+	    .end {}
+	    .param {
+		foreach kv [lrange $w 1 end] {
+		    if {![regexp {^([A-Za-z_]\w*)=(.*)$} $kv -> k v] || ![regexp -nocase $number $v]} {
+			lappend errs "$at: .param takes name=number pairs, not '$kv'"
+		    }
+		}
+		if {$cur eq ""} {lappend errs "$at: .param outside .subckt: put it inside"; continue}
+		Add subckts $cur $line
+	    }
+	    x* {
+		if {$cur eq ""} {lappend errs "$at: instance outside .subckt $top: put it between .subckt and .ends"; continue}
+		set e [Instance $w $at $known]
+		if {$e ne ""} {lappend errs $e; continue}
+		Add subckts $cur [join $w]
+	    }
+	    .* {
+		lappend errs "$at: '[lindex $w 0]' is not allowed in a lab netlist: the grader supplies the kit's models, the benches and their analyses"
+	    }
+	    [rcl]* {
+		lappend errs "$at: '[lindex $w 0]' is an ideal element; draw it with the kit's devices (cap_cmim, rppd) as an X line"
+	    }
+	    m* {
+		lappend errs "$at: the kit's transistors are subcircuits: write X[lindex $w 0] d g s b sg13_hv_nmos w=.. l=.."
+	    }
+	    shell - source - exec - cd - echo - write* - set - let - run - quit - exit - alter - load - save - print - plot - meas* {
+		lappend errs "$at: '[lindex $w 0]' is an ngspice command, not a netlist line: a lab netlist holds no commands"
+	    }
+	    [vibefghs]* {
+		lappend errs "$at: '[lindex $w 0]' is a source or controlled element; the benches drive the block, the block holds none"
+	    }
+	    default {
+		lappend errs "$at: cannot read '[string range $line 0 40]': not a SPICE element, comment or .subckt line"
+	    }
+	}
+    }
+    if {$cur ne ""} {lappend errs "$fname: .subckt $cur is not closed with .ends"}
+    if {![dict exists $subckts $top]} {
+	lappend errs "$fname: no .subckt $top: the lab grades the subcircuit '$top' with pins $pins"
+    } elseif {[lindex [dict get $subckts $top] 0] ne $pins} {
+	lappend errs "$fname: .subckt $top has pins '[lindex [dict get $subckts $top] 0]'; the lab needs exactly '$pins' in this order"
+    }
+    if {[llength $errs]} {
+	return -code error -errorcode NETLIST [join $errs \n]
+    }
+    set out "* $fname as read by zosdlab: only what a lab netlist may hold\n"
+    dict for {s v} $subckts {
+	lassign $v p body
+	append out ".subckt $s [join $p]\n"
+	foreach l $body {append out $l \n}
+	append out ".ends $s\n"
+    }
+    return $out
+}
+
+# ::zosdlab::netlist::devices --
+#	Results: the X instances of the top subcircuit of a cleaned netlist, as a list of
+#	dicts {name nodes model params}; used for messages about what is missing.
+proc ::zosdlab::netlist::instances {text top} {
+    set in 0
+    set out {}
+    foreach {lno line} [Join $text] {
+	set w [regexp -all -inline {\S+} $line]
+	switch -glob -- [string tolower [lindex $w 0]] {
+	    .subckt {set in [expr {[string tolower [lindex $w 1]] eq $top}]}
+	    .ends {set in 0}
+	    x* {
+		if {!$in} continue
+		set i [lsearch -regexp $w =]
+		if {$i < 0} {set i [llength $w]}
+		lappend out [dict create name [lindex $w 0] nodes [lrange $w 1 end-[expr {[llength $w] - $i + 1}]] \
+		    model [lindex $w $i-1] params [lrange $w $i end]]
+	    }
+	}
+    }
+    return $out
+}
+
+# Joins continuation lines and drops comments. Results: a flat list {lineno line ...}.
+proc ::zosdlab::netlist::Join {text} {
+    set out {}
+    set n 0
+    foreach raw [split [string map {\r ""} $text] \n] {
+	incr n
+	set l [string trim $raw]
+	# ngspice's inline comments: ';' and ' $ '
+	regsub {\s*(;|\s\$\s).*$} $l {} l
+	if {$l eq "" || [string index $l 0] eq "*"} continue
+	if {[string index $l 0] eq "+"} {
+	    if {[llength $out]} {
+		lset out end "[lindex $out end] [string range $l 1 end]"
+		continue
+	    }
+	}
+	lappend out $n $l
+    }
+    return $out
+}
+
+proc ::zosdlab::netlist::Add {var s line} {
+    upvar 1 $var subckts
+    set v [dict get $subckts $s]
+    lset v 1 [linsert [lindex $v 1] end $line]
+    dict set subckts $s $v
+}
+
+# Checks one X line. Results: "" or a message.
+proc ::zosdlab::netlist::Instance {w at known} {
+    variable devices
+    variable number
+    variable name
+    variable node
+    set inst [lindex $w 0]
+    if {![regexp $name $inst]} {return "$at: instance name '$inst' must be letters, digits and _"}
+    set i [lsearch -regexp $w =]
+    if {$i < 0} {set i [llength $w]}
+    set model [string tolower [lindex $w $i-1]]
+    set nodes [lrange $w 1 $i-2]
+    foreach p [lrange $w $i end] {
+	if {![regexp {^([A-Za-z_]\w*)=(.+)$} $p -> k v] || ![regexp -nocase $number $v]} {
+	    return "$at: parameter '$p' of $inst: write name=number (w=6u), no expressions or braces"
+	}
+    }
+    foreach n $nodes {
+	if {![regexp $node $n]} {return "$at: node name '$n' of $inst: use letters, digits and _"}
+    }
+    if {[dict exists $devices $model]} {
+	set want [dict get $devices $model]
+	if {[llength $nodes] != $want} {
+	    return "$at: $inst: $model has $want terminals, the line gives [llength $nodes] ([join $nodes])"
+	}
+	return ""
+    }
+    if {$model in $known} {return ""}
+    return "$at: $inst: '$model' is neither a kit device ([join [dict keys $devices] {, }]) nor a .subckt of this file"
+}

@@ -1,0 +1,1 @@
+package ifneeded zosdlab 0.1 [list source [file join $dir zosdlab.tcl]]

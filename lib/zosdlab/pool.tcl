@@ -1,0 +1,99 @@
+# pool.tcl --
+#
+#	Runs tool jobs in parallel: one run folder a job, one job a worker, up to the
+#	machine's cores. A job is a dict {id dir cmd env label}: cmd (an argv list) runs in
+#	dir with env added, no stdin, stdout to dir/stdout.txt and stderr to dir/stderr.txt.
+#	bash's `times` after the tool gives the tool's CPU time, summed for the end line.
+
+namespace eval ::zosdlab::pool {
+    variable stats {runs 0 cpu 0.0}	;# over the life of the process
+}
+
+# ::zosdlab::pool::cores --
+#	Results: the number of workers: ZOSDLAB_JOBS if set, else the machine's cores.
+proc ::zosdlab::pool::cores {} {
+    if {[info exists ::env(ZOSDLAB_JOBS)] && [string is integer -strict $::env(ZOSDLAB_JOBS)]
+	&& $::env(ZOSDLAB_JOBS) > 0} {
+	return $::env(ZOSDLAB_JOBS)
+    }
+    if {![catch {exec nproc} n] && [string is integer -strict $n]} {return $n}
+    return 2
+}
+
+# ::zosdlab::pool::run --
+#	Arguments: a list of job dicts. Results: a dict id -> {rc N cpu S}, in the jobs' order.
+#	Progress goes to stderr, one line a finished job.
+proc ::zosdlab::pool::run {jobs} {
+    variable Q $jobs
+    variable Left [llength $jobs]
+    variable Total [llength $jobs]
+    variable Done [dict create]
+    variable Running 0
+    if {$Left == 0} {return {}}
+    set n [cores]
+    while {$Running < $n && [llength $Q]} {Start}
+    while {$Left > 0} {vwait ::zosdlab::pool::Left}
+    set out [dict create]
+    foreach j $jobs {dict set out [dict get $j id] [dict get $Done [dict get $j id]]}
+    return $out
+}
+
+proc ::zosdlab::pool::Start {} {
+    variable Q
+    variable Running
+    set job [lindex $Q 0]
+    set Q [lrange $Q 1 end]
+    set dir [dict get $job dir]
+    file mkdir $dir
+    set envs {}
+    if {[dict exists $job env]} {
+	dict for {k v} [dict get $job env] {lappend envs $k=$v}
+    }
+    # bash runs the tool with its output in files, then reports its children's CPU time
+    set sh {cd "$1" || exit 97; shift; "$@" </dev/null >stdout.txt 2>stderr.txt; rc=$?; times >times.txt; exit $rc}
+    set argv [list env {*}$envs bash -c $sh zosdlab $dir {*}[dict get $job cmd]]
+    set f [open |$argv r]
+    fconfigure $f -blocking 0
+    fileevent $f readable [list ::zosdlab::pool::Finish $f $job [clock milliseconds]]
+    incr Running
+}
+
+proc ::zosdlab::pool::Finish {f job t0} {
+    variable Q
+    variable Left
+    variable Total
+    variable Done
+    variable Running
+    variable stats
+    read $f
+    if {![eof $f]} return
+    fconfigure $f -blocking 1
+    set rc 0
+    if {[catch {close $f} msg opts]} {
+	set ec [dict get $opts -errorcode]
+	set rc [expr {[lindex $ec 0] eq "CHILDSTATUS" ? [lindex $ec 2] : 1}]
+    }
+    set cpu [Cpu [file join [dict get $job dir] times.txt]]
+    dict set Done [dict get $job id] [dict create rc $rc cpu $cpu]
+    dict incr stats runs
+    dict set stats cpu [expr {[dict get $stats cpu] + $cpu}]
+    incr Running -1
+    set label [expr {[dict exists $job label] ? [dict get $job label] : [dict get $job id]}]
+    ::zosdlab::note [format {[%*d/%d] %-34s %6.1f s%s} [string length $Total] \
+	[expr {$Total - $Left + 1}] $Total $label [expr {([clock milliseconds] - $t0) / 1000.0}] \
+	[expr {$rc ? "  (exit $rc)" : ""}]]
+    if {[llength $Q]} {Start}
+    incr Left -1
+}
+
+# Reads bash's `times`: line 2 holds the children's user and system time, e.g. 0m1.234s.
+proc ::zosdlab::pool::Cpu {path} {
+    if {[catch {open $path r} f]} {return 0.0}
+    set lines [split [read $f] \n]
+    close $f
+    set s 0.0
+    foreach t [lindex $lines 1] {
+	if {[regexp {^(\d+)m([\d.]+)s$} $t -> m sec]} {set s [expr {$s + 60*$m + $sec}]}
+    }
+    return $s
+}

@@ -1,0 +1,141 @@
+# spec.tcl --
+#
+#	Spec-as-data. Every lab is a folder labs/<n>-<name>/ holding lab.tsv (settings),
+#	spec.tsv (rows: limit, sense, unit, the bench that measures it, the stages it holds
+#	at), faults.tsv, the stub, the reference and the benches. Corners are labs/corners.tsv.
+#	Glossary:
+#	  row    one figure of the spec (ron, settle, drc, ...)
+#	  sense  min (measured >= limit) or max (measured <= limit)
+#	  stage  pre (schematic netlist), post (extracted from the layout)
+#	  kind   spine | binding | stretch (stretch rows are printed and gate nothing)
+
+namespace eval ::zosdlab::spec {
+    # SI value / scale = value in the row's unit
+    variable scale {
+	ohm 1 kohm 1e3 Mohm 1e6 F 1 pF 1e-12 fF 1e-15 s 1 ns 1e-9 us 1e-6
+	V 1 mV 1e-3 uA 1e-6 V/V 1 dB 1 dBc 1 deg 1 um2 1 count 1
+    }
+}
+
+# ::zosdlab::spec::tsv --
+#	Reads a tab-separated file whose first non-comment line names the columns.
+#	Results: a list of dicts, one a line; '#' lines and blank lines are skipped.
+proc ::zosdlab::spec::tsv {path} {
+    set f [open $path r]
+    set text [read $f]
+    close $f
+    set head {}
+    set rows {}
+    foreach line [split $text \n] {
+	if {[string trim $line] eq "" || [string index $line 0] eq "#"} continue
+	set cells [split $line \t]
+	if {$head eq ""} {
+	    set head $cells
+	    continue
+	}
+	if {[llength $cells] != [llength $head]} {
+	    return -code error "$path: a line has [llength $cells] columns, the header [llength $head]: $line"
+	}
+	set d {}
+	foreach k $head v $cells {dict set d $k $v}
+	lappend rows $d
+    }
+    return $rows
+}
+
+# ::zosdlab::spec::labs --
+#	Results: the labs of labs/labs.tsv as dicts (n dir title state).
+proc ::zosdlab::spec::labs {} {
+    tsv [file join $::zosdlab::root labs labs.tsv]
+}
+
+# ::zosdlab::spec::lab --
+#	Arguments: a lab number. Results: a dict of its settings (lab.tsv) plus n, dir (full
+#	path) and title. Errors when the lab is unknown or not built yet.
+proc ::zosdlab::spec::lab {n} {
+    foreach l [labs] {
+	if {[dict get $l n] ne $n} continue
+	set dir [file join $::zosdlab::root labs [dict get $l dir]]
+	if {![file exists [file join $dir lab.tsv]]} {
+	    return -code error "lab $n ([dict get $l title]) is not built yet"
+	}
+	set d [dict create n $n dir $dir title [dict get $l title] state [dict get $l state]]
+	foreach kv [tsv [file join $dir lab.tsv]] {
+	    dict set d [dict get $kv key] [dict get $kv value]
+	}
+	return $d
+    }
+    return -code error "no lab $n: the labs are [join [lmap l [labs] {dict get $l n}] {, }]"
+}
+
+# ::zosdlab::spec::rows --
+#	Results: the rows of a lab's spec.tsv.
+proc ::zosdlab::spec::rows {lab} {
+    tsv [file join [dict get $lab dir] spec.tsv]
+}
+
+# ::zosdlab::spec::corners --
+#	Arguments: names (a list; empty for all). Results: a dict name -> corner dict.
+#	Errors on a name that is not a corner.
+proc ::zosdlab::spec::corners {{names {}}} {
+    set all [dict create]
+    foreach c [tsv [file join $::zosdlab::root labs corners.tsv]] {
+	dict set all [dict get $c corner] $c
+    }
+    if {$names eq ""} {return $all}
+    set out [dict create]
+    foreach n $names {
+	if {![dict exists $all $n]} {
+	    return -code error "unknown corner '$n': the corners are [join [dict keys $all] {, }]"
+	}
+	dict set out $n [dict get $all $n]
+    }
+    return $out
+}
+
+# ::zosdlab::spec::toUnit --
+#	Arguments: an SI value and a unit of the scale table. Results: the value in the unit.
+proc ::zosdlab::spec::toUnit {si unit} {
+    variable scale
+    if {![dict exists $scale $unit]} {
+	return -code error "unknown unit '$unit'"
+    }
+    expr {double($si) / [dict get $scale $unit]}
+}
+
+# ::zosdlab::spec::verdict --
+#	Arguments: sense (min|max), limit and measured, both in the row's unit; measured
+#	may be "" (no result). Results: pass or miss. The limit itself passes.
+proc ::zosdlab::spec::verdict {sense limit measured} {
+    if {![string is double -strict $measured] || [string is double -strict $limit] == 0} {
+	return miss
+    }
+    if {$measured ne $measured || [string match -nocase *nan* $measured]} {return miss}
+    switch -- $sense {
+	min {return [expr {$measured >= $limit ? "pass" : "miss"}]}
+	max {return [expr {$measured <= $limit ? "pass" : "miss"}]}
+	default {return -code error "sense must be min or max, not '$sense'"}
+    }
+}
+
+# ::zosdlab::spec::worst --
+#	Results: the worst of a list of measured values for a row's sense (max of a max row).
+proc ::zosdlab::spec::worst {sense values} {
+    set v [lsort -real $values]
+    expr {$sense eq "max" ? [lindex $v end] : [lindex $v 0]}
+}
+
+# ::zosdlab::spec::unmet --
+#	Results: the row names listed in UNMET.md (lines "| lab | row | ...").
+proc ::zosdlab::spec::unmet {} {
+    set f [open [file join $::zosdlab::root UNMET.md] r]
+    set text [read $f]
+    close $f
+    set names {}
+    foreach line [split $text \n] {
+	if {[regexp {^\|\s*(\d+)\s*\|\s*([a-z_0-9]+)\s*\|} $line -> lab row]} {
+	    lappend names $lab/$row
+	}
+    }
+    return $names
+}

@@ -1,0 +1,56 @@
+# table.tcl --
+#
+#	One table a check: row, stage, corner, measured, limit, pass or miss, score. A line
+#	scores 1 when it passes and 0 when it misses; the total counts the gating lines
+#	(spine and binding rows). Stretch rows are printed and gate nothing; rows listed in
+#	UNMET.md print as "unmet" and are counted apart.
+
+namespace eval ::zosdlab::table {}
+
+# ::zosdlab::table::score --
+#	Arguments: a line's status. Results: its score, 1 or 0.
+proc ::zosdlab::table::score {status} {
+    expr {$status eq "pass" ? 1 : 0}
+}
+
+# ::zosdlab::table::fmt --
+#	Formats a measured value in its unit with four significant digits.
+proc ::zosdlab::table::fmt {v} {
+    if {![string is double -strict $v]} {return $v}
+    if {$v == 0} {return 0}
+    set d [expr {max(0, 3 - int(floor(log10(abs($v)))))}]
+    format %.${d}f $v
+}
+
+# ::zosdlab::table::print --
+#	Arguments: a heading and the list of line dicts.
+#	Results: a dict {gating N passed N missed N unmet N errors N}.
+proc ::zosdlab::table::print {heading lines} {
+    ::zosdlab::say $heading
+    set f {%-10s %-4s %-9s %12s %-6s %12s  %-6s %5s}
+    ::zosdlab::say [format $f row stage corner measured unit limit status score]
+    set t [dict create gating 0 passed 0 missed 0 unmet 0 errors 0]
+    set notes {}
+    foreach l $lines {
+	set st [dict get $l status]
+	set gating [expr {[dict get $l kind] ne "stretch" && $st ne "unmet"}]
+	set sc [expr {$gating ? [score $st] : "-"}]
+	set lim "[expr {[dict get $l sense] eq "min" ? ">=" : "<="}] [fmt [dict get $l limit]]"
+	::zosdlab::say [format $f [dict get $l row] [dict get $l stage] [dict get $l corner] \
+	    [fmt [dict get $l measured]] [dict get $l unit] $lim $st $sc]
+	if {[dict get $l message] ne ""} {
+	    ::zosdlab::say "           [dict get $l message]"
+	}
+	if {$gating} {
+	    dict incr t gating
+	    if {$st eq "pass"} {dict incr t passed} else {dict incr t missed}
+	}
+	if {$st eq "unmet"} {dict incr t unmet}
+	if {$st eq "error"} {dict incr t errors}
+    }
+    set pct [expr {[dict get $t gating] ? 100.0 * [dict get $t passed] / [dict get $t gating] : 0}]
+    set tail [format "total: %d of %d lines pass, score %.1f %%" [dict get $t passed] [dict get $t gating] $pct]
+    if {[dict get $t unmet]} {append tail "; [dict get $t unmet] rows not built yet (UNMET.md)"}
+    ::zosdlab::say $tail
+    return $t
+}

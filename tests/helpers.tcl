@@ -1,0 +1,63 @@
+# helpers.tcl --
+#
+#	Sourced by every test file: tcltest, the grader's package, and a way to run the
+#	zosdlab command as a teacher would (a subprocess, with its exit code and output).
+
+package require tcltest 2.5
+namespace import ::tcltest::*
+set ::T(root) [file dirname [file dirname [file normalize [info script]]]]
+lappend auto_path [file join $::T(root) lib]
+package require zosdlab
+set ::env(PDK) ihp-sg13g2
+
+# zosdlab --
+#	Runs bin/zosdlab with the arguments; extra environment as -env {K V ...}.
+#	Results: {exit-code stdout stderr}.
+proc zosdlab {args} {
+    set envs {}
+    if {[lindex $args 0] eq "-env"} {
+	set envs [lindex $args 1]
+	set args [lrange $args 2 end]
+    }
+    set e {}
+    dict for {k v} $envs {lappend e $k=$v}
+    set out [file join [tmpdir] out.[incr ::T(n)]]
+    set err $out.err
+    set rc [catch {exec env {*}$e [file join $::T(root) bin zosdlab] {*}$args >$out 2>$err </dev/null} msg opts]
+    if {$rc} {
+	set ec [dict get $opts -errorcode]
+	set rc [expr {[lindex $ec 0] eq "CHILDSTATUS" ? [lindex $ec 2] : -1}]
+    }
+    list $rc [slurp $out] [slurp $err]
+}
+
+proc slurp {path} {
+    set f [open $path r]
+    set t [read $f]
+    close $f
+    return $t
+}
+
+# A scratch folder for this test file, under runs/tests (gitignored), made anew.
+proc tmpdir {} {
+    if {![info exists ::T(tmp)]} {
+	set ::T(tmp) [file join $::T(root) runs tests [file rootname [file tail [info script]]]-[pid]]
+	file delete -force $::T(tmp)
+	file mkdir $::T(tmp)
+    }
+    return $::T(tmp)
+}
+set ::T(n) 0
+
+# Table lines of a check's stdout, as dicts {row stage corner measured unit limit status score}.
+proc tablelines {stdout} {
+    set out {}
+    foreach l [split $stdout \n] {
+	if {[regexp {^(\S+)\s+(pre|post|-)\s+(\S+)\s+(\S+)\s+(\S+)\s+(<=|>=)\s+(\S+)\s+(\S+)\s+(\S+)$} $l \
+		-> row stage corner meas unit sense lim st sc]} {
+	    lappend out [dict create row $row stage $stage corner $corner measured $meas unit $unit \
+		sense $sense limit $lim status $st score $sc]
+	}
+    }
+    return $out
+}
