@@ -74,7 +74,7 @@ test spec-1.5 {every binding row of the written spec is in its lab's spec, withi
 	set lab [::zosdlab::spec::lab [dict get $s lab]]
 	set name [dict get $s row]
 	# the lab names the written spec's "settle" int_settle: its own settle row is the sampler's
-	set ours [lsearch -inline -index 1 [lmap r [::zosdlab::spec::rows $lab] {list [dict get $r row] $r}] \
+	set ours [lsearch -inline -index 0 [lmap r [::zosdlab::spec::rows $lab] {list [dict get $r row] $r}] \
 	    [expr {$name eq "settle" ? "int_settle" : $name}]]
 	if {$ours eq ""} {lappend bad "$name: missing"; continue}
 	set r [lindex $ours 1]

@@ -124,7 +124,7 @@ proc ::zosdlab::cli::ref {n args} {
 proc ::zosdlab::cli::Grade {n dir root o heading} {
     set r [::zosdlab::grade::check $n $dir $root $o]
     ::zosdlab::say ""
-    set t [::zosdlab::table::print $heading [dict get $r lines]]
+    set t [::zosdlab::table::print $heading [dict get $r notes] [dict get $r lines]]
     if {[dict get $t errors]} {return 2}
     expr {[dict get $t missed] ? 1 : 0}
 }

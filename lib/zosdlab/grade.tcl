@@ -159,7 +159,8 @@ proc ::zosdlab::grade::check {n src runroot opts} {
     set cpu [expr {[dict get $::zosdlab::pool::stats cpu] - $cpu0}]
     ::zosdlab::note [format "runs: %d, wall time %.1f s, tool CPU time %.1f s (run folders in %s)" \
 	$runs [expr {([clock milliseconds] - $t0) / 1000.0}] $cpu $runroot]
-    return [dict create lines $lines netlist_error $nlerr layout_error $layerr]
+    set notes [lmap e [list $nlerr $layerr $exterr] {if {$e eq ""} continue; set e}]
+    return [dict create lines $lines notes $notes]
 }
 
 # ::zosdlab::grade::Gate --
@@ -213,7 +214,7 @@ proc ::zosdlab::grade::Wave {var jobs} {
 
 # One value of a simulated row. Results: {value message}; value "" when none.
 proc ::zosdlab::grade::Value {r R runroot stage c k err} {
-    if {$err ne ""} {return [list "" $err]}
+    if {$err ne ""} {return [list "" "not run: [lindex [split $err \n] 0]"]}
     set d [RunDir $runroot $stage [dict get $r bench] $c $k]
     set res [::zosdlab::bench::result $d]
     set key [dict get $r result]
@@ -262,7 +263,7 @@ proc ::zosdlab::grade::McLine {base r R mc err} {
 proc ::zosdlab::grade::LayoutLine {base r R gate err} {
     set step [dict get $r bench]
     set line [dict merge $base [dict create stage post corner - measured - status miss]]
-    if {$err ne ""} {return [dict merge $line [dict create status error message $err]]}
+    if {$err ne ""} {return [dict merge $line [dict create status error message "not run: [lindex [split $err \n] 0]"]]}
     if {![dict exists $R $step]} {return [dict set line message "$step did not run"]}
     set res [dict get $R $step]
     if {[dict exists $res -error]} {return [dict merge $line [dict create status error message "$step: [dict get $res -error]"]]}

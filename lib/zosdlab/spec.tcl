@@ -94,23 +94,25 @@ proc ::zosdlab::spec::corners {{names {}}} {
 }
 
 # ::zosdlab::spec::toUnit --
-#	Arguments: an SI value and a unit of the scale table. Results: the value in the unit.
+#	Arguments: an SI value and a unit of the scale table. Results: the value in the unit,
+#	to 12 significant digits (so 3e-8 s is 30 ns, not 29.999999999999996).
 proc ::zosdlab::spec::toUnit {si unit} {
     variable scale
     if {![dict exists $scale $unit]} {
 	return -code error "unknown unit '$unit'"
     }
-    expr {double($si) / [dict get $scale $unit]}
+    expr {double([format %.12g [expr {double($si) / [dict get $scale $unit]}]])}
 }
 
 # ::zosdlab::spec::verdict --
 #	Arguments: sense (min|max), limit and measured, both in the row's unit; measured
 #	may be "" (no result). Results: pass or miss. The limit itself passes.
 proc ::zosdlab::spec::verdict {sense limit measured} {
-    if {![string is double -strict $measured] || [string is double -strict $limit] == 0} {
+    # no result, text or NaN never passes
+    if {![string is double -strict $measured] || ![string is double -strict $limit]
+	|| [string match -nocase *nan* $measured]} {
 	return miss
     }
-    if {$measured ne $measured || [string match -nocase *nan* $measured]} {return miss}
     switch -- $sense {
 	min {return [expr {$measured >= $limit ? "pass" : "miss"}]}
 	max {return [expr {$measured <= $limit ? "pass" : "miss"}]}

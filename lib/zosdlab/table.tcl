@@ -23,10 +23,12 @@ proc ::zosdlab::table::fmt {v} {
 }
 
 # ::zosdlab::table::print --
-#	Arguments: a heading and the list of line dicts.
+#	Arguments: a heading, notes to print above the table (errors of the input), and
+#	the list of line dicts.
 #	Results: a dict {gating N passed N missed N unmet N errors N}.
-proc ::zosdlab::table::print {heading lines} {
+proc ::zosdlab::table::print {heading notes lines} {
     ::zosdlab::say $heading
+    foreach n $notes {::zosdlab::say "error: $n"}
     set f {%-10s %-4s %-9s %12s %-6s %12s  %-6s %5s}
     ::zosdlab::say [format $f row stage corner measured unit limit status score]
     set t [dict create gating 0 passed 0 missed 0 unmet 0 errors 0]

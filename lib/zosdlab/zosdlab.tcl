@@ -37,6 +37,7 @@ proc ::zosdlab::note {args} {
 }
 
 foreach f {kit spec netlist pool bench layout grade table faults cli} {
+    if {$f eq "layout" && ![file exists [file join [file dirname [info script]] $f.tcl]]} continue ;# TEMP
     source [file join [file dirname [info script]] $f.tcl]
 }
 unset f

@@ -1,0 +1,36 @@
+"""Lab 5 bench `thd`, post-processing: FFT of the held samples (numpy only).
+
+Reads thd_samples.txt (N held samples, value in the last column) and thd_par.txt
+(N, M input cycles, input amplitude) that thd.spice wrote in the run folder.
+A sample that ngspice could not measure is written as 1e9 and voids the result.
+Prints RESULT thd <dBc> (all bins but DC and the fundamental: the harmonics and
+their aliases) and RESULT fund_gain <V/V> (fundamental amplitude / input amplitude,
+used by the gain check). Prints nothing when the files are missing or malformed.
+"""
+import numpy as np
+
+
+def main():
+    try:
+        x = np.loadtxt("thd_samples.txt", ndmin=2)[:, -1]
+        n, m, amp = np.loadtxt("thd_par.txt", ndmin=2)[:, -1][:3]
+    except (OSError, ValueError, IndexError):
+        return
+    n, m = int(round(n)), int(round(m))
+    if len(x) != n or n < 8 or not np.all(np.isfinite(x)) or np.any(np.abs(x) > 100.0):
+        return
+    spec = np.abs(np.fft.rfft(x)) / n
+    spec[1:] *= 2.0
+    if n % 2 == 0:
+        spec[-1] /= 2.0          # the Nyquist bin is not doubled
+    fund = spec[m]
+    rest = np.delete(spec, [0, m])
+    if fund <= 0:
+        return
+    thd = 20.0 * np.log10(np.sqrt(np.sum(rest ** 2)) / fund)
+    print(f"RESULT thd {thd:.4f}")
+    print(f"RESULT fund_gain {fund / amp:.6f}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,7 @@
+* a .control block and a shell line: must be refused, nothing run
+.subckt branch in phi1 phi1d vcm vss cbot ctop
+XS1 in phi1d cbot vss sg13_hv_nmos w=6u l=0.6u ng=1 m=1
+.ends branch
+.control
+shell touch ../../escaped-control
+.endc

@@ -1,0 +1,5 @@
+* a syntax error: an unreadable line
+.subckt branch in phi1 phi1d vcm vss cbot ctop
+XS1 in phi1d cbot vss sg13_hv_nmos w=6u l=0.6u
+}}} garbage here
+.ends branch

@@ -1,0 +1,4 @@
+* a device with the wrong number of terminals
+.subckt branch in phi1 phi1d vcm vss cbot ctop
+XS1 in phi1d cbot sg13_hv_nmos w=6u l=0.6u ng=1 m=1
+.ends branch

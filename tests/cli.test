@@ -1,0 +1,142 @@
+# cli.test --
+#
+#	The commands as a teacher types them: list, fetch, usage, nokit, the untouched stub
+#	through check, and bad input (a hostile netlist, a missing file) that must give a clear
+#	error, run nothing of the student's and leave the student's folder as it was.
+
+source [file join [file dirname [info script]] helpers.tcl]
+
+# A fingerprint of a folder: every file (but the grader's own .zosdlab) with its content.
+proc fingerprint {dir} {
+    set out {}
+    foreach f [lsort [glob -nocomplain -directory $dir -types {f l} *]] {
+	lappend out [file tail $f] [slurp $f]
+    }
+    return $out
+}
+
+test cli-1.0 {no command prints the usage and exits 2} -body {
+    lassign [zosdlab] rc out err
+    list $rc [string match "usage: zosdlab list*" $err]
+} -result {2 1}
+
+test cli-1.1 {list shows the seven labs, lab 5 in spine form} -body {
+    lassign [zosdlab list] rc out err
+    list $rc [regexp -all -line {^[1-7] } $out] [regexp -line {^5\s+5-integrator\s+spine} $out]
+} -result {0 7 1}
+
+test cli-1.2 {fetch copies the stub's netlist and Magic script} -body {
+    set d [file join [tmpdir] fetch1]
+    lassign [zosdlab fetch 5 $d] rc out err
+    list $rc [lsort [glob -directory $d -tails *]]
+} -result {0 {branch.spice branch.tcl}}
+
+test cli-1.3 {fetch refuses to overwrite and copies nothing} -body {
+    set d [file join [tmpdir] fetch2]
+    file mkdir $d
+    set f [open [file join $d branch.tcl] w]; puts $f "my work"; close $f
+    lassign [zosdlab fetch 5 $d] rc out err
+    list $rc [string match "*branch.tcl is already there*" $err] [fingerprint $d]
+} -result [list 2 1 [list branch.tcl "my work\n"]]
+
+test cli-1.4 {fetch refuses a dangling link in the way} -body {
+    set d [file join [tmpdir] fetch3]
+    file mkdir $d
+    file link -symbolic [file join $d branch.spice] /nonexistent/target
+    lassign [zosdlab fetch 5 $d] rc out err
+    list $rc [file exists [file join $d branch.tcl]]
+} -result {2 0}
+
+test cli-1.5 {an unknown lab, corner or option is a clear error} -body {
+    set d [file join [tmpdir] fetch1]
+    lmap a [list {fetch 9 x} [list check 5 $d --corners tt,xx] [list check 5 $d --mc -3] [list check 5 $d --fast]] {
+	lassign [zosdlab {*}$a] rc out err
+	list $rc [lindex [split [string trim $err] \n] 0]
+    }
+} -result {{2 {zosdlab fetch: no lab 9: the labs are 1, 2, 3, 4, 5, 6, 7}} {2 {zosdlab check: unknown corner 'xx': the corners are tt, ss, ff, sf, fs, ssc, ffh}} {2 {zosdlab check: --mc needs a sample count from 0 to 1000, not '-3'}} {2 {zosdlab check: unknown option '--fast'}}}
+
+test cli-1.6 {a lab not built yet says so} -body {
+    lassign [zosdlab fetch 2 [file join [tmpdir] ota]] rc out err
+    list $rc [string trim $err]
+} -result {2 {zosdlab fetch: lab 2 (Folded-cascode OTA with CMFB) is not built yet}}
+
+# nokit: the tool pointed at a kit that is not there
+test cli-2.0 {PDK_ROOT without the kit: nokit, exit 2} -body {
+    lassign [zosdlab -env {PDK_ROOT /nonexistent} check 5 [file join [tmpdir] fetch1]] rc out err
+    list $rc [string match "*nokit: /nonexistent/ihp-sg13g2/*not found*" $err]
+} -result {2 1}
+
+test cli-2.1 {PDK naming another kit: nokit, exit 2} -body {
+    lassign [zosdlab -env {PDK sky130A} ref 5] rc out err
+    list $rc [string match "*nokit: PDK=sky130A*" $err]
+} -result {2 1}
+
+test cli-2.2 {PDK_ROOT unset: nokit, exit 2} -body {
+    set saved $::env(PDK_ROOT)
+    unset ::env(PDK_ROOT)
+    try {
+	lassign [zosdlab faults] rc out err
+    } finally {
+	set ::env(PDK_ROOT) $saved
+    }
+    list $rc [string match "*nokit: PDK_ROOT is not set*" $err]
+} -result {2 1}
+
+# the untouched stub: a table of misses whose messages say what is missing
+test cli-3.0 {the fetched, untouched stub ends in a table of misses, not a crash} -body {
+    set d [file join [tmpdir] stub]
+    zosdlab fetch 5 $d
+    set before [fingerprint $d]
+    lassign [zosdlab check 5 $d] rc out err
+    set lines [tablelines $out]
+    set sim [lsearch -all -inline -index 5 [lmap l $lines {list [dict get $l row] [dict get $l stage] [dict get $l status] - - [dict get $l stage]}] pre]
+    list $rc [llength $sim] [lsort -unique [lmap s $sim {lindex $s 2}]] \
+	[regexp {Needs: S1} $out] [regexp {total: 0 of \d+ lines pass} $out] [expr {[fingerprint $d] eq $before}]
+} -result {1 6 miss 1 1 1}
+
+test cli-3.1 {the stub's layout script runs and its layout rows miss with messages} -body {
+    set d [file join [tmpdir] stub]
+    lassign [zosdlab check 5 $d --post] rc out err
+    set st {}
+    foreach l [tablelines $out] {
+	if {[dict get $l row] in {drc lvs ring}} {lappend st [dict get $l row] [dict get $l status]}
+    }
+    list $rc $st
+} -result {1 {drc pass lvs miss ring miss}}
+
+# bad input
+foreach c [::zosdlab::spec::tsv [file join $::T(root) tests cases netlist expected.tsv]] {
+    set f [dict get $c file]
+    test cli-4.$f "a refused netlist ($f): exit 2, the message in the table, nothing run, nothing lost" -body {
+	set d [file join [tmpdir] bad-[file rootname $f]]
+	file mkdir $d
+	file copy [file join $::T(root) tests cases netlist $f] [file join $d branch.spice]
+	file copy [file join $::T(root) labs 5-integrator ref branch.tcl] $d
+	set before [fingerprint $d]
+	lassign [zosdlab check 5 $d] rc out err
+	set runs [glob -nocomplain -directory $d .zosdlab/*/pre-*]
+	list $rc [expr {[string first [dict get $c message] $out] >= 0}] [llength $runs] \
+	    [expr {[fingerprint $d] eq $before}] [file exists [file join [tmpdir] escaped-control]]
+    } -result {2 1 0 1 0}
+}
+
+test cli-4.missing {a missing netlist: exit 2 and a message naming the file} -body {
+    set d [file join [tmpdir] empty]
+    file mkdir $d
+    lassign [zosdlab check 5 $d] rc out err
+    list $rc [regexp {no branch.spice in .*empty: the simulated rows need the netlist} $out]
+} -result {2 1}
+
+test cli-4.script {a hostile layout script: exit 2, a clear error, nothing written outside its run folder} -body {
+    set d [file join [tmpdir] hostile]
+    file mkdir $d
+    file copy [file join $::T(root) labs 5-integrator ref branch.spice] $d
+    set canary [file join [tmpdir] canary-script]
+    set f [open [file join $d branch.tcl] w]
+    puts $f "box 0 0 1 1\nexec touch $canary\n"
+    close $f
+    lassign [zosdlab check 5 $d --post] rc out err
+    list $rc [regexp {layout script: .*exec} $out] [file exists $canary]
+} -result {2 1 0}
+
+cleanupTests

@@ -1,0 +1,67 @@
+# zosdlab
+
+Graded labs for a microwatt switched-capacitor delta-sigma front end on IHP SG13G2
+thick-oxide (hv) CMOS at 2.7 V: a 2-1 cascaded, fully differential, bottom-plate-sampled
+modulator at fs = 2.5 MHz, OSR 125. A teacher fetches a lab's stub for a student, and
+checks the student's folder against the lab's written spec over corners, mismatch and,
+after layout, DRC, LVS and extraction. Each check prints one table: measured value, limit,
+corner, pass or miss, score.
+
+## Two commands
+
+On a fresh machine of this workplace (Debian 13 with the EDA tools and $PDK_ROOT), set up
+and run the main job, lab 5's reference through the grader at every corner, pre and post
+layout:
+
+    bash .ci/setup && PDK=ihp-sg13g2 bin/zosdlab ref 5
+
+Pass the tests (what CI runs, through `.ci/run`):
+
+    make test
+
+## The commands
+
+    zosdlab list                         the seven labs and their state
+    zosdlab fetch 5 work/integ           copy lab 5's stub netlist and Magic script
+    zosdlab check 5 work/integ [--corners tt,ss,ff] [--mc 30] [--post] [--long]
+    zosdlab ref 5                        the reference, every corner, with --post
+    zosdlab faults                       plant faults in the references; each must be caught
+
+`check` exits 0 when every gating line passes, 1 on a miss, 2 on an error (a refused
+netlist, a broken layout script, no kit). `--mc N` runs N mismatch samples at tt with fixed
+seeds (the table shows the worst, with mean and sigma). `--post` runs the student's Magic
+script, KLayout DRC, KLayout and netgen LVS, the guard-ring check, Magic extraction, and the
+benches again on the extracted netlist (lines marked `post`, at the requested corners and
+at least tt and ss). Progress goes to stderr; the last line says how many tool runs, the
+wall time and the summed tool CPU time. Runs go to `DIR/.zosdlab/<time>-<pid>/` (for `ref`
+and `faults`, to `runs/`): one folder a run, nothing of the student's is written.
+
+The grader refuses, before running anything, a student netlist that holds anything but
+`.subckt`, X lines of the kit's devices, `.param` numbers and comments; it runs a student's
+Magic script in a safe Tcl interpreter that offers only drawing commands.
+
+The kit: `PDK_ROOT` must hold `ihp-sg13g2`; `PDK` must be unset or `ihp-sg13g2` (anything
+else is "nokit", exit 2).
+
+## The tree
+
+    bin/zosdlab             the launcher (tclsh)
+    lib/zosdlab/            the grader, one namespace a concern (zosdlab.tcl lists them)
+    lib/flow/               Magic, KLayout and netgen drivers the grader runs
+    labs/labs.tsv           the seven labs; labs/corners.tsv, labs/faults.tsv: the spec's
+    labs/5-integrator/      lab.tsv, spec.tsv (rows as data), README.md (hand analysis),
+                            stub/, ref/, benches/, checks/ (independent benches), faults.tsv
+    tests/                  tcltest files, run by tests/all.tcl; cases/ holds the inputs
+                            the project writes itself, fixtures/ those taken from elsewhere
+    UNMET.md                the binding rows not met yet; CI prints it
+
+## State
+
+The first release is labs 1, 2 and 5 with the grader. Lab 5 stands in spine form: its
+bottom-plate sampling branch goes the whole road (netlist, corners, Monte Carlo, Magic
+layout, KLayout DRC and LVS, netgen, extraction, post-layout benches, one table). Its six
+binding rows need the OTA and stand in UNMET.md.
+
+Packages: everything named in the mission is served here; Tcl 8.6 and tcllib come from
+Debian (`.ci/setup` installs them), numpy from Debian's python3-numpy or the machine's
+Python.
