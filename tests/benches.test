@@ -1,14 +1,16 @@
 # benches.test --
 #
 #   Lab 5 (spine form): each figure of the table against an independent simulation or
-#   method, at tt and ss of ../shared/spec/corners.tsv, short form. Then the reference
-#   against labs/5-integrator/spec.tsv at those corners, and the planted fault
-#   s1_quarter of faults.tsv against the same rows at tt.
+#   method, at tt and ss of labs/corners.tsv, short form. Then the reference against
+#   labs/5-integrator/spec.tsv at those corners, and the planted fault s1_quarter of
+#   faults.tsv against the same rows at tt.
 #
-#   Each bench and check is a template with the grader's placeholders (@LIBS@ @TEMP@
-#   @VDD@ @DUT@ @LONG@). A small local writer below fills them (the lead may switch it
-#   to the grader's own), runs ngspice -b in a fresh run folder under the temp folder,
-#   then NAME.py beside a template, and reads the RESULT lines.
+#   Everything runs through the grader's own code: ::zosdlab::bench::job fills the
+#   templates (benches/, and checks/ with -from checks), ::zosdlab::pool::run runs all
+#   benches and checks of a corner in one call, ::zosdlab::bench::result reads the RESULT
+#   lines, ::zosdlab::spec::toUnit and ::zosdlab::spec::verdict judge the rows, and
+#   ::zosdlab::faults::plant plants the fault. checks/settle.tcl is run by tclsh on bench
+#   step's step.txt, its output kept in a run folder of its own.
 #
 #   Tolerances (README.md, "Independent checks"; measured agreement in brackets, tt/ss):
 #     ron    vs ron_tau      3 %    [0.5 % / 0.5 %]
@@ -18,128 +20,58 @@
 #     gain   vs fund_gain    0.001  [2e-5 / 4e-5]
 #     thd    vs thd_fourier  0.5 dB [0.05 / 0.04 dB]
 #
-#   Needs ngspice, python3 with numpy, the kit under $PDK_ROOT (default /opt/pdk).
-#   Nothing is skipped: a missing tool or kit fails the tests. Set ZOSDLAB_KEEP=1 to keep
-#   the run folders. About 15 s on one core.
+#   Needs ngspice, python3 with numpy, the kit under $PDK_ROOT. Nothing is skipped: a
+#   missing tool or kit fails the tests. Run folders go to runs/tests/benches-<pid>/ and
+#   are removed at the end unless ZOSDLAB_KEEP is set; the pool's progress goes to
+#   progress.txt there. About 5 s on two cores (ZOSDLAB_JOBS=2).
 
-package require Tcl 8.6
-package require tcltest 2.5
-namespace import ::tcltest::*
+source [file join [file dirname [info script]] helpers.tcl]
 
 namespace eval ::bt {
-    variable root   [file dirname [file dirname [file normalize [info script]]]]
-    variable lab    [file join $root labs 5-integrator]
-    variable shared [file normalize [file join $root .. shared]]
-    variable kit    [file join [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "/opt/pdk"}] ihp-sg13g2]
-    variable runs   {}      ;# run folders made here, removed at the end
-    variable memo           ;# array: corner -> dict of RESULT name -> value
+    variable lab [::zosdlab::spec::lab 5]
+    variable ref [file join [dict get $lab dir] ref branch.spice]
+    variable memo	;# array: corner -> dict of RESULT name -> value, plus -errors
     array set memo {}
-    variable scale  {ohm 1 kohm 1e3 pF 1e-12 fF 1e-15 ns 1e-9 us 1e-6 V/V 1 dB 1 dBc 1 um2 1 count 1}
 }
+set ::zosdlab::err [open [file join [tmpdir] progress.txt] w]
 
 # ---------------------------------------------------------------------------------
-# ::bt::ReadTsv --
-#   Arguments: path. Results: list of dicts keyed by the header line ('#' lines skipped).
-proc ::bt::ReadTsv {path} {
-    set f [open $path]; set lines [split [read $f] \n]; close $f
-    set head {}; set rows {}
-    foreach line $lines {
-        if {$line eq "" || [string index $line 0] eq "#"} continue
-        set cells [split $line \t]
-        if {$head eq {}} {set head $cells; continue}
-        set d {}
-        foreach k $head v $cells {dict set d $k $v}
-        lappend rows $d
+# ::bt::Run --
+#   Arguments: a list of {folder name} pairs (benches/ or checks/ of lab 5), a corner
+#   name, the DUT netlist, a run root. Runs them all in one pool call.
+#   Results: a dict name -> run folder. ngspice's exit code is not trusted either way:
+#   the RESULT lines are the verdict.
+proc ::bt::Run {templates cname dut root} {
+    variable lab
+    set corner [dict get [::zosdlab::spec::corners $cname] $cname]
+    set jobs {}
+    set dirs {}
+    foreach t $templates {
+        lassign $t from name
+        set d [file join $root $cname-$name]
+        lappend jobs [dict merge [::zosdlab::bench::job $lab $name $corner $dut $d -from $from] \
+            [dict create id $d label "$cname $name"]]
+        dict set dirs $name $d
     }
-    return $rows
-}
-
-# ---------------------------------------------------------------------------------
-# ::bt::Corner --
-#   Arguments: name of a corner in shared/spec/corners.tsv. Results: its row as a dict.
-proc ::bt::Corner {name} {
-    variable shared
-    foreach r [ReadTsv [file join $shared spec corners.tsv]] {
-        if {[dict get $r corner] eq $name} {return $r}
-    }
-    error "corner $name not in corners.tsv"
-}
-
-# ---------------------------------------------------------------------------------
-# ::bt::Fill --
-#   Arguments: template text, corner dict, long (0/1), DUT file name.
-#   Results: the deck text with every placeholder filled.
-proc ::bt::Fill {text corner long dut} {
-    set libs [join [list \
-        ".lib cornerMOShv.lib [dict get $corner mos]" \
-        ".lib cornerCAP.lib [dict get $corner cap]" \
-        ".lib cornerRES.lib [dict get $corner res]"] \n]
-    set deck [string map [list @LIBS@ $libs @TEMP@ [dict get $corner temp_c] \
-        @VDD@ [dict get $corner vdd_v] @DUT@ $dut @LONG@ $long] $text]
-    if {[regexp {@[A-Z]+@} $deck ph]} {error "unfilled placeholder $ph"}
-    return $deck
+    ::zosdlab::pool::run $jobs
+    return $dirs
 }
 
 # ---------------------------------------------------------------------------------
 # ::bt::Results --
-#   Arguments: text. Results: dict of the `RESULT name value` lines found in it.
-proc ::bt::Results {text} {
-    set d {}
-    foreach {- k v} [regexp -all -inline -line {^RESULT (\S+) (\S+)\s*$} $text] {
-        if {[string is double -strict $v]} {dict set d $k $v}
-    }
-    return $d
-}
-
-# ---------------------------------------------------------------------------------
-# ::bt::InDir --
-#   Arguments: dir, script. Results: the script's result, run with dir as the cwd.
-proc ::bt::InDir {dir script} {
-    set old [pwd]
-    cd $dir
-    try {return [uplevel 1 $script]} finally {cd $old}
-}
-
-# ---------------------------------------------------------------------------------
-# ::bt::Run --
-#   Arguments: template path, corner name, optional DUT netlist path (default the
-#   reference). Results: list {run-folder results-dict}. ngspice's exit code is not
-#   trusted either way: the RESULT lines are the verdict.
-proc ::bt::Run {template cname {dutpath ""}} {
-    variable lab; variable kit; variable runs
-    if {$dutpath eq ""} {set dutpath [file join $lab ref branch.spice]}
-    set ng [auto_execok ngspice]
-    if {$ng eq ""} {error "ngspice not found on PATH"}
-    set init [file join $kit libs.tech ngspice .spiceinit]
-    if {![file exists $init]} {error "kit .spiceinit not found: $init"}
-    set tmp [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}]
-    set name [file rootname [file tail $template]]
-    set dir [file join $tmp zosdlab-bt-[pid]-[incr ::bt::serial]-$cname-$name]
-    file delete -force $dir; file mkdir $dir; lappend runs $dir
-    file copy $init [file join $dir .spiceinit]
-    file copy $dutpath [file join $dir branch.spice]
-    set f [open $template]; set text [read $f]; close $f
-    set f [open [file join $dir $name.spice] w]
-    puts -nonewline $f [Fill $text [Corner $cname] 0 branch.spice]; close $f
-    set ::env(PDK) ihp-sg13g2
-    set ::env(PDK_ROOT) [file dirname $kit]
-    set ::env(OMP_NUM_THREADS) 1
-    set out ""
-    InDir $dir {
-        catch {exec {*}$ng -b $name.spice >& $name.log}
-        if {[file exists $name.log]} {
-            set f [open $name.log]; set out [read $f]; close $f
+#   Arguments: run folders. Results: their RESULT lines merged into one dict; ngspice's
+#   error lines under -errors (named in the message of a missing figure).
+proc ::bt::Results {dirs} {
+    set all [dict create -errors {}]
+    foreach d $dirs {
+        set r [::zosdlab::bench::result $d]
+        if {[dict exists $r -error]} {
+            dict lappend all -errors "[file tail $d]: [dict get $r -error]"
+            dict unset r -error
         }
-        set py [file rootname $template].py
-        if {[file exists $py]} {
-            set pyexe [auto_execok python3]
-            if {$pyexe eq ""} {error "python3 not found on PATH"}
-            file copy $py [file tail $py]
-            catch {exec {*}$pyexe [file tail $py] 2>@1} pyout
-            append out \n $pyout
-        }
+        set all [dict merge $all $r]
     }
-    return [list $dir [Results $out]]
+    return $all
 }
 
 # ---------------------------------------------------------------------------------
@@ -148,27 +80,27 @@ proc ::bt::Run {template cname {dutpath ""}} {
 #   corner (benches dc step thd, checks ron_tau cs_charge thd_fourier, and
 #   checks/settle.tcl on bench step's waveform). Computed once per corner.
 proc ::bt::Figures {cname} {
-    variable memo; variable lab
+    variable memo
+    variable lab
     if {[info exists memo($cname)]} {return $memo($cname)}
-    set all {}
-    foreach t {benches/dc benches/step benches/thd checks/ron_tau checks/cs_charge checks/thd_fourier} {
-        lassign [Run [file join $lab $t.spice] $cname] dir res
-        set all [dict merge $all $res]
-        if {$t eq "benches/step"} {set stepdir $dir}
-    }
-    InDir $stepdir {
-        catch {exec [info nameofexecutable] [file join $lab checks settle.tcl] 2>@1} out
-    }
-    set all [dict merge $all [Results $out]]
-    set memo($cname) $all
-    return $all
+    set root [file join [tmpdir] $cname]
+    set dirs [Run {{benches dc} {benches step} {benches thd}
+        {checks ron_tau} {checks cs_charge} {checks thd_fourier}} $cname $::bt::ref $root]
+    # settle.tcl is Tcl, not a deck: its output goes to a folder of its own
+    set sd [file join $root $cname-settle]
+    file mkdir $sd
+    exec [info nameofexecutable] [file join [dict get $lab dir] checks settle.tcl] \
+        [file join [dict get $dirs step] step.txt] >[file join $sd stdout.txt] 2>[file join $sd stderr.txt]
+    set memo($cname) [Results [list {*}[dict values $dirs] $sd]]
 }
 
 # ---------------------------------------------------------------------------------
 # ::bt::Fig --
 #   Arguments: figures dict, name. Results: the value; an error naming it if absent.
 proc ::bt::Fig {figs name} {
-    if {![dict exists $figs $name]} {error "no result for $name"}
+    if {![dict exists $figs $name]} {
+        error "no result for $name[expr {[llength [dict get $figs -errors]] ? " ([join [dict get $figs -errors] {; }])" : ""}]"
+    }
     return [dict get $figs $name]
 }
 
@@ -185,50 +117,23 @@ proc ::bt::Agree {a b mode tol} {
 # ---------------------------------------------------------------------------------
 # ::bt::Misses --
 #   Arguments: spec row dict, figures dict.
-#   Results: "" when the row's result is present and within its limit, else a reason.
+#   Results: "" when the grader's verdict on the row's result is pass, else a reason.
 proc ::bt::Misses {row figs} {
-    variable scale
     set res [dict get $row result]
     if {![dict exists $figs $res]} {return "[dict get $row row]: no result"}
-    set v [expr {[dict get $figs $res] / [dict get $scale [dict get $row unit]]}]
-    set lim [dict get $row limit]
-    set ok [expr {[dict get $row sense] eq "min" ? $v >= $lim : $v <= $lim}]
-    return [expr {$ok ? "" : "[dict get $row row]: $v [dict get $row unit] vs [dict get $row sense] $lim"}]
+    set v [::zosdlab::spec::toUnit [dict get $figs $res] [dict get $row unit]]
+    if {[::zosdlab::spec::verdict [dict get $row sense] [dict get $row limit] $v] eq "pass"} {return ""}
+    return "[dict get $row row]: $v [dict get $row unit] vs [dict get $row sense] [dict get $row limit]"
 }
 
 # ---------------------------------------------------------------------------------
 # ::bt::SimRows --
 #   Results: the spec.tsv rows simulated before layout (bench given, stage pre).
 proc ::bt::SimRows {} {
-    variable lab
-    set rows {}
-    foreach r [ReadTsv [file join $lab spec.tsv]] {
-        if {[dict get $r bench] ne "-" && "pre" in [split [dict get $r stages] ,]} {lappend rows $r}
+    lmap r [::zosdlab::spec::rows $::bt::lab] {
+        if {[dict get $r bench] eq "-" || "pre" ni [split [dict get $r stages] ,]} continue
+        set r
     }
-    return $rows
-}
-
-# ---------------------------------------------------------------------------------
-# ::bt::Fault --
-#   Arguments: fault id of labs/5-integrator/faults.tsv. Results: path of the faulty
-#   copy of the reference netlist (find must occur exactly once).
-proc ::bt::Fault {id} {
-    variable lab; variable runs
-    foreach r [ReadTsv [file join $lab faults.tsv]] {
-        if {[dict get $r id] ne $id} continue
-        set f [open [file join $lab ref [dict get $r file]]]; set text [read $f]; close $f
-        set find [dict get $r find]
-        if {[string first $find $text] < 0} {error "fault $id: find not in [dict get $r file]"}
-        set first [string first $find $text]
-        if {[string first $find $text [expr {$first + 1}]] >= 0} {error "fault $id: find occurs more than once"}
-        set text [string replace $text $first [expr {$first + [string length $find] - 1}] [dict get $r replace]]
-        set tmp [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}]
-        set path [file join $tmp zosdlab-bt-[pid]-fault-$id.spice]
-        set f [open $path w]; puts -nonewline $f $text; close $f
-        lappend runs $path
-        return $path
-    }
-    error "fault $id not in faults.tsv"
 }
 
 # === tools ========================================================================
@@ -237,20 +142,34 @@ test tools-1 {ngspice is on PATH} -body {
     expr {[auto_execok ngspice] ne ""}
 } -result 1
 
-test tools-2 {the kit's ngspice .spiceinit is there} -body {
-    file exists [file join $::bt::kit libs.tech ngspice .spiceinit]
+test tools-2 {the kit is there (PDK_ROOT, the .spiceinit and the corner libs)} -body {
+    file exists [::zosdlab::kit::path libs.tech ngspice .spiceinit]
 } -result 1
 
 test tools-3 {python3 with numpy runs} -body {
-    exec {*}[auto_execok python3] -c {import numpy; print("ok")}
+    exec [::zosdlab::kit::python] -c {import numpy; print("ok")}
 } -result ok
 
-test tools-4 {the placeholder writer leaves none unfilled and keeps the DUT line} -body {
-    set f [open [file join $::bt::lab benches dc.spice]]; set t [read $f]; close $f
-    set deck [::bt::Fill $t [::bt::Corner ss] 0 branch.spice]
-    list [regexp {\.lib cornerMOShv\.lib mos_ss\n} $deck] [regexp {\.temp 125\n} $deck] \
+test tools-4 {the grader's deck leaves no placeholder unfilled in any bench or check, and keeps the DUT line} -body {
+    set corner [dict get [::zosdlab::spec::corners ss] ss]
+    set left {}
+    foreach t [glob -directory [dict get $::bt::lab dir] benches/*.spice checks/*.spice] {
+        set deck [::zosdlab::bench::deck [slurp $t] $corner dut.spice]
+        if {[regexp {@[A-Z]+@} $deck ph]} {lappend left "[file tail $t]: $ph"}
+    }
+    set deck [::zosdlab::bench::deck [slurp [file join [dict get $::bt::lab dir] benches dc.spice]] $corner dut.spice]
+    list $left [regexp {\.lib cornerMOShv\.lib mos_ss\n} $deck] [regexp {\.temp 125\n} $deck] \
+        [regexp {\.include dut\.spice\n} $deck] \
         [regexp {\nXDUT in phi1 phi1d vcm vss cbot ctop branch\n} $deck]
-} -result {1 1 1}
+} -result {{} 1 1 1 1}
+
+test tools-5 {bench::job -from checks takes the template from checks/} -body {
+    set d [file join [tmpdir] from]
+    set j [::zosdlab::bench::job $::bt::lab cs_charge [dict get [::zosdlab::spec::corners tt] tt] \
+        $::bt::ref $d -from checks]
+    list [regexp {RESULT cs_q} [slurp [file join $d cs_charge.spice]]] [file exists [file join $d dut.spice]] \
+        [lindex [dict get $j cmd] end]
+} -result {1 1 {ngspice -b cs_charge.spice}}
 
 # === each figure against its independent check =====================================
 
@@ -301,12 +220,13 @@ foreach corner {tt ss} {
 # === the planted fault ==============================================================
 
 test fault-s1_quarter {S1 cut to a quarter misses ron and settle at tt} -body {
-    set dut [::bt::Fault s1_quarter]
-    set figs {}
-    foreach t {dc step} {
-        lassign [::bt::Run [file join $::bt::lab benches $t.spice] tt $dut] - res
-        set figs [dict merge $figs $res]
-    }
+    set fault [lsearch -inline -index 1 -exact \
+        [lmap f [::zosdlab::spec::tsv [file join [dict get $::bt::lab dir] faults.tsv]] {list $f [dict get $f id]}] \
+        s1_quarter]
+    set src [file join [tmpdir] fault src]
+    ::zosdlab::faults::plant [file join [dict get $::bt::lab dir] ref] [lindex $fault 0] $src
+    set dirs [::bt::Run {{benches dc} {benches step}} tt [file join $src branch.spice] [file join [tmpdir] fault]]
+    set figs [::bt::Results [dict values $dirs]]
     set missed {}
     foreach r [::bt::SimRows] {
         if {[dict get $r row] in {ron settle} && [::bt::Misses $r $figs] ne ""} {
@@ -318,7 +238,9 @@ test fault-s1_quarter {S1 cut to a quarter misses ron and settle at tt} -body {
 
 # === cleanup ========================================================================
 
+close $::zosdlab::err
+set ::zosdlab::err stderr
 if {![info exists ::env(ZOSDLAB_KEEP)]} {
-    foreach d $::bt::runs {file delete -force $d}
+    file delete -force [tmpdir]
 }
 cleanupTests

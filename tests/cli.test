@@ -115,7 +115,9 @@ foreach c [::zosdlab::spec::tsv [file join $::T(root) tests cases netlist expect
 	set before [fingerprint $d]
 	lassign [zosdlab check 5 $d] rc out err
 	set runs [glob -nocomplain -directory $d .zosdlab/*/pre-*]
-	list $rc [expr {[string first [dict get $c message] $out] >= 0}] [llength $runs] \
+	# the case is copied in as branch.spice, so its messages name that file
+	set want [string map [list $f branch.spice] [dict get $c message]]
+	list $rc [expr {[string first $want $out] >= 0}] [llength $runs] \
 	    [expr {[fingerprint $d] eq $before}] [file exists [file join [tmpdir] escaped-control]]
     } -result {2 1 0 1 0}
 }

@@ -29,16 +29,22 @@ proc ::zosdlab::bench::deck {template corner dut args} {
 
 # ::zosdlab::bench::job --
 #	Arguments: the lab dict, bench name, corner dict, path of the (clean) DUT netlist,
-#	run folder, and the deck options of ::zosdlab::bench::deck.
+#	run folder, the deck options of ::zosdlab::bench::deck, and -from FOLDER: the
+#	lab's folder that holds the template (default benches; the tests run checks).
 #	Results: a pool job; the run folder holds the deck, the DUT, the kit's .spiceinit.
 proc ::zosdlab::bench::job {lab bench corner dutpath rundir args} {
-    set src [file join [dict get $lab dir] benches $bench.spice]
+    set from benches
+    if {[dict exists $args -from]} {
+	set from [dict get $args -from]
+	dict unset args -from
+    }
+    set src [file join [dict get $lab dir] $from $bench.spice]
     file mkdir $rundir
     file copy -force [::zosdlab::kit::path libs.tech ngspice .spiceinit] $rundir
     file copy -force $dutpath [file join $rundir dut.spice]
     Write [file join $rundir $bench.spice] [deck [Read $src] $corner dut.spice {*}$args]
     set script "ngspice -b $bench.spice"
-    set py [file join [dict get $lab dir] benches $bench.py]
+    set py [file join [dict get $lab dir] $from $bench.py]
     if {[file exists $py]} {
 	file copy -force $py $rundir
 	append script " && [::zosdlab::kit::python] $bench.py"

@@ -125,6 +125,8 @@ proc ::zosdlab::cli::Grade {n dir root o heading} {
     set r [::zosdlab::grade::check $n $dir $root $o]
     ::zosdlab::say ""
     set t [::zosdlab::table::print $heading [dict get $r notes] [dict get $r lines]]
+    # below the table, the tt runs drawn where a picture beats a number
+    ::zosdlab::plot::runs [::zosdlab::spec::lab $n] $root
     if {[dict get $t errors]} {return 2}
     expr {[dict get $t missed] ? 1 : 0}
 }

@@ -8,6 +8,7 @@
 #	  pool.tcl     runs tool jobs in parallel, one run folder and one thread each
 #	  bench.tcl    ngspice benches: deck from template, RESULT lines back
 #	  layout.tcl   Magic build, KLayout DRC and LVS, netgen, ring check, extraction
+#	  plot.tcl     SVG plots of a check's tt runs, where a picture beats a number
 #	  grade.tcl    one check: the runs of a lab, in stages, into table lines
 #	  table.tcl    the printed table and its score
 #	  faults.tcl   planted faults that the grader must catch
@@ -36,8 +37,7 @@ proc ::zosdlab::note {args} {
     flush $err
 }
 
-foreach f {kit spec netlist pool bench layout grade table faults cli} {
-    if {$f eq "layout" && ![file exists [file join [file dirname [info script]] $f.tcl]]} continue ;# TEMP
+foreach f {kit spec netlist pool bench layout plot grade table faults cli} {
     source [file join [file dirname [info script]] $f.tcl]
 }
 unset f

@@ -6,6 +6,9 @@ A sample that ngspice could not measure is written as 1e9 and voids the result.
 Prints RESULT thd <dBc> (all bins but DC and the fundamental: the harmonics and
 their aliases) and RESULT fund_gain <V/V> (fundamental amplitude / input amplitude,
 used by the gain check). Prints nothing when the files are missing or malformed.
+Writes the spectrum to thd_spectrum.txt in the run folder (for the grader's plot):
+a '#' header with N and M, then one line a bin 0..N/2: bin, dBc (to the fundamental,
+floored at -200 dBc).
 """
 import numpy as np
 
@@ -28,6 +31,9 @@ def main():
     if fund <= 0:
         return
     thd = 20.0 * np.log10(np.sqrt(np.sum(rest ** 2)) / fund)
+    dbc = 20.0 * np.log10(np.maximum(spec / fund, 1e-10))
+    np.savetxt("thd_spectrum.txt", np.column_stack([np.arange(len(spec)), dbc]),
+               fmt=["%d", "%.4f"], header=f"N {n} M {m}\nbin dBc")
     print(f"RESULT thd {thd:.4f}")
     print(f"RESULT fund_gain {fund / amp:.6f}")
 

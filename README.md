@@ -35,6 +35,8 @@ benches again on the extracted netlist (lines marked `post`, at the requested co
 at least tt and ss). Progress goes to stderr; the last line says how many tool runs, the
 wall time and the summed tool CPU time. Runs go to `DIR/.zosdlab/<time>-<pid>/` (for `ref`
 and `faults`, to `runs/`): one folder a run, nothing of the student's is written.
+Below the table, `plot:` lines name SVG pictures drawn from the tt runs (a lab's `plots`
+in lab.tsv; lab 5: the settling of bench step, the spectrum of bench thd).
 
 The grader refuses, before running anything, a student netlist that holds anything but
 `.subckt`, X lines of the kit's devices, `.param` numbers and comments; it runs a student's

@@ -16,12 +16,16 @@ grader's benches), `checks/` (independent checks, run by `../../tests/benches.te
 |---|---|---|---|
 | `dc` | 1 kHz AC at the op point (S1 on, in = cbot = vcm); 1 MHz AC with both switches open | `ron`, `cs` | 0.08 s (no long form) |
 | `step` | 2.5 MHz two-phase clock, 0.5 V input step while held, rising and falling | `settle`, `gain`; writes `step.txt` | 0.5-0.7 s (no long form) |
-| `thd` + `thd.py` | sine 0.5 Vpp around vcm, N held samples, numpy FFT | `thd`, `fund_gain` | 1.5 s (N = 32, fin = fs/32 = 78.1 kHz) / 7.5-7.9 s (N = 256, fin = fs/256 = 9.77 kHz, in band) |
+| `thd` + `thd.py` | sine 0.5 Vpp around vcm, N held samples, numpy FFT | `thd`, `fund_gain`; writes `thd_spectrum.txt` | 1.5 s (N = 32, fin = fs/32 = 78.1 kHz) / 7.5-7.9 s (N = 256, fin = fs/256 = 9.77 kHz, in band) |
 
 Clock in the benches: 400 ns period, 1 ns edges; phi1 high 10.5-189.5 ns (50 % points),
 phi1d the same 4 ns later. The phi2 half (the other ~200 ns, 10 ns non-overlap) is idle
 in this spine. Tracking runs from the phi1d rising edge (14.5 ns) to phi1 falling
 (189.5 ns): a 175 ns window.
+
+After a check the grader draws `step` and `thd` (lab.tsv `plots`) from the tt run folders:
+`step.svg`, both steps' tracking in % of the step with the +-0.1 % band, the clocks and the
+bench's settle; `thd.svg`, the spectrum of the held samples with the harmonics marked.
 
 ## Hand calculation and limits
 
@@ -99,7 +103,7 @@ Monte Carlo: `mos_tt_mismatch`, `cap_typ_mismatch`, `res_typ_mismatch`, 27 C,
 | gain | `fund_gain` of bench thd (fundamental / 0.25 V) vs bench step | 2e-5 / 4e-5 (7e-5) | 0.001 |
 | thd | `thd_fourier.spice`: ideal bench sample-and-hold makes a staircase (fin = fs/N), ngspice `fourier`, harmonics 2..9 | 0.045 dB / 0.04 dB (0.06 dB) | 0.5 dB |
 
-`settle.tcl` is a Tcl post-processor, not a bench: the test runs it in bench step's run
-folder (`tclsh settle.tcl`). Planted mutations were caught: settle measured from phi1,
-phi1/phi1d delays swapped in the step bench, ron doubled in the dc bench, and the ron row's
-sense flipped in spec.tsv.
+`settle.tcl` is a Tcl post-processor, not a bench: the test runs it on bench step's
+waveform (`tclsh settle.tcl RUN/step.txt`). Planted mutations were caught: settle measured
+from phi1, phi1/phi1d delays swapped in the step bench, ron doubled in the dc bench, and
+the ron row's sense flipped in spec.tsv.
