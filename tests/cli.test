@@ -42,7 +42,7 @@ test cli-1.3 {fetch refuses to overwrite and copies nothing} -body {
 test cli-1.4 {fetch refuses a dangling link in the way} -body {
     set d [file join [tmpdir] fetch3]
     file mkdir $d
-    file link -symbolic [file join $d branch.spice] /nonexistent/target
+    exec ln -s /nonexistent/target [file join $d branch.spice]
     lassign [zosdlab fetch 5 $d] rc out err
     list $rc [file exists [file join $d branch.tcl]]
 } -result {2 0}

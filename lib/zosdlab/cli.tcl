@@ -89,13 +89,13 @@ proc ::zosdlab::cli::Options {args} {
     return $o
 }
 
-# A new run root: DIR/.zosdlab/<time>-<pid>; never a path reached through a link.
+# A new run root, BASE/<time>-<pid>. In a student's folder BASE is DIR/.zosdlab, which
+# must be a real folder: a link there could lead the runs outside it.
 proc ::zosdlab::cli::RunRoot {base} {
-    set hidden [file join $base .zosdlab]
-    if {[file exists $hidden] && [file type $hidden] ne "directory"} {
-	return -code error "$hidden is not a folder of zosdlab's: remove it or rename it"
+    if {![catch {file lstat $base st}] && $st(type) ne "directory"} {
+	return -code error "$base is not a folder of zosdlab's: remove it or rename it"
     }
-    file join $hidden [clock format [clock seconds] -format %Y%m%d-%H%M%S]-[pid]
+    file join $base [clock format [clock seconds] -format %Y%m%d-%H%M%S]-[pid]
 }
 
 proc ::zosdlab::cli::check {n dir args} {
@@ -104,7 +104,7 @@ proc ::zosdlab::cli::check {n dir args} {
     if {![file isdirectory $dir]} {return -code error "no folder $dir (fetch the stub first: zosdlab fetch $n $dir)"}
     ::zosdlab::kit::root
     ::zosdlab::kit::tools {ngspice magic klayout netgen bash}
-    Grade $n $dir [RunRoot $dir] $o "lab $n: [dict get $lab title] -- $dir"
+    Grade $n $dir [RunRoot [file join $dir .zosdlab]] $o "lab $n: [dict get $lab title] -- $dir"
 }
 
 proc ::zosdlab::cli::ref {n args} {

@@ -117,7 +117,7 @@ proc ::zosdlab::grade::check {n src runroot opts} {
 	}
     }
     Wave R $jobs
-    if {[dict exists $R lvs]} {
+    if {[file isdirectory [file join $runroot lvs]]} {
 	if {[catch {::zosdlab::layout::lvs_result [file join $runroot lvs]} r]} {
 	    dict set R lvs [dict create -error $r]
 	} else {

@@ -11,16 +11,20 @@
 #	tool's own files, and a file that is missing is an error (tool failure), never
 #	a pass. The drivers the jobs run are in lib/flow/.
 
-package require Tcl 8.6
+namespace eval ::zosdlab::layout {}
 
-namespace eval ::zosdlab::layout {
-    variable flow [file join [file dirname [file dirname [file dirname \
-	[file normalize [info script]]]]] lib flow]
-    # student netlist device -> CDL element letter (the kit's LVS wants primitives)
-    variable cdl {
-	sg13_hv_nmos M sg13_hv_pmos M sg13_lv_nmos M sg13_lv_pmos M
-	cap_cmim C cap_rfcmim C rppd R rsil R rhigh R
-    }
+# the drivers the jobs run
+set ::zosdlab::layout::flow [file join [file dirname [file dirname [file dirname \
+    [file normalize [info script]]]]] lib flow]
+# student netlist device -> CDL element letter (the kit's LVS wants primitives)
+set ::zosdlab::layout::cdl {
+    sg13_hv_nmos M sg13_hv_pmos M sg13_lv_nmos M sg13_lv_pmos M
+    cap_cmim C cap_rfcmim C rppd R rsil R rhigh R
+}
+# Kit paths and the tools' environment come from kit.tcl; load it when this file
+# is sourced on its own (a test may do so).
+if {[info commands ::zosdlab::kit::env] eq ""} {
+    source [file join [file dirname [file normalize [info script]]] kit.tcl]
 }
 
 # ---------------------------------------------------------------------------
@@ -316,8 +320,8 @@ proc ::zosdlab::layout::Netgen {dir} {
 	    }
 	    if {[dict exists $c properties]} {
 		foreach p [dict get $c properties] {
-		    lappend detail "property [lindex $p 0 0] [lindex $p 0 1] vs\
-			[lindex $p 1 0] [lindex $p 1 1]"
+		    lappend detail "property [lindex $p 0 0]: [join [lindex $p 0 1] {, }]\
+			vs [lindex $p 1 0]: [join [lindex $p 1 1] {, }]"
 		}
 	    }
 	}

@@ -17,7 +17,7 @@ proc ::zosdlab::table::score {status} {
 #	Formats a measured value in its unit with four significant digits.
 proc ::zosdlab::table::fmt {v} {
     if {![string is double -strict $v]} {return $v}
-    if {$v == 0} {return 0}
+    if {$v == round($v) && abs($v) < 1e6} {return [expr {round($v)}]}
     set d [expr {max(0, 3 - int(floor(log10(abs($v)))))}]
     format %.${d}f $v
 }

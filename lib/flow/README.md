@@ -1,0 +1,18 @@
+# lib/flow
+
+Tool drivers that lib/zosdlab/layout.tcl puts in its jobs. Each runs in its own run
+folder and writes only there; none decides a verdict by exit code (the result procs
+read the files, and a missing file is a tool failure).
+
+- `magic_build.tcl` - Magic: creates TOP, runs the student's layout script in a safe
+  interpreter (allow-listed drawing commands, every argument a plain token), saves
+  TOP.mag + TOP.gds, ends with `ZOSDLAB_BUILD_OK area x1 y1 x2 y2` or
+  `ZOSDLAB_BUILD_ERROR message`.
+- `magic_extract.tcl` - Magic: `extract all`; `TOP_sim_raw.spice` (ngspice format,
+  cthresh 0, flat) and `TOP_lvs.spice` (`ext2spice lvs`, for netgen).
+- `lvs_pair.tcl` - tclsh: the kit's KLayout LVS (deep mode) and netgen, one after the other.
+- `lvsdb_status.py` - KLayout's verdict from the .lvsdb cross-reference.
+- `ring_check.py` - the project's guard-ring check (a closed p+ ring around every gate).
+- `gds_area.py` - the bounding-box area of the top cell.
+
+The Python scripts need only the klayout module ($PYTHON_EXE).
