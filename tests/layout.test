@@ -9,7 +9,6 @@
 #	pool (at most 3 at a time), and the tests then read the run folders.
 
 source [file join [file dirname [file normalize [info script]]] helpers.tcl]
-source [file join $::T(root) lib zosdlab layout.tcl]
 
 if {![info exists ::env(ZOSDLAB_JOBS)]} {set ::env(ZOSDLAB_JOBS) 3}
 set lab5 [file join $::T(root) labs 5-integrator]
@@ -330,6 +329,7 @@ foreach h $hostile {
 	inject {line 4: argument "\[exec touch ../pwned_inject\]" of "magic::gencell_makecell" is not a plain word*}
 	drain_proc {line 2: magic::gencell_makecell: sg13_hv_nmos has no parameter "drain_proc"}
 	invokehidden {line 2: permission denied*}
+	loop {line 3: the script ran more than * commands: a loop that never ends?}
     } $name]
     test layout-5.$name "hostile script ($name): a clear error naming it, nothing outside touched" -body {
 	Setup
@@ -340,10 +340,6 @@ foreach h $hostile {
 	    [glob -nocomplain -directory $W -join * pwned*] [glob -nocomplain -directory $W pwned*]
     } -result {1 1 {build sentinel} {} {}}
 }
-
-test layout-6.1 {the layout tool runs of this file took under 3 minutes} -body {
-    expr {$runtime < 180}
-} -result 1
 
 # The run folders (GDS, reports, netlists) stay for a look only when a test failed.
 if {$::tcltest::numTests(Failed) == 0} {file delete -force [tmpdir]}

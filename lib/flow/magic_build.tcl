@@ -5,7 +5,9 @@
 # environment, because Magic gives a script no argv of its own:
 #   ZOSDLAB_TOP     cell to create (the lab's top name)
 #   ZOSDLAB_SCRIPT  the student's Tcl file, inside the run folder
-#   ZOSDLAB_LIMIT_S wall-clock limit for the script in seconds (default 120)
+#   ZOSDLAB_LIMIT_N how many Tcl commands the script may run (default 200000):
+#                   a limit by count, so a runaway loop stops at the same place
+#                   on every machine
 #
 # The script only draws: it runs in a child made by `interp create -safe`, in
 # which each allowed Magic command or kit proc is an alias to a checker here.
@@ -213,8 +215,8 @@ proc ::zosdlab::build::main {} {
     variable child
     set top $::env(ZOSDLAB_TOP)
     set script $::env(ZOSDLAB_SCRIPT)
-    set limit 120
-    if {[info exists ::env(ZOSDLAB_LIMIT_S)]} {set limit $::env(ZOSDLAB_LIMIT_S)}
+    set limit 200000
+    if {[info exists ::env(ZOSDLAB_LIMIT_N)]} {set limit $::env(ZOSDLAB_LIMIT_N)}
     set scriptName [file tail $script]
     if {![regexp {^\w+$} $top]} {error "bad top cell name \"$top\""}
     set path [file normalize $script]
@@ -228,13 +230,17 @@ proc ::zosdlab::build::main {} {
     units microns
     box 0 0 0 0
     MakeChild
-    interp limit $child time -seconds [expr {[::tcl::clock::seconds] + $limit}]
+    interp limit $child commands -value $limit
     if {[catch {interp invokehidden $child source $path} msg opts]} {
         if {[dict get $opts -errorcode] ne "ZOSDLAB"} {
             # A plain Tcl error: the sourced file's own line is in errorInfo.
             set line ?
             regexp {\(file "[^"]*" line (\d+)\)} [dict get $opts -errorinfo] -> line
             set msg "$scriptName line $line: $msg"
+        }
+        if {[string match "*command count limit exceeded" $msg]} {
+            set msg [string map [list "command count limit exceeded" \
+                "the script ran more than $limit commands: a loop that never ends?"] $msg]
         }
         error $msg
     }

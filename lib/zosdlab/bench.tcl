@@ -42,7 +42,7 @@ proc ::zosdlab::bench::job {lab bench corner dutpath rundir args} {
     file mkdir $rundir
     file copy -force [::zosdlab::kit::path libs.tech ngspice .spiceinit] $rundir
     file copy -force $dutpath [file join $rundir dut.spice]
-    Write [file join $rundir $bench.spice] [deck [Read $src] $corner dut.spice {*}$args]
+    ::zosdlab::writefile [file join $rundir $bench.spice] [deck [::zosdlab::readfile $src] $corner dut.spice {*}$args]
     set script "ngspice -b $bench.spice"
     set py [file join [dict get $lab dir] $from $bench.py]
     if {[file exists $py]} {
@@ -59,7 +59,7 @@ proc ::zosdlab::bench::result {rundir} {
     set out [dict create]
     set text ""
     foreach f {stdout.txt stderr.txt} {
-	if {[file exists [file join $rundir $f]]} {append text [Read [file join $rundir $f]] \n}
+	if {[file exists [file join $rundir $f]]} {append text [::zosdlab::readfile [file join $rundir $f]] \n}
     }
     foreach line [split $text \n] {
 	if {[regexp {^RESULT\s+(\S+)\s+(\S+)\s*$} $line -> k v] && [string is double -strict $v]} {
@@ -69,17 +69,4 @@ proc ::zosdlab::bench::result {rundir} {
 	}
     }
     return $out
-}
-
-proc ::zosdlab::bench::Read {path} {
-    set f [open $path r]
-    set t [read $f]
-    close $f
-    return $t
-}
-
-proc ::zosdlab::bench::Write {path text} {
-    set f [open $path w]
-    puts -nonewline $f $text
-    close $f
 }

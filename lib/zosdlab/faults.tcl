@@ -16,9 +16,7 @@ proc ::zosdlab::faults::plant {ref fault dst} {
     file mkdir $dst
     foreach f [glob -nocomplain -directory $ref *] {file copy $f $dst}
     set path [file join $dst [dict get $fault file]]
-    set f [open $path r]
-    set text [read $f]
-    close $f
+    set text [::zosdlab::readfile $path]
     set find [string map {\\n \n \\t \t} [dict get $fault find]]
     set repl [string map {\\n \n \\t \t} [dict get $fault replace]]
     set n 0
@@ -28,9 +26,7 @@ proc ::zosdlab::faults::plant {ref fault dst} {
     }
     set i [string first $find $text]
     set text [string replace $text $i [expr {$i + [string length $find] - 1}] $repl]
-    set f [open $path w]
-    puts -nonewline $f $text
-    close $f
+    ::zosdlab::writefile $path $text
 }
 
 # ::zosdlab::faults::stages --

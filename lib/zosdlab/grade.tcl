@@ -180,16 +180,12 @@ proc ::zosdlab::grade::Netlist {src lab dut} {
     if {![file isfile $path]} {
 	return "no [dict get $lab netlist] in $src: the simulated rows need the netlist"
     }
-    set f [open $path r]
-    set text [read $f]
-    close $f
+    set text [::zosdlab::readfile $path]
     file copy $path [file join [file dirname $dut] student-[dict get $lab netlist]]
     if {[catch {::zosdlab::netlist::clean $text [dict get $lab netlist] [dict get $lab top] [dict get $lab pins]} clean]} {
 	return "netlist refused, nothing of it was run:\n$clean"
     }
-    set f [open $dut w]
-    puts -nonewline $f $clean
-    close $f
+    ::zosdlab::writefile $dut $clean
     return ""
 }
 

@@ -21,11 +21,6 @@ set ::zosdlab::layout::cdl {
     sg13_hv_nmos M sg13_hv_pmos M sg13_lv_nmos M sg13_lv_pmos M
     cap_cmim C cap_rfcmim C rppd R rsil R rhigh R
 }
-# Kit paths and the tools' environment come from kit.tcl; load it when this file
-# is sourced on its own (a test may do so).
-if {[info commands ::zosdlab::kit::env] eq ""} {
-    source [file join [file dirname [file normalize [info script]]] kit.tcl]
-}
 
 # ---------------------------------------------------------------------------
 # build
@@ -106,7 +101,7 @@ proc ::zosdlab::layout::drc_result {rundir} {
 	return -code error "DRC tool failure: [llength $reports] *_full.lyrdb reports in $dir;\
 	    [Tail [file join $dir stderr.txt]]"
     }
-    set xml [Slurp [lindex $reports 0]]
+    set xml [::zosdlab::readfile [lindex $reports 0]]
     if {![string match *</report-database>* $xml]
 	    || ![regexp {<items>(.*)</items>|<items\s*/>} $xml -> items]} {
 	return -code error "DRC tool failure: [lindex $reports 0] is incomplete"
@@ -204,7 +199,7 @@ proc ::zosdlab::layout::extract_result {rundir top pins} {
     set lvs [file join $dir ${top}_lvs.spice]
     set raw [file join $dir ${top}_sim_raw.spice]
     set sim [file join $dir ${top}_sim.spice]
-    Spit $sim [Reorder [Slurp $raw] $top $pins]
+    ::zosdlab::writefile $sim [Reorder [::zosdlab::readfile $raw] $top $pins]
     dict create lvs_netlist $lvs sim_netlist $sim
 }
 
@@ -252,7 +247,7 @@ proc ::zosdlab::layout::lvs_job {gds top netlist extracted rundir} {
     file mkdir $dir
     set cdl [file join $dir $top.cdl]
     set sch [file join $dir $top.spice]
-    Spit $cdl [Cdl [Slurp $netlist]]
+    ::zosdlab::writefile $cdl [Cdl [::zosdlab::readfile $netlist]]
     file copy -force $netlist $sch
     Tools netgen
     dict create dir $dir \
@@ -277,7 +272,7 @@ proc ::zosdlab::layout::lvs_result {rundir} {
     set kerr -1
     set kstatus ""
     set kdetail {}
-    foreach l [split [Slurp $kst] \n] {
+    foreach l [split [::zosdlab::readfile $kst] \n] {
 	regexp {^status (\S+)} $l -> kstatus
 	regexp {^errors (\d+)} $l -> kerr
 	if {[regexp {^detail (.*)} $l -> d]} {lappend kdetail $d}
@@ -303,7 +298,7 @@ proc ::zosdlab::layout::Netgen {dir} {
     if {![file isfile $txt]} {
 	return -code error "netgen failure: no netgen.txt in $dir (see netgen.log)"
     }
-    set report [Slurp $txt]
+    set report [::zosdlab::readfile $txt]
     if {![regexp {Final result:} $report]} {
 	return -code error "netgen failure: $txt has no final result"
     }
@@ -313,7 +308,7 @@ proc ::zosdlab::layout::Netgen {dir} {
     set detail {}
     set js [file join $dir netgen.json]
     if {[file isfile $js] && ![catch {package require json}]
-	    && ![catch {::json::json2dict [Slurp $js]} cells]} {
+	    && ![catch {::json::json2dict [::zosdlab::readfile $js]} cells]} {
 	foreach c $cells {
 	    foreach key {badnets badelements properties} {
 		if {[dict exists $c $key]} {incr n [llength [dict get $c $key]]}
@@ -431,7 +426,7 @@ proc ::zosdlab::layout::Inside {dir path} {
 proc ::zosdlab::layout::Marker {path prefix} {
     if {![file isfile $path]} {return ""}
     set last ""
-    foreach l [split [Slurp $path] \n] {
+    foreach l [split [::zosdlab::readfile $path] \n] {
 	if {[string match $prefix* $l]} {set last [string trimright $l]}
     }
     return $last
@@ -443,7 +438,7 @@ proc ::zosdlab::layout::KeyLines {path need} {
 	return -code error "tool failure: no [file tail $path] in [file dirname $path]"
     }
     set kv [dict create]
-    foreach l [split [Slurp $path] \n] {
+    foreach l [split [::zosdlab::readfile $path] \n] {
 	if {[regexp {^(\w+) (.*)$} $l -> k v]} {dict set kv $k $v}
     }
     foreach k $need {
@@ -455,23 +450,10 @@ proc ::zosdlab::layout::KeyLines {path need} {
 # The end of a tool's stderr, for an error message.
 proc ::zosdlab::layout::Tail {path} {
     if {![file isfile $path]} {return "no [file tail $path]"}
-    set lines [lmap l [split [string trim [Slurp $path]] \n] {
+    set lines [lmap l [split [string trim [::zosdlab::readfile $path]] \n] {
 	if {[string trim $l] eq ""} continue
 	set l
     }]
     if {![llength $lines]} {return "[file tail $path] is empty"}
     return "[file tail $path]: [join [lrange $lines end-2 end] { | }]"
-}
-
-proc ::zosdlab::layout::Slurp {path} {
-    set f [open $path r]
-    set t [read $f]
-    close $f
-    return $t
-}
-
-proc ::zosdlab::layout::Spit {path text} {
-    set f [open $path w]
-    puts -nonewline $f $text
-    close $f
 }

@@ -21,9 +21,7 @@ namespace eval ::zosdlab::spec {
 #	Reads a tab-separated file whose first non-comment line names the columns.
 #	Results: a list of dicts, one a line; '#' lines and blank lines are skipped.
 proc ::zosdlab::spec::tsv {path} {
-    set f [open $path r]
-    set text [read $f]
-    close $f
+    set text [::zosdlab::readfile $path]
     set head {}
     set rows {}
     foreach line [split $text \n] {
@@ -130,9 +128,7 @@ proc ::zosdlab::spec::worst {sense values} {
 # ::zosdlab::spec::unmet --
 #	Results: the row names listed in UNMET.md (lines "| lab | row | ...").
 proc ::zosdlab::spec::unmet {} {
-    set f [open [file join $::zosdlab::root UNMET.md] r]
-    set text [read $f]
-    close $f
+    set text [::zosdlab::readfile [file join $::zosdlab::root UNMET.md]]
     set names {}
     foreach line [split $text \n] {
 	if {[regexp {^\|\s*(\d+)\s*\|\s*([a-z_0-9]+)\s*\|} $line -> lab row]} {

@@ -37,6 +37,20 @@ proc ::zosdlab::note {args} {
     flush $err
 }
 
+# ::zosdlab::readfile --
+#	Results: the whole text of a file.
+proc ::zosdlab::readfile {path} {
+    set f [open $path r]
+    try {read $f} finally {close $f}
+}
+
+# ::zosdlab::writefile --
+#	Writes text to a file, as it is (no newline added).
+proc ::zosdlab::writefile {path text} {
+    set f [open $path w]
+    try {puts -nonewline $f $text} finally {close $f}
+}
+
 foreach f {kit spec netlist pool bench layout plot grade table faults cli} {
     source [file join [file dirname [info script]] $f.tcl]
 }

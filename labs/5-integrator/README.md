@@ -69,7 +69,9 @@ Vt0 = 0.654 V, body effect gamma ~ 0.46 V^0.5 with 2phiF ~ 0.85 V; un Cox ~ 140 
 - **area**: Cs with its Metal5 enclosure ~27 x 27 um = 730 um2; S1 and S2 (~8 x 4 um each
   with thick-oxide enclosure) side by side in a p+ ring ~12 x 9 um, placed along one
   side of Cs: ~27 x 38 um ~ 1050 um2 compact. **Limit max 1600 um2** (~1.5 x the compact
-  estimate).
+  estimate). The reference stacks S1 over S2 in one column beside Cs and measures
+  29.7 x 27 um = 801.9 um2 (Magic and KLayout agree): half the limit, which leaves a
+  student room for a less compact floor plan.
 - **drc, lvs**: zero. **ring**: at least one closed p+ guard ring around the switches.
 
 ## Measured (reference, pre-layout, short form)
