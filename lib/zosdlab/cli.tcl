@@ -124,6 +124,10 @@ proc ::zosdlab::cli::ref {n args} {
 proc ::zosdlab::cli::Grade {n dir root o heading} {
     set r [::zosdlab::grade::check $n $dir $root $o]
     ::zosdlab::say ""
+    append heading [format "\ncorners %s; Monte Carlo %s; layout %s; %s form" \
+	[join [dict get $o corners] ,] [expr {[dict get $o mc] ? "[dict get $o mc] samples at tt" : "off"}] \
+	[expr {[dict get $o post] ? "and post-layout" : "not checked (--post)"}] \
+	[expr {[dict get $o long] ? "long" : "short"}]]
     set t [::zosdlab::table::print $heading [dict get $r notes] [dict get $r lines]]
     # below the table, the tt runs drawn where a picture beats a number
     ::zosdlab::plot::runs [::zosdlab::spec::lab $n] $root

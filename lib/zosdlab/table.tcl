@@ -40,8 +40,8 @@ proc ::zosdlab::table::print {heading notes lines} {
 	set lim "[expr {[dict get $l sense] eq "min" ? ">=" : "<="}] [fmt [dict get $l limit]]"
 	::zosdlab::say [format $f [dict get $l row] [dict get $l stage] [dict get $l corner] \
 	    [fmt [dict get $l measured]] [dict get $l unit] $lim $st $sc]
-	if {[dict get $l message] ne ""} {
-	    ::zosdlab::say "           [dict get $l message]"
+	foreach m [split [dict get $l message] \n] {
+	    if {[string trim $m] ne ""} {::zosdlab::say "           [string trim $m]"}
 	}
 	if {$gating} {
 	    dict incr t gating
