@@ -129,6 +129,15 @@ test cli-4.missing {a missing netlist: exit 2 and a message naming the file} -bo
     list $rc [regexp {no branch.spice in .*empty: the simulated rows need the netlist} $out]
 } -result {2 1}
 
+test cli-4.link {student files that are links are refused: they could reach outside the folder} -body {
+    set d [file join [tmpdir] links]
+    file mkdir $d
+    exec ln -s /etc/passwd [file join $d branch.spice]
+    exec ln -s /etc/hostname [file join $d branch.tcl]
+    lassign [zosdlab check 5 $d --post] rc out err
+    list $rc [regexp {branch.spice is a link} $out] [regexp {branch.tcl is a link} $out] [regexp {root:} $out]
+} -result {2 1 1 0}
+
 test cli-4.script {a hostile layout script: exit 2, a clear error, nothing written outside its run folder} -body {
     set d [file join [tmpdir] hostile]
     file mkdir $d

@@ -94,6 +94,13 @@ test grader-3.3 {an error line is counted as an error} -body {
     list [dict get $t errors] [dict get $t passed]
 } -result {1 0}
 
+test grader-3.4 {a limit revised from the brief prints the brief's figure beside it} -body {
+    set l [dict merge [line a min 60 61] {brief 65}]
+    lassign [printed [list $l [dict merge [line b max 2 1] {brief 2}]]] t txt
+    list [regexp -line {^a .* >= 60 \(brief 65\)\s+pass} $txt] [regexp {brief 2} $txt] \
+	[lmap x [tablelines $txt] {dict get $x limit}]
+} -result {1 0 {60 2}}
+
 test grader-4.0 {the pool runs jobs in parallel folders and sums their CPU time} -body {
     set jobs {}
     foreach i {1 2 3} {

@@ -53,7 +53,7 @@ set ::T(n) 0
 proc tablelines {stdout} {
     set out {}
     foreach l [split $stdout \n] {
-	if {[regexp {^(\S+)\s+(pre|post|-)\s+(\S+)\s+(\S+)\s+(\S+)\s+(<=|>=)\s+(\S+)\s+(\S+)\s+(\S+)$} $l \
+	if {[regexp {^(\S+)\s+(pre|post|-)\s+(\S+)\s+(\S+)\s+(\S+)\s+(<=|>=)\s+(\S+)(?:\s+\(brief \S+\))?\s+(\S+)\s+(\S+)$} $l \
 		-> row stage corner meas unit sense lim st sc]} {
 	    lappend out [dict create row $row stage $stage corner $corner measured $meas unit $unit \
 		sense $sense limit $lim status $st score $sc]

@@ -62,6 +62,8 @@ proc ::zosdlab::grade::check {n src runroot opts} {
     if {[dict get $o post]} {
 	if {![file isfile $script]} {
 	    set layerr "no [dict get $lab layout] in $src: the layout rows need the Magic script"
+	} elseif {[file type $script] eq "link"} {
+	    set layerr "[dict get $lab layout] is a link: hand in the file itself (a link could reach outside the folder)"
 	} else {
 	    set d [file join $runroot build]
 	    file mkdir $d
@@ -131,7 +133,7 @@ proc ::zosdlab::grade::check {n src runroot opts} {
     foreach r $rows {
 	set gate [Gate $r]
 	set base [dict create row [dict get $r row] unit [dict get $r unit] limit [dict get $r limit] \
-	    sense [dict get $r sense] kind [dict get $r kind] message ""]
+	    sense [dict get $r sense] kind [dict get $r kind] brief [dict get $r brief] message ""]
 	if {[dict get $r bench] eq "-"} {
 	    set st [expr {"$n/[dict get $r row]" in $unmet ? "unmet" : "miss"}]
 	    lappend lines [dict merge $base [dict create stage - corner - measured - status $st \
@@ -152,7 +154,8 @@ proc ::zosdlab::grade::check {n src runroot opts} {
 		}
 	    }
 	} elseif {[dict get $o post]} {
-	    lappend lines [LayoutLine $base $r $R $gate [string trim "$layerr [expr {$gate eq "lvs" ? $exterr : ""}]"]]
+	    # LVS compares the layout with the netlist: it needs both
+	    lappend lines [LayoutLine $base $r $R $gate [string trim "$layerr [expr {$gate eq "lvs" ? "$exterr $nlerr" : ""}]"]]
 	}
     }
     set runs [expr {[dict get $::zosdlab::pool::stats runs] - $runs0}]
@@ -179,6 +182,9 @@ proc ::zosdlab::grade::Netlist {src lab dut} {
     set path [file join $src [dict get $lab netlist]]
     if {![file isfile $path]} {
 	return "no [dict get $lab netlist] in $src: the simulated rows need the netlist"
+    }
+    if {[file type $path] eq "link"} {
+	return "[dict get $lab netlist] is a link: hand in the file itself (a link could reach outside the folder)"
     }
     set text [::zosdlab::readfile $path]
     file copy $path [file join [file dirname $dut] student-[dict get $lab netlist]]

@@ -28,7 +28,11 @@ proc ::zosdlab::table::fmt {v} {
 #	Results: a dict {gating N passed N missed N unmet N errors N}.
 proc ::zosdlab::table::print {heading notes lines} {
     ::zosdlab::say $heading
-    foreach n $notes {::zosdlab::say "error: $n"}
+    foreach n $notes {
+	set lines [split $n \n]
+	::zosdlab::say "error: [lindex $lines 0]"
+	foreach m [lrange $lines 1 end] {::zosdlab::say "       $m"}
+    }
     set f {%-10s %-4s %-9s %12s %-6s %12s  %-6s %5s}
     ::zosdlab::say [format $f row stage corner measured unit limit status score]
     set t [dict create gating 0 passed 0 missed 0 unmet 0 errors 0]
@@ -38,6 +42,11 @@ proc ::zosdlab::table::print {heading notes lines} {
 	set gating [expr {[dict get $l kind] ne "stretch" && $st ne "unmet"}]
 	set sc [expr {$gating ? [score $st] : "-"}]
 	set lim "[expr {[dict get $l sense] eq "min" ? ">=" : "<="}] [fmt [dict get $l limit]]"
+	# a limit revised from the brief's figure prints that figure beside it
+	if {[dict exists $l brief] && [string is double -strict [dict get $l brief]]
+		&& [dict get $l brief] != [dict get $l limit]} {
+	    append lim " (brief [fmt [dict get $l brief]])"
+	}
 	::zosdlab::say [format $f [dict get $l row] [dict get $l stage] [dict get $l corner] \
 	    [fmt [dict get $l measured]] [dict get $l unit] $lim $st $sc]
 	foreach m [split [dict get $l message] \n] {
