@@ -94,6 +94,26 @@ Vt0 = 0.654 V, body effect gamma ~ 0.46 V^0.5 with 2phiF ~ 0.85 V; un Cox ~ 140 
 Monte Carlo: `mos_tt_mismatch`, `cap_typ_mismatch`, `res_typ_mismatch`, 27 C,
 `.options seed=1..10` (seed 1 run twice: identical).
 
+## Measured after layout (`zosdlab ref 5`, Magic extraction with coupling capacitance)
+
+The reference layout (`ref/branch.tcl`): S1 above S2 in one column inside one hv p+ ring,
+Cs beside them; 29.7 x 27 um = 801.9 um2, KLayout DRC 0 on the full deck, KLayout and
+netgen LVS match, ring closed. The extracted netlist carries capacitance only (no wiring
+resistance: a few ohms of metal against 1.6 kohm of switch), so `ron` post equals pre.
+
+| corner | cs (pF) | settle (ns) | gain (V/V) | thd (dBc) |
+|---|---|---|---|---|
+| tt | 1.006 | 46.9 | 0.9986 | -65.9 |
+| ss | 1.106 | 79.9 | 0.9993 | -61.6 |
+| ff | 0.9055 | 26.1 | 0.9976 | -71.7 |
+| ssc | 1.105 | **86.7** | 0.9992 | **-59.9** |
+
+Worst margins over all corners, pre and post: ron 2.505 kohm (ss) against 3.0; cs 0.9025
+pF (ff) against 0.85 and 1.106 pF (ss, post) against 1.16; settle 86.7 ns (ssc, post)
+against 100; gain 0.9963 (ff, pre) against 0.99; thd -59.9 dBc (ssc, post) against -57.
+The extra few fF on ctop raise the held-sample gain post-layout (0.9986 against 0.9971):
+the bottom-plate kick divides over a larger ctop capacitance.
+
 ## Independent checks (`checks/`, run by `tests/benches.test` at tt and ss)
 
 | figure | check | agreement tt / ss (ssc) | tolerance |
