@@ -111,8 +111,9 @@ resistance: a few ohms of metal against 1.6 kohm of switch), so `ron` post equal
 Worst margins over all corners, pre and post: ron 2.505 kohm (ss) against 3.0; cs 0.9025
 pF (ff) against 0.85 and 1.106 pF (ss, post) against 1.16; settle 86.7 ns (ssc, post)
 against 100; gain 0.9963 (ff, pre) against 0.99; thd -59.9 dBc (ssc, post) against -57.
-The extra few fF on ctop raise the held-sample gain post-layout (0.9986 against 0.9971):
-the bottom-plate kick divides over a larger ctop capacitance.
+The held-sample gain comes closer to 1 after layout (0.9986 against 0.9971 at tt): the
+extracted capacitance at cbot and ctop changes the turn-off feedthrough. Not analysed
+further yet; both sit well inside the 0.99 limit.
 
 ## Independent checks (`checks/`, run by `tests/benches.test` at tt and ss)
 
