@@ -15,7 +15,8 @@ namespace eval ::zosdlab::grade {
 # ::zosdlab::grade::check --
 #	Arguments: lab number, the student's folder, the run root (created; must not
 #	exist), options dict {corners {tt} mc 0 post 0 long 0}.
-#	Results: a dict {lines LIST heading TEXT}.
+#	Results: a dict {lines LIST notes LIST}: the table's lines (dicts), and the errors of
+#	the student's input (refused netlist, broken layout script) to print above them.
 proc ::zosdlab::grade::check {n src runroot opts} {
     set o [dict merge {corners tt mc 0 post 0 long 0} $opts]
     set lab [::zosdlab::spec::lab $n]
@@ -27,7 +28,7 @@ proc ::zosdlab::grade::check {n src runroot opts} {
     set runs0 [dict get $::zosdlab::pool::stats runs]
     set cpu0 [dict get $::zosdlab::pool::stats cpu]
     file mkdir $runroot
-    set R [dict create]	;# what every step gave: key -> dict, or {-error msg}
+    set R [dict create]	;# what each layout step gave: step -> dict, or {-error msg}
 
     # the student's netlist, read and re-written before anything runs it
     set dut [file join $runroot dut.spice]
@@ -72,7 +73,7 @@ proc ::zosdlab::grade::check {n src runroot opts} {
 		[dict create id build label "magic build $top"]]
 	}
     }
-    Wave R $jobs
+    ::zosdlab::pool::run $jobs
     # wave 2
     set jobs {}
     if {[dict get $o post] && $layerr eq ""} {
@@ -91,7 +92,7 @@ proc ::zosdlab::grade::check {n src runroot opts} {
 		[dict create id extract label "extract $top"]]
 	}
     }
-    Wave R $jobs
+    ::zosdlab::pool::run $jobs
     # wave 3
     set jobs {}
     set exterr ""
@@ -118,7 +119,7 @@ proc ::zosdlab::grade::check {n src runroot opts} {
 	    }
 	}
     }
-    Wave R $jobs
+    ::zosdlab::pool::run $jobs
     if {[file isdirectory [file join $runroot lvs]]} {
 	if {[catch {::zosdlab::layout::lvs_result [file join $runroot lvs]} r]} {
 	    dict set R lvs [dict create -error $r]
@@ -147,10 +148,10 @@ proc ::zosdlab::grade::check {n src runroot opts} {
 		set err [expr {$stage eq "pre" ? $nlerr : [string trim "$layerr $exterr"]}]
 		set cs [expr {$stage eq "pre" ? $pre : $postc}]
 		foreach c $cs {
-		    lappend lines [SimLine $base $r $R $stage $c "" $err]
+		    lappend lines [SimLine $base $r $runroot $stage $c $err]
 		}
 		if {$stage eq "pre" && $mc > 0} {
-		    lappend lines [McLine $base $r $R $mc $err]
+		    lappend lines [McLine $base $r $runroot $mc $err]
 		}
 	    }
 	} elseif {[dict get $o post]} {
@@ -209,16 +210,11 @@ proc ::zosdlab::grade::SimJob {lab bench corner dut runroot stage c k long} {
 	[dict create id $d label "$stage $bench $c[expr {$k eq "" ? "" : " mc$k"}]"]
 }
 
-# Runs one wave of jobs; a job's result is read later from its folder.
-proc ::zosdlab::grade::Wave {var jobs} {
-    ::zosdlab::pool::run $jobs
-}
-
 # One value of a simulated row. Results: {value message}; value "" when none.
-proc ::zosdlab::grade::Value {r R runroot stage c k err} {
+proc ::zosdlab::grade::Value {r runroot stage c k err} {
     if {$err ne ""} {return [list "" "not run: [lindex [split $err \n] 0]"]}
     set d [RunDir $runroot $stage [dict get $r bench] $c $k]
-    set res [::zosdlab::bench::result $d]
+    set res [Result $d]
     set key [dict get $r result]
     if {[dict exists $res $key]} {
 	return [list [::zosdlab::spec::toUnit [dict get $res $key] [dict get $r unit]] ""]
@@ -227,9 +223,15 @@ proc ::zosdlab::grade::Value {r R runroot stage c k err} {
     list "" "no result from bench [dict get $r bench] (${why}see $d). Needs: [dict get $r hint]"
 }
 
-proc ::zosdlab::grade::SimLine {base r R stage c k err} {
-    upvar 1 runroot runroot
-    lassign [Value $r $R $runroot $stage $c $k $err] v msg
+# A bench's results, read once a run folder (several rows share one bench run).
+proc ::zosdlab::grade::Result {dir} {
+    variable results
+    if {![info exists results($dir)]} {set results($dir) [::zosdlab::bench::result $dir]}
+    return $results($dir)
+}
+
+proc ::zosdlab::grade::SimLine {base r runroot stage c err} {
+    lassign [Value $r $runroot $stage $c "" $err] v msg
     # bad input (a refused netlist, a broken layout script) is an error, not a miss
     set st [expr {$err ne "" ? "error" : [::zosdlab::spec::verdict [dict get $r sense] [dict get $r limit] $v]}]
     dict merge $base [dict create stage $stage corner $c measured [expr {$v eq "" ? "-" : $v}] \
@@ -237,12 +239,11 @@ proc ::zosdlab::grade::SimLine {base r R stage c k err} {
 }
 
 # Monte Carlo: the worst sample is graded; mean and sigma are printed beside it.
-proc ::zosdlab::grade::McLine {base r R mc err} {
-    upvar 1 runroot runroot
+proc ::zosdlab::grade::McLine {base r runroot mc err} {
     set vals {}
     set msgs {}
     for {set k 1} {$k <= $mc} {incr k} {
-	lassign [Value $r $R $runroot pre tt $k $err] v msg
+	lassign [Value $r $runroot pre tt $k $err] v msg
 	if {$v eq ""} {lappend msgs $msg} else {lappend vals $v}
     }
     set c "tt-mc$mc"
