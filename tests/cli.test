@@ -60,6 +60,13 @@ test cli-1.6 {a lab not built yet says so} -body {
     list $rc [string trim $err]
 } -result {2 {zosdlab fetch: lab 2 (Folded-cascode OTA with CMFB) is not built yet}}
 
+test cli-1.7 {too few or too many arguments: the usage, exit 2} -body {
+    lmap a {{fetch 5} {check} {list extra} {ref}} {
+	lassign [zosdlab {*}$a] rc out err
+	list $rc [string match "zosdlab * wrong number of arguments\nusage: zosdlab list*" $err]
+    }
+} -result {{2 1} {2 1} {2 1} {2 1}}
+
 # nokit: the tool pointed at a kit that is not there
 test cli-2.0 {PDK_ROOT without the kit: nokit, exit 2} -body {
     lassign [zosdlab -env {PDK_ROOT /nonexistent} check 5 [file join [tmpdir] fetch1]] rc out err

@@ -19,25 +19,31 @@ namespace eval ::zosdlab::cli {
 # ::zosdlab::main --
 #	Arguments: the command line. Results: the exit code.
 proc ::zosdlab::main {argv} {
+    # each command is a proc of ::zosdlab::cli; `list` is Labs there, so that the
+    # namespace keeps Tcl's own list command
+    set procs {list Labs fetch fetch check check ref ref faults faults}
     set cmd [lindex $argv 0]
-    if {$cmd ni {list fetch check ref faults}} {
+    if {![dict exists $procs $cmd]} {
 	note $::zosdlab::cli::usage
 	return 2
     }
-    if {[catch {::zosdlab::cli::$cmd {*}[lrange $argv 1 end]} rc opts]} {
-	set ec [dict get $opts -errorcode]
-	if {[string match "TCL WRONGARGS" $ec] || [string match {TCL LOOKUP*} $ec]} {
-	    note $::zosdlab::cli::usage
-	} else {
-	    note "zosdlab $cmd: $rc"
-	    if {[info exists ::env(ZOSDLAB_DEBUG)]} {note [dict get $opts -errorinfo]}
-	}
+    set p ::zosdlab::cli::[dict get $procs $cmd]
+    set want [info args $p]
+    set n [llength [lrange $argv 1 end]]
+    if {$n < [llength [lsearch -all -inline -not $want args]] || ($n > [llength $want] && "args" ni $want)} {
+	note "zosdlab $cmd: wrong number of arguments"
+	note $::zosdlab::cli::usage
+	return 2
+    }
+    if {[catch {$p {*}[lrange $argv 1 end]} rc opts]} {
+	note "zosdlab $cmd: $rc"
+	if {[info exists ::env(ZOSDLAB_DEBUG)]} {note [dict get $opts -errorinfo]}
 	return 2
     }
     return $rc
 }
 
-proc ::zosdlab::cli::list {} {
+proc ::zosdlab::cli::Labs {} {
     ::zosdlab::say [format {%-3s %-14s %-14s %s} lab folder state title]
     foreach l [::zosdlab::spec::labs] {
 	::zosdlab::say [format {%-3s %-14s %-14s %s} [dict get $l n] [dict get $l dir] [dict get $l state] [dict get $l title]]
