@@ -41,9 +41,9 @@ proc ::zosdlab::layout::build_job {script top rundir} {
     if {$rel eq "" || ![file isfile [file join $dir $rel]]} {
 	return -code error "layout script $script is not a file in the run folder $dir"
     }
-    Tools magic
+    ::zosdlab::kit::tools magic
     dict create dir $dir \
-	cmd [list magic -dnull -noconsole -rcfile [Magicrc] [file join [Flow] magic_build.tcl]] \
+	cmd [list magic -dnull -noconsole -rcfile [Magicrc] [file join $::zosdlab::layout::flow magic_build.tcl]] \
 	env [dict merge [::zosdlab::kit::env] [dict create ZOSDLAB_TOP $top ZOSDLAB_SCRIPT $rel]]
 }
 
@@ -84,7 +84,7 @@ proc ::zosdlab::layout::drc_job {gds top rundir} {
     set dir [file normalize $rundir]
     file mkdir $dir
     dict create dir $dir \
-	cmd [list [Python] [::zosdlab::kit::path libs.tech klayout tech drc run_drc.py] \
+	cmd [list [::zosdlab::kit::python] [::zosdlab::kit::path libs.tech klayout tech drc run_drc.py] \
 	    --path=[file normalize $gds] --topcell=$top --run_dir=$dir --mp=1 --no_density] \
 	env [::zosdlab::kit::env]
 }
@@ -172,9 +172,9 @@ proc ::zosdlab::layout::extract_job {mag top rundir} {
     foreach f [glob -nocomplain -directory [file dirname [file normalize $mag]] *.mag] {
 	file copy -force $f $dir
     }
-    Tools magic
+    ::zosdlab::kit::tools magic
     dict create dir $dir \
-	cmd [list magic -dnull -noconsole -rcfile [Magicrc] [file join [Flow] magic_extract.tcl]] \
+	cmd [list magic -dnull -noconsole -rcfile [Magicrc] [file join $::zosdlab::layout::flow magic_extract.tcl]] \
 	env [dict merge [::zosdlab::kit::env] [dict create ZOSDLAB_TOP $top]]
 }
 
@@ -249,10 +249,10 @@ proc ::zosdlab::layout::lvs_job {gds top netlist extracted rundir} {
     set sch [file join $dir $top.spice]
     ::zosdlab::writefile $cdl [Cdl [::zosdlab::readfile $netlist]]
     file copy -force $netlist $sch
-    Tools netgen
+    ::zosdlab::kit::tools netgen
     dict create dir $dir \
-	cmd [list [info nameofexecutable] [file join [Flow] lvs_pair.tcl] $top \
-	    [file normalize $gds] $cdl [file normalize $extracted] $sch [Python]] \
+	cmd [list [info nameofexecutable] [file join $::zosdlab::layout::flow lvs_pair.tcl] $top \
+	    [file normalize $gds] $cdl [file normalize $extracted] $sch [::zosdlab::kit::python]] \
 	env [::zosdlab::kit::env]
 }
 
@@ -389,21 +389,8 @@ proc ::zosdlab::layout::Cdl {text} {
 # ---------------------------------------------------------------------------
 # helpers
 
-proc ::zosdlab::layout::Flow {} {
-    variable flow
-    return $flow
-}
-
 proc ::zosdlab::layout::Magicrc {} {
     ::zosdlab::kit::path libs.tech magic ihp-sg13g2.magicrc
-}
-
-proc ::zosdlab::layout::Python {} {
-    ::zosdlab::kit::python
-}
-
-proc ::zosdlab::layout::Tools {args} {
-    ::zosdlab::kit::tools $args
 }
 
 proc ::zosdlab::layout::PyJob {script gds top rundir out} {
@@ -411,7 +398,7 @@ proc ::zosdlab::layout::PyJob {script gds top rundir out} {
     file mkdir $dir
     file delete [file join $dir $out]
     dict create dir $dir \
-	cmd [list [Python] [file join [Flow] $script] [file normalize $gds] $top $out] \
+	cmd [list [::zosdlab::kit::python] [file join $::zosdlab::layout::flow $script] [file normalize $gds] $top $out] \
 	env [::zosdlab::kit::env]
 }
 

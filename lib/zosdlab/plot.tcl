@@ -234,7 +234,7 @@ proc ::zosdlab::plot::step {rundir svg caption} {
     lassign $clocks xs cs
     lappend series [Flat "phi1 (logic)" $xs [lmap {a b} $cs {expr {-0.95 + 0.2 * $a / $hi}}]]
     lappend series [Flat "phi1d (logic)" $xs [lmap {a b} $cs {expr {-0.7 + 0.2 * $b / $hi}}]]
-    set res [::zosdlab::bench::result $rundir]
+    set res [::zosdlab::grade::Result $rundir]	;# read once, shared with the table
     set vl {}
     set title "bench step, $caption"
     if {[dict exists $res settle]} {
@@ -254,9 +254,7 @@ proc ::zosdlab::plot::step {rundir svg caption} {
 proc ::zosdlab::plot::thd {rundir svg caption} {
     set data [file join $rundir thd_spectrum.txt]
     if {![file exists $data]} {return ""}
-    set f [open $data r]
-    regexp {N\s+(\d+)\s+M\s+(\d+)} [read $f] -> n m
-    close $f
+    regexp {N\s+(\d+)\s+M\s+(\d+)} [::zosdlab::readfile $data] -> n m
     set rows [Rows $data]
     set xs [lmap r $rows {lindex $r 0}]
     set ys [lmap r $rows {lindex $r 1}]
@@ -267,7 +265,7 @@ proc ::zosdlab::plot::thd {rundir svg caption} {
 	if {$b != 0 && $b != $m} {lappend marks [list $b [lindex $ys $b] H$h]}
     }
     set lo [expr {max(-200, 20 * floor(([tcl::mathfunc::min {*}$ys] - 5) / 20.0))}]
-    set res [::zosdlab::bench::result $rundir]
+    set res [::zosdlab::grade::Result $rundir]	;# read once, shared with the table
     set title "bench thd, $caption"
     if {[dict exists $res thd]} {append title [format ": THD %.1f dBc" [dict get $res thd]]}
     svg $svg $title "FFT bin (N = $n held samples, fundamental in bin $m)" "dBc" \
