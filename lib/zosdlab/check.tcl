@@ -12,7 +12,9 @@ namespace eval ::zosdlab::check {}
 
 # ::zosdlab::check::run --
 #	Arguments: lab number, the student's folder, the run root (created; must not
-#	exist), options dict {corners {tt ...} mc 0 post 0}.
+#	exist), options dict {corners {tt ...} mc 0 post 0 only {}}: `only` names families
+#	of check (sim, drc, lvs, layout) to grade alone, the rest of the rows left out
+#	(the planted faults ask only the family that must catch each).
 #	Results: a dict {lines LIST notes LIST ctx CTX steps LIST}: the table's lines
 #	(dicts), the errors of the student's input (refused netlist, broken layout script)
 #	to print with them, the context and the steps that ran (the plots read their
@@ -33,13 +35,19 @@ proc ::zosdlab::check::runAll {lab items opts} {
     set t0 [clock milliseconds]
     set runs0 [dict get $::zosdlab::pool::stats runs]
     set cpu0 [dict get $::zosdlab::pool::stats cpu]
+    set opts [dict merge {corners tt mc 0 post 0 only {}} $opts]
+    set only [dict get $opts only]
+    set rows [lmap r [dict get $lab rows] {
+	if {[llength $only] && ([dict get $r check] eq "-"
+		|| [set ::zosdlab::check::[dict get $r check]::family] ni $only)} continue
+	set r
+    }]
     set all {}
     foreach item $items {
 	lassign $item src runroot
-	set ctx [dict create lab $lab corners $corners src $src root $runroot have {} \
-	    opts [dict merge {corners tt mc 0 post 0} $opts]]
+	set ctx [dict create lab $lab corners $corners src $src root $runroot have {} opts $opts]
 	file mkdir $runroot
-	lappend all [dict create ctx $ctx steps [Plan $ctx [dict get $lab rows]]]
+	lappend all [dict create ctx $ctx steps [Plan $ctx $rows]]
     }
     set all [Waves $all]
     set out {}
@@ -48,11 +56,11 @@ proc ::zosdlab::check::runAll {lab items opts} {
 	set results [dict get $a results]
 	# the table's lines, row by row; the rows not built yet close the table
 	set lines {}
-	foreach r [dict get $lab rows] {
+	foreach r $rows {
 	    if {[dict get $r check] eq "-"} continue
 	    lappend lines {*}[Lines $r $steps $results]
 	}
-	lappend lines {*}[unbuilt $n [lmap r [dict get $lab rows] {if {[dict get $r check] ne "-"} continue; set r}]]
+	lappend lines {*}[unbuilt $n [lmap r $rows {if {[dict get $r check] ne "-"} continue; set r}]]
 	# a product that failed is the student's input to fix: said once, with the table;
 	# a product made otherwise than it should (a fallback) is said as a note
 	set notes {}

@@ -41,7 +41,8 @@ proc ::zosdlab::faults::edit {dir fault} {
 
 # ::zosdlab::faults::run --
 #	Arguments: the run root. Plants every fault of every built lab, checks each copy at
-#	tt (with --post for a layout-side fault) and prints one table.
+#	tt (with --post for a layout-side fault) on the rows of the family that must catch
+#	it, and prints one table.
 #	Results: the number of faults that escaped or could not be planted.
 proc ::zosdlab::faults::run {runroot} {
     set planted [dict create]
@@ -63,7 +64,7 @@ proc ::zosdlab::faults::run {runroot} {
 	    # a fault that a layout check must catch needs the layout
 	    set post [expr {$want ne "sim"}]
 	    set r [::zosdlab::check::run [dict get $l n] $src [file join $runroot $id run] \
-		[dict create corners tt post $post]]
+		[dict create corners tt post $post only [list $want]]]
 	    set got [::zosdlab::checks::caught $rows [dict get $r lines]]
 	    lappend results [list $id [dict get $l n] $want [expr {[llength $got] ? [join $got ,] : "none"}] \
 		[expr {$want in $got ? "caught" : "escaped"}]]

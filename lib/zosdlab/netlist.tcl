@@ -177,6 +177,58 @@ proc ::zosdlab::netlist::Count {body s path} {
     return $n
 }
 
+# ::zosdlab::netlist::mosfets --
+#	Arguments: a netlist (cleaned, or Magic's extraction: other lines are passed over), its
+#	top subcircuit, the instance name a bench gives it and the nodes it connects.
+#	Results: every kit MOS below the top, as lists {path d g s} with ngspice's names: the
+#	instance path (xdut.xcomp.xsw) and the nodes its drain, gate and source are on, as a
+#	deck that places the top as `INST NODES TOP` names them (lower case, a node inside a
+#	subcircuit prefixed with its instance path, ground 0). Errors when subcircuits
+#	instantiate each other in a loop.
+proc ::zosdlab::netlist::mosfets {text top inst nodes} {
+    set subs [dict create]
+    set cur ""
+    foreach {lno line} [Join [string tolower $text]] {
+	set w [regexp -all -inline {\S+} $line]
+	switch -glob -- [lindex $w 0] {
+	    .subckt {set cur [lindex $w 1]; dict set subs $cur [list [lrange $w 2 end] {}]}
+	    .ends {set cur ""}
+	    x* {
+		if {$cur eq ""} continue
+		set i [lsearch -regexp $w =]
+		if {$i < 0} {set i [llength $w]}
+		set v [dict get $subs $cur]
+		lset v 1 [linsert [lindex $v 1] end [list [lindex $w 0] [lindex $w $i-1] [lrange $w 1 $i-2]]]
+		dict set subs $cur $v
+	    }
+	}
+    }
+    set pins [lindex [dict get $subs [string tolower $top]] 0]
+    set map [dict create]
+    foreach p $pins n $nodes {dict set map $p [string tolower $n]}
+    Mosfets $subs [string tolower $top] [string tolower $inst] $map {}
+}
+
+proc ::zosdlab::netlist::Mosfets {subs s prefix map path} {
+    if {$s in $path} {return -code error "subcircuits instantiate each other in a loop: [join [concat $path $s] { -> }]"}
+    set devices [::zosdlab::kit::devices]
+    set out {}
+    foreach x [lindex [dict get $subs $s] 1] {
+	lassign $x name model nodes
+	set here [lmap n $nodes {
+	    expr {[dict exists $map $n] ? [dict get $map $n] : $n eq "0" ? 0 : "$prefix.$n"}
+	}]
+	if {[dict exists $subs $model]} {
+	    set inner [dict create]
+	    foreach p [lindex [dict get $subs $model] 0] n $here {dict set inner $p $n}
+	    lappend out {*}[Mosfets $subs $model $prefix.$name $inner [concat $path $s]]
+	} elseif {[dict exists $devices $model] && [dict get $devices $model terminals] eq "d,g,s,b"} {
+	    lappend out [list $prefix.$name {*}[lrange $here 0 2]]
+	}
+    }
+    return $out
+}
+
 # Joins continuation lines and drops comments. Results: a flat list {lineno line ...}.
 proc ::zosdlab::netlist::Join {text} {
     set out {}

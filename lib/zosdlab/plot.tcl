@@ -7,10 +7,12 @@
 #	After a check, each script runs in each tt run folder of its bench (each stage, each
 #	set of row conditions; no Monte Carlo sample), where it reads the bench's data files,
 #	and writes NAME.svg and NAME.png there (the job has its own run folder, plot-*):
-#	  gnuplot -e "cd '../BENCH RUN FOLDER'; <figures>; stage='pre'; corner='tt'; caption='...'"
+#	  gnuplot -e "cd '../BENCH RUN FOLDER'; <figures>; stage='pre'; corner='tt'; caption='...'; ref='...'"
 #	          -e "set terminal svg ...; set output 'NAME.svg'" NAME.gp
 #	          -e "set terminal pngcairo ...; set output 'NAME.png'" NAME.gp
-#	<figures> are the run's RESULT lines as gnuplot variables (settle=3.2e-08; ...). A
+#	<figures> are the run's RESULT lines as gnuplot variables (settle=3.2e-08; ...); `ref`
+#	is a folder that holds the lab's reference data (plots/*.tsv, e.g. the reference's
+#	curves a student's are drawn over), as seen from the bench's folder. A
 #	plot that fails is noted and skipped: the table, not the picture, is the verdict.
 
 namespace eval ::zosdlab::plot {
@@ -39,8 +41,14 @@ proc ::zosdlab::plot::job {plot rundir stage corner dir caption} {
     variable svg
     variable png
     # the bench's folder as seen from the plot's own: the grader's names only
+    # the lab's reference data beside its scripts (plots/*.tsv) are copied to the job's
+    # folder; `ref` names that folder as seen from the bench's
+    file mkdir $dir
+    foreach f [glob -nocomplain -directory [file dirname [dict get $plot path]] *.tsv] {
+	file copy -force $f $dir
+    }
     set vars [list "cd '[::zosdlab::checks::relative $dir $rundir]'" "stage='$stage'" "corner='$corner'" \
-	"caption='$caption'"]
+	"caption='$caption'" "ref='[::zosdlab::checks::relative $rundir $dir]'"]
     dict for {k v} [::zosdlab::check::ngspice::figures $rundir] {
 	if {[regexp {^[a-z_][a-z_0-9]*$} $k]} {lappend vars "$k=$v"}
     }

@@ -162,6 +162,15 @@ test checks-3.4 {a step without the figure: the row misses, with the kind's note
     list [dict get $l status] [string match "no toyfig from the toy check (the toy saw nothing; see *). Needs: toy.txt holds a number" [dict get $l message]]
 } -result {miss 1}
 
+test checks-3.4.1 {only a family: the rows of other families are left out of the table, the unbuilt rows too} -body {
+    set src [file join [tmpdir] src-only]
+    file mkdir $src
+    ::zosdlab::writefile [file join $src toy.txt] 1.4
+    set a [::zosdlab::check::run 42 $src [file join [tmpdir] run-only-sim] {corners tt only sim}]
+    set b [::zosdlab::check::run 42 $src [file join [tmpdir] run-only-drc] {corners tt only drc}]
+    list [lmap l [dict get $a lines] {dict get $l row}] [llength [dict get $b lines]] [llength [dict get $b steps]]
+} -result {{fig fig2} 0 0}
+
 test checks-3.5 {nothing in lib/ changed: the toy lab and its kinds plugged in from outside} -body {
     expr {[exec sh -c "cd [file join $::T(root) lib] && find . -type f | sort | xargs cksum"] eq $lib0}
 } -result 1
@@ -178,6 +187,45 @@ test checks-3.6 {an ngspice run's figures and its first error line; a figure nam
     ::zosdlab::writefile [file join $d stderr.txt] "errors are fine in a word: fatalism\n"
     list $f [::zosdlab::check::ngspice::figures $d]
 } -result {{gainerror 1.5 ron 1580 -error {Error: singular matrix:  check node cbot}} {gainerror 1.5 ron 1580}}
+
+test checks-3.7 {NOTE lines are notes: under a row that misses, after ngspice's error line} -body {
+    set d [file join [tmpdir] notes]
+    file mkdir $d
+    ::zosdlab::writefile [file join $d stdout.txt] "RESULT vstress 3.4\nNOTE vstress: worst |Vgd| of xdut.xm1\nNOTE second\nNOTEnot\n"
+    set a [::zosdlab::check::ngspice::figures $d]
+    set b [::zosdlab::check::ngspice::result {} [dict create dir $d]]
+    ::zosdlab::writefile [file join $d stderr.txt] "Error: no such vector\n"
+    list $a $b [::zosdlab::check::ngspice::result {} [dict create dir $d]]
+} -result {{vstress 3.4 -notes {{vstress: worst |Vgd| of xdut.xm1} second}} {vstress 3.4 -note {vstress: worst |Vgd| of xdut.xm1
+second}} {vstress 3.4 -note {ngspice: Error: no such vector
+vstress: worst |Vgd| of xdut.xm1
+second}}}
+
+test checks-3.8 {@STRESS@'s lines: each MOS's gs, gd and ds, nodes quoted, ground as 0, a tied pair and a repeated one left out} -body {
+    ::zosdlab::check::ngspice::Stress {{xdut.xa xdut.n#1 g 0} {xdut.xb d d s}}
+} -result {let vstress = 0
+set vworst = "no MOS device"
+let vs = vecmax(abs(v("g") - 0))
+if vs > vstress
+let vstress = vs
+set vworst = "|Vgs| of xdut.xa"
+end
+let vs = vecmax(abs(v("g") - v("xdut.n#1")))
+if vs > vstress
+let vstress = vs
+set vworst = "|Vgd| of xdut.xa"
+end
+let vs = vecmax(abs(v("xdut.n#1") - 0))
+if vs > vstress
+let vstress = vs
+set vworst = "|Vds| of xdut.xa"
+end
+let vs = vecmax(abs(v("d") - v("s")))
+if vs > vstress
+let vstress = vs
+set vworst = "|Vgs| of xdut.xb"
+end
+echo "NOTE vstress: worst $vworst"}
 
 test checks-4.0 {the faults' families: read from the kinds of the rows that missed} -body {
     set rows [::zosdlab::spec::rows [::zosdlab::spec::lab 5]]

@@ -49,4 +49,29 @@ test netlist-2.all {every case file of tests/cases/netlist has an expected messa
     expr {[lsort $listed] eq $files ? "all" : "files $files, listed $listed"}
 } -result all
 
+test netlist-5.0 {every MOS below the top with ngspice's node names: ports mapped down, inner nodes by instance path, ground 0, no capacitor} -body {
+    set text {* two levels
+.subckt top a b vss
+XC1 a m vss cell
+XM0 b a 0 vss sg13_hv_pmos w=1u l=0.4u ng=1 m=1
+.ends top
+.subckt cell in out vss
+XN1 out in n vss sg13_hv_nmos w=1u l=0.45u ng=1 m=1
+XC n vss cap_cmim w=5u l=5u m=1
+.ends cell
+}
+    ::zosdlab::netlist::mosfets $text TOP XDUT {P Q 0}
+} -result {{xdut.xc1.xn1 xdut.m p xdut.xc1.n} {xdut.xm0 q p 0}}
+
+test netlist-5.1 {an extracted netlist: one flat subcircuit, R and C lines passed over; a loop of subcircuits is an error} -body {
+    set ext {.subckt top a b
+X0 a b a#1 0 sg13_hv_nmos w=6u l=0.6u
+R1 a a#1 10
+C1 b 0 1f
+.ends
+}
+    set loop ".subckt top a\nXA a x\n.ends\n.subckt x a\nXB a top\n.ends\n"
+    list [::zosdlab::netlist::mosfets $ext top xdut {a b}] [catch {::zosdlab::netlist::mosfets $loop top xdut a} e] $e
+} -result {{{xdut.x0 a b xdut.a#1}} 1 {subcircuits instantiate each other in a loop: top -> x -> top}}
+
 cleanupTests

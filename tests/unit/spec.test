@@ -224,7 +224,7 @@ test spec-2.1 {a built lab has its reference, stub and benches; a lab not built 
 	list [dict get $l n] [expr {[dict get $l state] ne $::zosdlab::spec::notbuilt}] \
 	    [file isdirectory [file join $dir ref]] [file isdirectory [file join $dir stub]]
     }
-} -result {{1 0 0 0} {2 0 0 0} {3 0 0 0} {4 0 0 0} {5 1 1 1} {6 0 0 0} {7 0 0 0}}
+} -result {{1 1 1 1} {2 0 0 0} {3 0 0 0} {4 0 0 0} {5 1 1 1} {6 0 0 0} {7 0 0 0}}
 
 test spec-2.1.1 {every lab.tsv names title, state, top, pins, netlist; a built lab uses only built labs' tops} -body {
     set bad {}

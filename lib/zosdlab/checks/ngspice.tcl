@@ -8,11 +8,16 @@
 #	  @VDD@      supply, V: the row's `vdd` condition, else the corner's
 #	  @DUT@      the DUT netlist's file name in the run folder
 #	  @DUTLINE@  the DUT's instance: XDUT with the lab's pins as nodes, then its top
+#	  @STRESS@   control lines that set `vstress`, the largest |Vgs|, |Vgd| or |Vds| of
+#	             any MOS of the DUT over the analysis so far (netlist::mosfets), and
+#	             echo a `NOTE` line naming the device and its pair; the run folder
+#	             gets stress.tsv, the devices and nodes compared (path d g s)
 #	  @KEY@      any other condition of labs/conditions.tsv (upper case), from the row's
 #	             conditions, else the lab's `conditions` setting; a sweep from:to:step
 #	             is written "from to step"
 #	A placeholder left unfilled is an error that names the setting to add. The bench
-#	prints `RESULT name value` lines (SI units); a NAME.py beside it runs after ngspice in
+#	prints `RESULT name value` lines (SI units) and may print `NOTE text` lines, shown
+#	under a row that misses; a NAME.py beside it runs after ngspice in
 #	the same folder (numpy FFTs) and prints more.
 
 namespace eval ::zosdlab::check::ngspice {
@@ -97,24 +102,33 @@ proc ::zosdlab::check::ngspice::job {ctx step} {
 # it), not a tool failure: the rows it leaves without a figure miss.
 proc ::zosdlab::check::ngspice::result {ctx step} {
     set r [figures [dict get $step dir]]
+    set notes {}
+    if {[dict exists $r -notes]} {
+	set notes [dict get $r -notes]
+	dict unset r -notes
+    }
     if {[dict exists $r -error]} {
-	dict set r -note "ngspice: [dict get $r -error]"
+	set notes [linsert $notes 0 "ngspice: [dict get $r -error]"]
 	dict unset r -error
     }
+    if {[llength $notes]} {dict set r -note [join $notes \n]}
     return $r
 }
 
 # ::zosdlab::check::ngspice::deck --
 #	Arguments: template text, a corner dict (corners.tsv), the DUT file name, and
 #	options -seed N (Monte Carlo), -conditions DICT (spec::conditions) and -dutline
-#	TEXT. Results: the deck's text. Errors on a placeholder left unfilled.
+#	TEXT and -stress TEXT (@STRESS@'s lines). Results: the deck's text. Errors on a
+#	placeholder left unfilled.
 proc ::zosdlab::check::ngspice::deck {template corner dut args} {
-    set o [dict merge {-seed "" -conditions {} -dutline ""} $args]
+    set o [dict merge {-seed "" -conditions {} -dutline "" -stress ""} $args]
     set libs [::zosdlab::kit::libs $corner [expr {[dict get $o -seed] ne ""}]]
     if {[dict get $o -seed] ne ""} {append libs "\n.options seed=[dict get $o -seed]"}
     set map [list @LIBS@ $libs @TEMP@ [dict get $corner temp_c] @VDD@ [dict get $corner vdd_v] \
 	@DUT@ $dut]
-    if {[dict get $o -dutline] ne ""} {lappend map @DUTLINE@ [dict get $o -dutline]}
+    foreach k {dutline stress} {
+	if {[dict get $o -$k] ne ""} {lappend map @[string toupper $k]@ [dict get $o -$k]}
+    }
     # a row's conditions come first: string map takes the first match
     dict for {k v} [dict get $o -conditions] {
 	set map [linsert $map 0 @[string toupper $k]@ [join $v " "]]
@@ -145,9 +159,17 @@ proc ::zosdlab::check::ngspice::benchJob {lab bench corner dutpath rundir args} 
     }
     set src [file join [dict get $lab dir] $from $bench.spice]
     if {![file isfile $src]} {return -code error "lab [dict get $lab n] has no bench $from/$bench.spice"}
-    set text [deck [::zosdlab::readfile $src] $corner dut.spice \
-	-dutline "XDUT [dict get $lab pins] [dict get $lab top]" {*}$args]
+    set template [::zosdlab::readfile $src]
     file mkdir $rundir
+    if {[string match *@STRESS@* $template]} {
+	set mos [::zosdlab::netlist::mosfets [::zosdlab::readfile $dutpath] [dict get $lab top] \
+	    XDUT [dict get $lab pins]]
+	::zosdlab::writefile [file join $rundir stress.tsv] \
+	    "path\td\tg\ts\n[join [lmap m $mos {join $m \t}] \n]\n"
+	dict set args -stress [Stress $mos]
+    }
+    set text [deck $template $corner dut.spice \
+	-dutline "XDUT [dict get $lab pins] [dict get $lab top]" {*}$args]
     file copy -force [::zosdlab::kit::path spiceinit] $rundir
     file copy -force $dutpath [file join $rundir dut.spice]
     ::zosdlab::writefile [file join $rundir $bench.spice] $text
@@ -160,9 +182,35 @@ proc ::zosdlab::check::ngspice::benchJob {lab bench corner dutpath rundir args} 
     dict create dir $rundir cmd [list sh -c $script] env [::zosdlab::kit::env]
 }
 
+# ::zosdlab::check::ngspice::Stress --
+#	Arguments: the DUT's MOS devices (netlist::mosfets). Results: ngspice control lines
+#	that set vstress to the largest |V| between two terminals (gs, gd, ds) of one device
+#	over the analysis, and print a NOTE naming where it is (a pair of terminals on one
+#	node, or the same two nodes twice, is read once; no device at all leaves vstress 0).
+#	Nodes are quoted: Magic's names hold # and /.
+proc ::zosdlab::check::ngspice::Stress {mos} {
+    set out [list "let vstress = 0" "set vworst = \"no MOS device\""]
+    foreach m $mos {
+	lassign $m path d g s
+	set seen {}
+	foreach {pair a b} [list gs $g $s gd $g $d ds $d $s] {
+	    if {$a eq $b || [lsort [list $a $b]] in $seen} continue
+	    lappend seen [lsort [list $a $b]]
+	    lappend out "let vs = vecmax(abs([V $a] - [V $b]))" "if vs > vstress" \
+		"let vstress = vs" "set vworst = \"|V$pair| of $path\"" end
+	}
+    }
+    lappend out {echo "NOTE vstress: worst $vworst"}
+    join $out \n
+}
+
+proc ::zosdlab::check::ngspice::V {node} {
+    expr {$node eq "0" ? 0 : "v(\"$node\")"}
+}
+
 # ::zosdlab::check::ngspice::figures --
-#	Results: a dict name -> SI value from a run's RESULT lines, plus the key -error with
-#	ngspice's first error line when it reported one.
+#	Results: a dict name -> SI value from a run's RESULT lines, the key -notes with its
+#	NOTE lines when it printed any, plus the key -error with ngspice's first error line when it reported one.
 proc ::zosdlab::check::ngspice::figures {rundir} {
     set out [dict create]
     set text ""
@@ -172,6 +220,8 @@ proc ::zosdlab::check::ngspice::figures {rundir} {
     foreach line [split $text \n] {
 	if {[regexp {^RESULT\s+(\S+)\s+(\S+)\s*$} $line -> k v] && [string is double -strict $v]} {
 	    dict set out $k $v
+	} elseif {[regexp {^NOTE\s+(.*\S)\s*$} $line -> n]} {
+	    dict lappend out -notes $n
 	} elseif {![dict exists $out -error] && [regexp -nocase {^\s*(error|fatal)\y.*} $line m]} {
 	    dict set out -error [string trim $m]
 	}

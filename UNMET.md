@@ -9,22 +9,6 @@ each lab's README.md.
 
 | lab | row | kind | limit | why not yet |
 |-----|-----|------|-------|-------------|
-| 1 | ron_plain | lab | <= 3.0 kohm | lab 1's switches not built yet (issue 8) |
-| 1 | dead_plain | lab | >= 0.5 V | lab 1's switches not built yet (issue 8) |
-| 1 | thd_plain | lab | <= -76 dBc | lab 1's switches not built yet (issue 8) |
-| 1 | ron_boot | lab | <= 0.85 kohm | lab 1's switches not built yet (issue 8) |
-| 1 | flat_boot | lab | <= 15 % | lab 1's switches not built yet (issue 8) |
-| 1 | gmin15_boot | lab | >= 350 uS | lab 1's switches not built yet (issue 8) |
-| 1 | thd_boot | lab | <= -100 dBc | lab 1's switches not built yet (issue 8) |
-| 1 | ton_boot | lab | <= 6 ns | lab 1's switches not built yet (issue 8) |
-| 1 | idd_boot | lab | <= 2.0 uA | lab 1's switches not built yet (issue 8) |
-| 1 | ron_comp | lab | <= 0.75 kohm | lab 1's switches not built yet (issue 8) |
-| 1 | flat_comp | lab | <= 8 % | lab 1's switches not built yet (issue 8) |
-| 1 | gmin15_comp | lab | >= 500 uS | lab 1's switches not built yet (issue 8) |
-| 1 | thd_th | binding | <= -70 dBc | lab 1's switches not built yet (issue 8) |
-| 1 | ton_comp | lab | <= 60 ns | lab 1's switches not built yet (issue 8) |
-| 1 | idd_comp | lab | <= 10 uA | lab 1's switches not built yet (issue 8) |
-| 1 | vstress | lab | <= 3.3 V | lab 1's switches not built yet (issue 8) |
 | 2 | gain | lab | >= 75 dB | lab 2's OTA not built yet (issue 9) |
 | 2 | gain_swing | lab | >= 70 dB | lab 2's OTA not built yet (issue 9) |
 | 2 | pm | lab | >= 70 deg | lab 2's OTA not built yet (issue 9) |

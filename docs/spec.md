@@ -36,22 +36,25 @@ Stretch rows: measured and printed, gating nothing; their limits set here, once:
 
 | lab | row | kind | limit | stages | conditions | state | quantity |
 |---|---|---|---|---|---|---|---|
-| 1 | `ron_plain` | lab | <= 3.0 kohm | pre,post | - | not built | plain switch on-resistance at mid-scale input (1.35 V), gate at VDD |
-| 1 | `dead_plain` | lab | >= 0.5 V | pre,post | vdd=1.5 | not built | plain switch dead zone at VDD 1.5 V: width of the input range in 0..VDD where the on-conductance is below 40 uS |
-| 1 | `thd_plain` | lab | <= -76 dBc | pre,post | vin=1,fin=9.766,fft=256 | not built | track-and-hold THD, plain switch as S1, 1 Vpp differential, fin = fs/256, bottom-plate sampled, charge readout |
-| 1 | `ron_boot` | lab | <= 0.85 kohm | pre,post | - | not built | bootstrapped switch on-resistance at mid-scale input (1.35 V), VDD 2.7 V |
-| 1 | `flat_boot` | lab | <= 15 % | pre,post | - | not built | bootstrapped switch on-conductance flatness over the full-scale input range 0.85..1.85 V at VDD 2.7 V: 100 (1 - gmin/gmax) |
-| 1 | `gmin15_boot` | lab | >= 350 uS | pre,post | vdd=1.5 | not built | bootstrapped switch lowest on-conductance over the input range 0..VDD at VDD 1.5 V |
-| 1 | `thd_boot` | lab | <= -100 dBc | pre,post | vin=1,fin=9.766,fft=256 | not built | track-and-hold THD, bootstrapped switch as S1, 1 Vpp differential, fin = fs/256, bottom-plate sampled, charge readout |
-| 1 | `ton_boot` | lab | <= 6 ns | pre,post | - | not built | bootstrapped switch turn-on time: clock rising edge (50 %) to 90 % of the end-of-phase conductance, input at 1.85 V |
-| 1 | `idd_boot` | lab | <= 2.0 uA | pre,post | - | not built | mean supply current of the bootstrapped cell's own circuitry at fs = 2.5 MHz, input at 1.35 V |
-| 1 | `ron_comp` | lab | <= 0.75 kohm | pre,post | - | not built | body-effect-compensated switch on-resistance at mid-scale input (1.35 V), VDD 2.7 V |
-| 1 | `flat_comp` | lab | <= 8 % | pre,post | - | not built | body-effect-compensated switch on-conductance flatness over the full-scale input range 0.85..1.85 V at VDD 2.7 V: 100 (1 - gmin/gmax) |
-| 1 | `gmin15_comp` | lab | >= 500 uS | pre,post | vdd=1.5 | not built | body-effect-compensated switch lowest on-conductance over the input range 0..VDD at VDD 1.5 V |
-| 1 | `thd_th` | binding | <= -70 dBc | pre,post | vin=1,fin=9.766,fft=256 | not built | track-and-hold THD, compensated switch, 1 Vpp differential |
-| 1 | `ton_comp` | lab | <= 60 ns | pre,post | - | not built | body-effect-compensated switch turn-on time: clock rising edge (50 %) to 90 % of the end-of-phase conductance, input at 1.85 V |
-| 1 | `idd_comp` | lab | <= 10 uA | pre,post | - | not built | mean supply current of the compensated cell's own circuitry at fs = 2.5 MHz, input at 1.35 V |
-| 1 | `vstress` | lab | <= 3.3 V | pre,post | - | not built | largest |Vgs|, |Vgd| or |Vds| of any device of the three cells over every transient bench, inputs up to VDD |
+| 1 | `ron_plain` | lab | <= 3.0 kohm | pre,post | - | built | plain switch on-resistance at mid-scale input (1.35 V), gate at VDD |
+| 1 | `dead_plain` | lab | >= 0.5 V | pre,post | vdd=1.5 | built | plain switch dead zone at VDD 1.5 V: width of the input range in 0..VDD where the on-conductance is below 40 uS |
+| 1 | `thd_plain` | lab | <= -76 dBc | pre,post | vin=1,fin=9.766,fft=32 | built | track-and-hold THD, plain switch as S1, 1 Vpp differential, fin = fs/256, bottom-plate sampled, charge readout |
+| 1 | `ron_boot` | lab | <= 0.85 kohm | pre,post | - | built | bootstrapped switch on-resistance at mid-scale input (1.35 V), VDD 2.7 V |
+| 1 | `flat_boot` | lab | <= 15 % | pre,post | - | built | bootstrapped switch on-conductance flatness over the full-scale input range 0.85..1.85 V at VDD 2.7 V: 100 (1 - gmin/gmax) |
+| 1 | `gmin15_boot` | lab | >= 350 uS | pre,post | vdd=1.5 | built | bootstrapped switch lowest on-conductance over the input range 0..VDD at VDD 1.5 V |
+| 1 | `thd_boot` | lab | <= -100 dBc | pre,post | vin=1,fin=9.766,fft=32 | built | track-and-hold THD, bootstrapped switch as S1, 1 Vpp differential, fin = fs/256, bottom-plate sampled, charge readout |
+| 1 | `ton_boot` | lab | <= 6 ns | pre,post | - | built | bootstrapped switch turn-on time: clock rising edge (50 %) to 90 % of the end-of-phase conductance, input at 1.85 V |
+| 1 | `idd_boot` | lab | <= 2.0 uA | pre,post | - | built | mean supply current of the bootstrapped cell's own circuitry at fs = 2.5 MHz, input at 1.35 V |
+| 1 | `ron_comp` | lab | <= 0.75 kohm | pre,post | - | built | body-effect-compensated switch on-resistance at mid-scale input (1.35 V), VDD 2.7 V |
+| 1 | `flat_comp` | lab | <= 8 % | pre,post | - | built | body-effect-compensated switch on-conductance flatness over the full-scale input range 0.85..1.85 V at VDD 2.7 V: 100 (1 - gmin/gmax) |
+| 1 | `gmin15_comp` | lab | >= 500 uS | pre,post | vdd=1.5 | built | body-effect-compensated switch lowest on-conductance over the input range 0..VDD at VDD 1.5 V |
+| 1 | `thd_th` | binding | <= -70 dBc | pre,post | vin=1,fin=9.766,fft=32 | built | track-and-hold THD, compensated switch, 1 Vpp differential |
+| 1 | `ton_comp` | lab | <= 60 ns | pre,post | - | built | body-effect-compensated switch turn-on time: clock rising edge (50 %) to 90 % of the end-of-phase conductance, input at 1.85 V |
+| 1 | `idd_comp` | lab | <= 10 uA | pre,post | - | built | mean supply current of the compensated cell's own circuitry at fs = 2.5 MHz, input at 1.35 V |
+| 1 | `vstress` | lab | <= 3.3 V | pre,post | - | built | largest |Vgs|, |Vgd| or |Vds| of any device of the three cells over every transient bench, inputs up to VDD |
+| 1 | `drc` | lab | <= 0 count | post | - | built | KLayout DRC violations, full deck with antenna rules |
+| 1 | `lvs` | lab | <= 0 count | post | - | built | LVS errors, KLayout and netgen |
+| 1 | `ring` | lab | >= 1 count | post | - | built | closed p+ guard ring tied to vss around every MOS of the three cells |
 | 2 | `gain` | lab | >= 75 dB | pre,post | - | not built | open-loop differential DC gain at vod = 0 (clocks static in phi2) |
 | 2 | `gain_swing` | lab | >= 70 dB | pre,post | - | not built | small-signal differential gain at vod = +-1.4 V, the worse sign (docs/system.md: the output range with the gain at its limit) |
 | 2 | `pm` | lab | >= 70 deg | pre,post | cload=0.27 | not built | phase margin of the loop in the integrator's phi2 network (Tian's injection at the inputs) |

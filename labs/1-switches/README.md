@@ -239,6 +239,16 @@ its limit.
   the time step: with 0.25 ns a floating cascode node (M9c's source) took 3.7..3.8 V that it
   does not reach at 20 ps; the bench must bound the step (0.1 ns, as the decks here).
 
+- **drc**: the kit's full KLayout deck with its antenna rules, density off (a block, not a
+  finished tile). **Limit max 0**, the sign-off rule: one violation misses.
+- **lvs**: KLayout (deep) and netgen against the student's netlist, pins by name, devices by size
+  and terminals; the schematic's three subcells are compared flattened against the flat layout.
+  **Limit max 0** errors.
+- **ring**: every MOS gate of the three cells inside a closed hv p+ ring (hvsubconn) tied through
+  metal to the vss pin (lib/flow/ring_check.py); each cell has its own ring, so the substrate
+  under the bootstrapped nodes is held at vss next to every device. **Limit min 1** (1: every gate
+  inside such a ring).
+
 ## 4. Coefficients pinned by simulation
 
 `analysis/pinned.tsv` holds each figure with its deck, corner and tolerance (DC decks 2 %,
