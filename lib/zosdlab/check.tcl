@@ -231,7 +231,7 @@ proc ::zosdlab::check::Value {r step res} {
 	return [list "" "not run: [::zosdlab::table::headline [dict get $res -blocked]]" error]
     }
     if {[dict exists $res -error]} {return [list "" [dict get $res -error] error]}
-    if {[dict exists $res -empty]} {return [list "" [dict get $res -empty] miss]}
+    if {[dict exists $res -empty]} {return [list "" "[dict get $res -empty]. Needs: [dict get $r hint]" miss]}
     set note [expr {[dict exists $res -note] ? [dict get $res -note] : ""}]
     set key [dict get $r result]
     if {[dict exists $res $key]} {

@@ -7,14 +7,17 @@
 ::zosdlab::checks::layoutKind drc drc layout
 
 # The kit's script hands paths to a shell: it gets only names relative to the run
-# folder, which are the grader's own.
+# folder, which are the grader's own. --mp=1 runs the decks one after the other;
+# --density_thr=1 is the thread count of each deck (the kit's default is the CPU
+# count): with 8 threads the maximal deck ended with a segfault (exit 11, after
+# "completed") in 2 of 3 runs of lab 1's layout beside other tool runs.
 proc ::zosdlab::check::drc::job {ctx step} {
     set dir [file normalize [dict get $step dir]]
     file mkdir $dir
     dict create dir $dir \
 	cmd [list [::zosdlab::kit::python] [::zosdlab::kit::path drc] \
 	    --path=[::zosdlab::checks::relative $dir [dict get [::zosdlab::checks::have $ctx layout] gds]] \
-	    --topcell=[dict get $ctx lab top] --run_dir=. --mp=1 --no_density --antenna] \
+	    --topcell=[dict get $ctx lab top] --run_dir=. --mp=1 --density_thr=1 --no_density --antenna] \
 	env [::zosdlab::kit::env]
 }
 

@@ -1,19 +1,24 @@
-# Lab 1: switches (not built yet: hand analysis of the first milestone)
+# Lab 1: switches
 
 Three switch cells, each around the same main device SW, `sg13_hv_nmos` W/L = 6/0.6 um, the
 input switch S1 of lab 5's integrator. Students plot the on-conductance against the input at VDD
-1.5 V and 2.7 V (a gnuplot script `plots/gds.gp` once built) and see the plain switch's dead zone, the bootstrapped switch's
-body-effect slope and the compensated switch's flat line. Files: `spec.tsv` (rows), `lab.tsv`
-(settings), `analysis/` (the decks below; `analysis/long/` holds the prototype benches that take
-from 1 s to 12 min and are not pinned).
+1.5 V and 2.7 V (`plots/gds.gp`: the student's curves over the reference's) and see the plain
+switch's dead zone, the bootstrapped switch's body-effect slope and the compensated switch's
+flat line. Files: `spec.tsv` (rows), `lab.tsv` (settings), `ref/` (the reference: netlist and
+Magic layout script), `stub/` (what `zosdlab fetch 1` copies), `benches/` (the grader's
+benches), `checks/` (independent checks), `plots/`, `faults.tsv` (planted faults), `tests/`,
+`analysis/` (the decks of the hand analysis below; `analysis/long/` holds the prototype benches
+that take from 1 s to 12 min and are not pinned).
 
 ## 1. Block
 
-Top cell `switches` (to be drawn: `switches.spice`, `switches.tcl`), pins `vdd vss phi in_plain
-out_plain in_boot out_boot in_comp out_comp`: three cells `sw_plain`, `sw_boot`, `sw_comp`, each
-with pins `in out phi vdd vss`, one shared clock `phi` (high = on), one 2.7 V supply. All
-clocking and bootstrapping is inside the cells, in hv devices; the bench gives the supply, the
-clock and the inputs. No cell needs a bias current.
+Top cell `switches` (`switches.spice`, `switches.tcl`), pins `vdd_boot vdd_comp vss phi in_plain
+out_plain in_boot out_boot in_comp out_comp`: three cells `sw_plain` (pins `in out phi vss`),
+`sw_boot` and `sw_comp` (pins `in out phi vdd vss`), one shared clock `phi` (high = on), one 2.7
+V supply that reaches each drawing cell through a pin of its own (`vdd_boot`, `vdd_comp`), so
+that a bench measures each cell's own current. All clocking and bootstrapping is inside the
+cells, in hv devices; the bench gives the supply, the clock and the inputs. No cell needs a bias
+current.
 
 - **sw_plain**: SW with its gate on `phi`. Why: the lesson. At 2.7 V it stops conducting at
   1.64..1.80 V (below the top of full scale, 1.85 V); at 1.5 V it is dead above 0.62..0.79 V.
@@ -326,3 +331,108 @@ VDD: ton, idd, vstress with the time step <= 0.1 ns).
 - The prototype's logic (slow inverters with L = 2 um) is not optimised: their crowbar current
   is part of idd, their overshoot part of vstress. Layout (area, the MIM caps' bottom-plate
   parasitics on b, b1 and y, which lower k) comes with the lab's build.
+
+## 7. Benches (`benches/`; placeholders @LIBS@ @TEMP@ @VDD@ @DUT@ @DUTLINE@ @STRESS@ @VIN@ @FIN@ @FFT@)
+
+Every bench drives the whole top cell `switches` (all three cells share phi), 2.5 MHz clock:
+400 ns period, 1 ns edges, phi high 178 ns. Run times on one core at tt (ss alike), pre layout /
+on the extracted netlist:
+
+| bench | what | results | run time |
+|---|---|---|---|
+| `gsweep` | the input of every cell stepped 0..VDD in 0.1 V steps, one value a clock cycle after a warm-up cycle; the output held 10 mV above the input; g = the current averaged over 150..190 ns of the on-phase / 10 mV; 0.85, 1.35 and 1.85 V interpolated between points; reltol 1e-4, step <= 5 ns | `ron_plain ron_boot ron_comp` (ohm at 1.35 V), `flat_boot flat_comp` (% over 0.85..1.85 V), `gmin_boot gmin_comp` (S over 0..VDD), `dead_plain` (V where g_plain < 40 uS, crossings interpolated), `vdd`; writes `gsweep.txt` for the plot `gds` | 10 s (2.7 V), 6 s (1.5 V) / 21 s, 12 s |
+| `thd` + `thd.py` | two instances of `switches` (p and n side), for each cell a differential bottom-plate track-and-hold: S1 = the cell on phi1d, Cs = 1 pF cap_cmim, S2 = plain 6/0.6 to vcm on phi1; VIN Vpp differential at FIN kHz around vcm 1.35 V; the sample read as charge by an ideal integrator in phi2, as lab 5's integrator takes it; FFT samples, equivalent-time (below); numpy FFT | `thd_plain thd_boot thd_comp` (dBc), `fund_gain_*`; writes `thd_spectrum.txt` | 45 s (N = 32) / 88 s |
+| `cycle` | the inputs at 0, 1.35, 1.85 V and VDD a cycle each after a warm-up; output 10 mV above the input; step <= 0.1 ns, reltol 1e-5 (the stress peaks are fast edges: at 1e-3 vstress read 38 mV low at ssc); `@STRESS@` after the analysis | `ton_boot ton_comp` (s, phi's rising edge at 50 % to 90 % of the 1.85 V cycle's end-of-phase current), `idd_boot idd_comp` (A, mean from vdd_boot / vdd_comp over the 1.35 V cycle), `vstress` (V; a NOTE names the device and pair) | 16 s / 32 s |
+
+**Equivalent-time THD.** The THD rows are in band: fin = fs/256 = 9.766 kHz, where a continuous
+2.5 MHz clock needs 256 cycles for one input period (330 s a corner for the three pairs). A held
+sample depends only on the input while the cell tracks and at the instant S2 and S1 open, not on
+the cycles before: Cs is reset in phi2 and the bootstrap capacitors are recharged in every off
+phase. So bench thd takes N = @FFT@ samples over one input period, each in a cycle with the real
+2.5 MHz phases, the cycles 1/(N fin) apart and every clock low in between; with N = 256 the
+cycles are 400 ns apart, the continuous clock itself. The rows use fft=32 (every 8th sample of
+the continuous run). Measured with the same deck: thd_plain -85.357 / -85.359 dBc at N = 32 /
+256 (tt), -83.05 / -82.94 dBc (ssc); boot and comp at -137..-142 dBc at both N. The bench bounds
+the time step only inside the active cycles (a breakpoint every 8 ns) and lets the idle time run
+free: a looser grid raises the floor (16 ns: -126 dBc), no bound in the cycles puts thd_plain
+at -71..-82 dBc.
+
+**The conductance plot.** After a check the grader draws `plots/gds.gp` in each tt run folder
+of gsweep (pre and post, 2.7 V and 1.5 V): the student's three curves over the reference's
+(`plots/gsweep_ref_2.7.tsv`, `plots/gsweep_ref_1.5.tsv`: the reference's gsweep.txt at tt, pre
+layout; `tests/ref.test` holds them to a fresh run), the 40 uS floor and the full-scale band.
+
+## 8. Independent checks (`checks/`, run by `tests/benches.test` at tt and ss)
+
+Each figure of the benches is computed a second time by another method. `tests/benches.test`
+runs every bench and check through the grader's own code at tt and ss, in the rows' own
+conditions (thd at fft=32). It holds each figure to its check within the tolerance below, and it
+also checks that each comparison fails when the check's value is moved 1.01 x the tolerance
+away and passes at 0.99 x. Agreement is |bench - check|, relative where the tolerance is a
+percentage.
+
+| figure | check | agreement tt / ss | tolerance |
+|---|---|---|---|
+| ron_plain, ron_boot, ron_comp | `gtau.spice`: the clocked cells with each output on an ideal capacitor only. 160 ns into the 1.35 V cycle (in gsweep's 150..190 ns window) the input steps down 20 mV in 10 ps. tau is read from err = V(out) - V(in) between 15 and 5 mV: t(5 mV) - t(15 mV) = tau ln 3. Run at 2 and 4 pF: g = 2 pF / (tau4 - tau2), which removes the output node's own Cp | 0.03, 0.05, 0.17 % / 0.04, 0.06, 0.22 % | 1 % |
+| flat_boot, flat_comp | `gtau.spice` at 0.85, 1.35 and 1.85 V (one cycle each, after a warm-up cycle): 100 (1 - gmin/gmax) | 0.07, 0.16 / 0.07, 0.09 points | 0.5 points |
+| gmin15_boot, gmin15_comp | `gtau15.spice` at VDD 1.5 V, input at VDD: four 20 mV down-steps into 1 pF, one per cycle at 154, 164, 174 and 184 ns. Their mean is the midpoint rule for gsweep's 150..190 ns mean. g = (1 pF + Cp) / tau, with Cp taken from gtau at the same corner | 0.42, 0.36 % / 0.05, 0.78 % | 1.5 %, 3 % |
+| dead_plain | `gtau15.spice`: the plain cell's g at 0.6 and 0.7 V (1 pF, steps early in the phase: its gate is phi). The 40 uS crossing is interpolated between the two, as gsweep interpolates between its points; dead = VDD - crossing | 0.35 / 0.41 mV | 2 mV |
+| thd_plain | `thd_fourier.spice`: bench thd's track-and-hold and equivalent-time drive are built again for the plain cell (sw_plain on each side), at reltol 1e-5. A bench-side ideal sample-and-hold (381..386 ns of each cycle) makes a staircase of the integrator output, and ngspice `fourier` is taken over its last period. Harmonics 2..N/2 are each divided by the hold's sinc(m/N), and the Nyquist bin is halved | 0.12 / 0.27 dB | 1 dB |
+| fund_gain_plain | `thd_fourier.spice`: the fundamental / (VIN/2) | 2.7e-5 / 2.5e-5 | 1e-4 |
+| thd_plain, thd_boot, thd_comp | `thd_stair.spice`: ngspice `fourier` of bench thd's own samples. The samples drive an XSPICE filesource as staircases (the test writes `stair.txt` from `thd_samples.txt`), and the sinc and Nyquist handling are as above. This is a second FFT on identical numbers. It is the only meaningful comparison for boot and comp, whose THD is set by the rounding of the samples (below) | < 0.0005 dB / < 0.0005 dB | 0.01 dB |
+| fund_gain_boot, fund_gain_comp | `thd_stair.spice` | < 4e-6 | 1e-4 |
+| ton_boot, ton_comp | `wave.spice` runs bench cycle's circuit and analysis again, line for line (a test holds them equal), and writes `wave.raw`. `ton.tcl` reads that file in Tcl: it finds phi's rising 50 % crossing, picks the cycle whose input is 1.85 V at that edge, averages the current over 135.5..175.5 ns after the edge, and finds the first time the current, in that direction, reaches 90 % of the average | 0.002, 0.0015 % / 0.009, 0.001 % | 0.1 % (a swapped edge is 179 ns off) |
+| idd_boot, idd_comp | `idd_droop.spice`: bench cycle's drive, but each cell's supply pin hangs on an ideal 1 nF capacitor, and an ideal switch cuts it from the source at 800 ns. idd = C (V(800 ns) - V(1200 ns)) / 400 ns over the same 1.35 V cycle. The sag is < 3 mV; reltol 1e-5 (at 1e-3 the charge balance moves by 0.5 %) | 0.13, 0.19 % / 0.14, 0.17 % | 1 % |
+| vstress | `vstress.tcl`: reads `wave.raw` and ngspice's own flattened netlist (`listing expand` in `wave.spice`: every MOS instance with its d g s b nodes). It takes max \|Vgs\|, \|Vgd\|, \|Vds\| per device, point by point, in Tcl, and names the worst device and pair | 3e-6 / 1e-6 V (the bench prints 6 digits) | 0.1 mV |
+
+The test also checks the following:
+
+- The device list from ngspice's expansion is the grader's `stress.tsv` (netlist::mosfets),
+  device for device and node for node: 69 MOS devices.
+- The worst device and pair are the same in both readings: xdut.xboot.xm9b, Vgs, at tt and at
+  ss.
+- The output node's own capacitance from gtau's two capacitances lies in -5..20 fF. Measured:
+  8.6 fF for the plain cell, 0.8..7.9 fF for boot and comp, and -2.3 fF for comp at 1.85 V (the
+  noise of two taus read to ~0.1 %). At 2 pF that is under 0.5 %.
+
+Notes:
+
+- **Which terminal is the source.** The step goes *down* to the level, so that the input is the
+  source and the output a few mV above it, as gsweep has them. The first version stepped down
+  from the level instead and read g at vin - 10 mV: 3 % high for the plain cell, whose g falls
+  2 %/10 mV at 1.35 V. An up-step reads boot and comp ~2 % high, because their gate follows the
+  input, so Vgs becomes VDD + err.
+- **The fit window.** Reading the decay from 15 to 5 mV (a 20 mV step) puts the chord
+  conductance near gsweep's 10 mV. Without the warm-up cycle, comp at 0.85 V (the first cycle
+  after the operating point) read 0.4 % high.
+- **VDD 1.5 V, comp cell.** Its conductance is still rising across gsweep's window: 1.10 to
+  1.19 mS at tt and 0.52 to 0.72 mS at ss, between 150 and 190 ns. gsweep's gmin15_comp is
+  therefore the window mean (625 uS at ss), not an end-of-phase value (720 uS at 190 ns). One
+  step per cycle: several steps in one phase pump the diode node y up (MD rectifies the wiggle),
+  and the later reads come out ~0.7 % high.
+- **THD floor.** ngspice's `meas` keeps 7 significant digits. The samples that bench thd writes
+  (`meas ... find`) are therefore rounded to ~1e-7 V. A pure sine rounded that way gives
+  -142..-145 dBc at N = 32, which is where thd_boot and thd_comp sit (-140.3..-144.9 dBc). The
+  "simulator's floor" quoted above is this rounding. It sits far below the -100 dBc limit, but no
+  second simulation can agree with it to better than a few dB. The full three-cell track-and-hold
+  run again at reltol 1e-5 gave -142.1 / -142.0 dBc (boot / comp, tt). That run costs 75 s a
+  corner, so the test checks boot and comp through `thd_stair` instead.
+- **Runtime.** `tests/benches.test` takes 2 min 45 s on two cores (ZOSDLAB_JOBS=2), all of it
+  in one pool call with bench thd first. That is 310 s of tool CPU: the benches 175 s (of which
+  the md_open fault 28 s), the checks 135 s (gtau 45 s, wave 35 s, gtau15 27 s, idd_droop
+  24 s), plus ~5 s of Tcl reading `wave.raw` (~90 MB a corner: ngspice also writes the PSP
+  models' internal nodes, and `save` cannot drop them without dropping the cells' own nodes).
+
+Mutations of the benches, planted in a scratch copy at tt:
+
+| mutation | result |
+|---|---|
+| bench cycle's ton read on the rising current (`rise=1`) | 179 ns against 2.77 ns: caught |
+| ton_comp measured from phi's falling edge | 179 ns against 26.8 ns: caught |
+| idd averaged over the 0 V cycle instead of the 1.35 V one | +6.1 % (boot): caught |
+| thd.py's boot and comp columns swapped | 0.9 dB against 0.01 dB: caught |
+| gsweep reading the 1.3 V point instead of interpolating to 1.35 V | ron_plain -14 %: caught. ron_boot and ron_comp move only 0.6 % and 0.1 %, inside 1 %: only ron_plain catches it |
+
+The planted fault md_open (faults.tsv) misses one row at tt: flat_comp, 12.5 % against max 8 %.
+Nothing else misses: vstress stays 3.176 V (set by sw_boot's M9b), idd_comp falls to 1.9 uA,
+ton_comp is 38 ns and ron_comp 428 ohm.
