@@ -1,8 +1,8 @@
 # ref.test --
 #
 #	The main job: lab 5's reference through the grader at every corner, pre and post
-#	layout, must pass every gating line; the planted faults must each be caught at their
-#	stage; a check reports its progress and its tally of runs and CPU time.
+#	layout, must pass every gating line; a check reports its progress and its tally of
+#	runs and CPU time. The planted faults: tests/tool/faults.test.
 
 source [file join [file dirname [file normalize [info script]]] .. .. .. tests helpers.tcl]
 
@@ -153,51 +153,9 @@ test ref-3.0 {the same folder checked twice prints the same table, post-layout f
 	[expr {[llength [lsearch -all [lmap l [tablelines [join [lindex $::tables 0] \n]] {dict get $l stage}] post]] >= 20}]
 } -result {1 1}
 
-# the planted faults
-lassign [zosdlab -typed -env {PDK nokit} faults] ::frc ::fout ::ferr
-
-test faults-0.0 {zosdlab faults gives the table of the first milestone's grader, line for line} -body {
-    set e [slurp [file join [file dirname [file normalize [info script]]] faults.expected]]
-    expr {[string trim $::fout] eq [string trim $e] ? "same" : $::fout}
-} -result same
-
 test ref-1.6 {the other kit in the shell is named once on stderr, never in the table (ref-1.0: the runs work, on ihp-sg13g2)} -body {
     set note {note: the shell names PDK=nokit; zosdlab runs every tool with PDK=ihp-sg13g2}
-    list [llength [lsearch -all -exact [split $::err \n] $note]] [llength [lsearch -all -exact [split $::ferr \n] $note]] \
-	[regexp {nokit} $::out] [regexp {nokit} $::fout]
-} -result {1 1 0 0}
-
-test faults-1.0 {zosdlab faults catches every planted fault and exits 0} -body {
-    list $::frc [regexp {faults: (\d+) of \1 caught} $::fout]
-} -result {0 1}
-
-test faults-1.1 {each spine fault is caught at its own stage} -body {
-    lmap id {s1_quarter ci_short metal_space guard_ring} {
-	regexp -line "^$id\\s+5\\s+(\\S+)\\s+(\\S+)\\s+(\\S+)" $::fout -> want got verdict
-	list $id [expr {$want in [split $got ,]}] $verdict
-    }
-} -result {{s1_quarter 1 caught} {ci_short 1 caught} {metal_space 1 caught} {guard_ring 1 caught}}
-
-test faults-1.2 {the written spec's faults that need blocks not built yet are listed as such} -body {
-    lmap id {cascode_short tail_quarter cmfb_open wwl_via} {
-	regexp -line "^$id\\s.*not built" $::fout
-    }
-} -result {1 1 1 1}
-
-test faults-2.0 {a fault whose find text is not in the reference cannot be planted} -body {
-    set d [file join [tmpdir] plant]
-    ::zosdlab::faults::plant [file join $::T(root) labs 5-integrator ref] \
-	{id nowhere file branch.spice find {XS9 nothing} replace x} $d
-} -returnCodes error -result {fault nowhere: its find text occurs 0 times in branch.spice, not once}
-
-test faults-2.1 {the stage of a fault is read from the rows that missed} -body {
-    set rows [::zosdlab::spec::rows [::zosdlab::spec::lab 5]]
-    set l {row ron stage pre corner tt kind lab status miss}
-    set k {row drc stage post corner - kind lab status pass}
-    set u {row ota_gain stage - corner - kind binding status unmet}
-    list [::zosdlab::checks::caught $rows [list $l $k $u]] \
-	[::zosdlab::checks::caught $rows [list [dict set k status miss]]] \
-	[::zosdlab::checks::caught $rows [list $u]]
-} -result {sim drc {}}
+    list [llength [lsearch -all -exact [split $::err \n] $note]] [regexp {nokit} $::out]
+} -result {1 0}
 
 cleanupTests

@@ -125,7 +125,7 @@ phiF = 0.85 V; our body-effect coefficient gamma = 0.48 V^0.5 (`body.spice`: dVt
 uA in a 2/0.6 device; 0.45..0.53 over the corners). dVt(vin) = gamma (sqrt(0.85 + vin) -
 sqrt(0.85)) = 0.185 / 0.271 / 0.349 / 0.468 V at vin = 0.85 / 1.35 / 1.85 / 2.7 V (sim, tt).
 "Conductance" is the end-of-phase conductance (drain 10 mV above source, averaged over 150..190
-ns of the on-phase) of the clocked cell, the quantity the planned bench `gsweep` measures; 40 uS
+ns of the on-phase) of the clocked cell, the quantity bench `gsweep` measures; 40 uS
 = Cs / 25 ns is the conductance below which a 1 pF sampling capacitor no longer settles to 0.1 %
 (6.9 tau) in the 175 ns track window. Worst corner: the corner where the figure is closest to
 its limit.
@@ -145,7 +145,7 @@ its limit.
   (sim 1.64..1.80 V): the plain switch cannot sample the top of full scale (1.85 V), its
   flatness over 0.85..1.85 V is 100 % at every corner (`long/gsweep_plain_2v7`: 99.98 %), so it
   has no flatness row (it would be a constant miss).
-- **thd_plain**: bench (planned `thd`): both sides of a fully differential bottom-plate
+- **thd_plain**: bench `thd`: both sides of a fully differential bottom-plate
   track-and-hold, S1 = the cell on phi1d, Cs = 1 pF cap_cmim, S2 = plain 6/0.6 to vcm on phi1, 1
   Vpp differential (1.1..1.6 V per side), fin = fs/256 = 9.766 kHz, N = 256; the sample is the
   charge Cs gives an ideal integrator in phi2 (cbot to vcm, ctop to a virtual ground), as lab
@@ -273,8 +273,8 @@ transient decks 3..5 %, turn-on times 15 %). Decks (each under ~0.1 s, the `prot
 | `pmos_mp.spice` | MP (hv pmos 1/10) at Vsg = 2.7 V: 5.4 uA (ss 3.9, ff 7.1); at Vsg = 1.5 V: 1.0 uA; at 1.8 V (after droop): 1.8 uA |
 
 Not pinned (`analysis/long/`, quoted above): `gsweep_{plain,boot,comp}_{2v7,1v5}` (the
-conductance sweeps the planned bench `gsweep` will make: 1..31 s each) and `thd_{plain,boot,
-comp}` (the planned bench `thd`, long form: 1 to 12 min; post-process with
+conductance sweeps bench `gsweep` makes: 1..31 s each) and `thd_{plain,boot,
+comp}` (bench `thd`'s long form, a continuous clock: 1 to 12 min; post-process with
 `../5-integrator/benches/thd.py`). Their figures at every corner:
 
 | cell | flat 2.7 V (%) tt / min / max | g(1.35) tt / ss (mS) | gmin 1.5 V tt / ss (uS) | THD in band tt (dBc) |
@@ -283,11 +283,9 @@ comp}` (the planned bench `thd`, long form: 1 to 12 min; post-process with
 | boot | 11.0 / 10.1 ff / 12.2 ssc | 2.31 / 1.48 | 715 / 454 | -142.0 |
 | comp | 5.1 / 4.2 ffh / 6.4 ssc | 2.53 / 1.66 | 1171 / 625 | -140.8 |
 
-Planned benches (the lab's build): `gsweep` (input held one value a cycle, output 10 mV above
-it, end-of-phase current; VDD 2.7 V over 0.85..1.85 V and 1.5 V over 0..1.5 V; results flat,
-gmid, gmin, dead; the `gds` plot), `thd` (as above; short form N = 32 at fs/32, ~90 s for the
-compensated pair, long form N = 256 in band, ~12 min), `cycle` (input held at 1.35, 1.85 V and
-VDD: ton, idd, vstress with the time step <= 0.1 ns).
+The lab's benches grew out of these decks (section 7): `gsweep` from `gsweep_*`, `thd` from
+`thd_*` (with equivalent-time sampling in place of 256 continuous cycles), `cycle` from
+`proto_*`.
 
 ## 5. Expected margins
 

@@ -1,0 +1,5 @@
+The table `zosdlab faults` prints: every planted fault of every built lab (each lab's
+faults.tsv), checked at tt on the rows of the family that must catch it, then the written
+spec's faults that no built lab plants yet. `expected` is that table, line for line; a fault
+caught at another family, or one that escapes, changes a line. tests/tool/faults.test holds
+the command's output to it.
