@@ -137,10 +137,13 @@ lib/zosdlab/checks/ with the header's procedures, and rows that name it.
 
 The first milestone is reached: every lab has its rows as data with the hand analysis
 behind each limit (docs/spec.md sums them up; the stretch rows' limits are set there), and
-the decks that pin the analyses' coefficients run in CI. Lab 5 stands in spine form: its
-bottom-plate sampling branch goes the whole road (netlist, corners, Monte Carlo, Magic
-layout, KLayout DRC and LVS, netgen, extraction, post-layout benches, one table). The
-other labs are not built yet; their rows, and lab 5's binding rows, stand in UNMET.md.
+the decks that pin the analyses' coefficients run in CI. Lab 1 (the three switches) is
+built: reference netlist and Magic layout, benches over every corner and Monte Carlo, KLayout
+DRC and LVS, netgen, extraction, post-layout benches, the conductance plots, planted faults
+and cases just past its limits; every lab 1 row, the binding thd_th among them, holds at
+every corner before and after layout (labs/1-switches/README.md). Lab 5 stands in spine
+form: its bottom-plate sampling branch goes the whole road. The other labs are not built
+yet; their rows, and lab 5's binding rows, stand in UNMET.md.
 The first release is labs 1, 2 and 5 with the grader.
 
 Packages: everything named in the mission is served here; Tcl 8.6 and tcllib come from
