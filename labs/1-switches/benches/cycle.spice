@@ -18,7 +18,10 @@
 .param vdd=@VDD@ tper=400n
 * reltol 1e-5: the stress peaks are fast edges; with the default 1e-3 vstress came out 38 mV low
 * at ssc (3.216 V against 3.253 V with a 0.02 ns step), with 1e-5 it agrees within 1 mV
-.options reltol=1e-5
+* rshunt: 1 Tohm from every node to ground gives a floating node (a bootstrap plate, its n-well)
+* a DC path, so the operating point converges on extracted netlists too (post thd at fs failed
+* without it); it moves no figure by more than 1e-4 relative (tt, the reference)
+.options reltol=1e-5 rshunt=1e12
 
 Vvddb vdd_boot 0 dc {vdd}
 Vvddc vdd_comp 0 dc {vdd}

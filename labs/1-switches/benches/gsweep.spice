@@ -20,7 +20,10 @@
 * level after turn-on depends on the step (g(1.35) moves by 1.6 %, flat_boot by 0.9 point);
 * with 1e-4 it agrees with reltol 1e-5 and a 0.1 ns step within 0.2 % at tt (ron_boot 432.4 ohm,
 * flat_boot 11.01 %, gmin_comp at 1.5 V 1169 against 1171 uS); a 10 ns bound moves the last 0.8 %
-.options reltol=1e-4
+* rshunt: 1 Tohm from every node to ground gives a floating node (a bootstrap plate, its n-well)
+* a DC path, so the operating point converges on extracted netlists too (post thd at fs failed
+* without it); it moves no figure by more than 1e-4 relative (tt, the reference)
+.options reltol=1e-4 rshunt=1e12
 
 Vvddb vdd_boot 0 dc {vdd}
 Vvddc vdd_comp 0 dc {vdd}

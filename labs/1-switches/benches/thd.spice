@@ -25,7 +25,10 @@
 .temp @TEMP@
 .include @DUT@
 .param vdd=@VDD@ vcm=1.35 amp={@VIN@/4} fin={@FIN@*1e3} nsamp=@FFT@ tsp={1/(nsamp*fin)}
-.options reltol=1e-4
+* rshunt: 1 Tohm from every node to ground gives a floating node (a bootstrap plate, its n-well)
+* a DC path, so the operating point converges on extracted netlists too (post thd at fs failed
+* without it); it moves no figure by more than 1e-4 relative (tt, the reference)
+.options reltol=1e-4 rshunt=1e12
 
 Vvdd  vdd   0 dc {vdd}
 Vss   vss   0 dc 0

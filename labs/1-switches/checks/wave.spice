@@ -11,8 +11,8 @@
 .temp @TEMP@
 .include @DUT@
 .param vdd=@VDD@ tper=400n
-* bench cycle's tolerance, so that the run is the same run
-.options reltol=1e-5
+* bench cycle's options, so that the run is the same run
+.options reltol=1e-5 rshunt=1e12
 
 Vvddb vdd_boot 0 dc {vdd}
 Vvddc vdd_comp 0 dc {vdd}

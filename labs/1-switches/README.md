@@ -434,3 +434,67 @@ Mutations of the benches, planted in a scratch copy at tt:
 The planted fault md_open (faults.tsv) misses one row at tt: flat_comp, 12.5 % against max 8 %.
 Nothing else misses: vstress stays 3.176 V (set by sw_boot's M9b), idd_comp falls to 1.9 uA,
 ton_comp is 38 ns and ron_comp 428 ohm.
+
+## 9. Layout (`ref/switches.tcl`)
+
+All three cells are drawn flat into `switches`, each inside its own closed hv p+ guard ring
+tied to `vss`; the capacitors stand outside the rings, right of their cell.
+
+    +-----+   +------------------+          +-----------------------+ Cb1
+    |plain|   | clock pair       | spines   | clock pair (the same) | Ck
+    | SW  |   | switch pair, SW  |   Cb     | switch pair, SW       | Cb2
+    +-----+   +------------------+          +-----------------------+
+    ============ vss, phi buses (Metal4) =============
+    in_*, out_*, vdd_boot, vdd_comp pins (Metal3) at the bottom edge
+
+| block | ring (centre line, um) | with its capacitors (um) | area |
+|---|---|---|---|
+| sw_plain | 4.4 x 10.2 | - | 49 um2 (ring outer edge) |
+| sw_boot | 28.6 x 34.5 | 50.4 x 34.8 (Cb 19.2 x 19.2 plate) | 1756 um2 |
+| sw_comp | 40.8 x 37.1 | 73.9 x 48.2 (Cb2, Cb1 with Ck) | 3560 um2 |
+| switches | | 135.4 x 52.2 (bounding box) | 7060 um2 |
+
+**How a cell is built.** The script holds each cell as data (its devices as in
+`switches.spice`, in rows) and one procedure, `cell`, draws and routes any of them. Devices
+stand in pairs of rows around a routing channel: the bottom row faces up, the top row faces
+down (the kit generator's `botc 0` / `topc 0`), so every terminal leaves its device towards
+the channel, gates on Metal3, drain/source strips and n-well taps on Metal5 through a
+Via2-Via4 stack. Each net has one Metal4 track in the channel; a logic gate's nmos and pmos
+sit across one channel, so its nets stay short. Nets of two channels (the clock block's
+outputs) and nets that leave the cell get a Metal3 spine right of the rows; capacitor nets
+leave the spines on Metal5 (bottom plates) or Metal5, TopVia1 and a TopMetal1 strap (top
+plates). Up and down stubs on one metal that meet in a column are ordered by the router (the
+vertical constraint of channel routing). The main switch SW is "direct": its drain and
+source run down on 0.4 um Metal3 straps with a column of Via2 straight to the pins, so the
+wiring adds little to its on-resistance. The clock logic (20 devices) is one pair given to
+sw_boot and sw_comp by `clock_pair`. Pmos with their bulk on a bootstrap plate (t, t1, t2)
+stand in an n-well of their own with an n+ tap on that net, 1.8 um from any other well.
+
+**Rules that bit, and what the script does about them.**
+- TGO.f (ThickGateOx width 0.86): the ring's own ThickGateOx band is 0.84 um on one side;
+  `guard_ring` adds a 0.2 um p+ band inside the kit's ring.
+- M2.d / M3.d / M4.d (area 0.144 um2): stack pads are 0.4 x 0.4; strips of W = 0.5 devices
+  are lengthened away from the channel; the unused gate pad is not drawn (`botc`/`topc 0`).
+- M2.b inside the kit's hv pmos W 0.5 L 0.4 (its gate pad 0.19 um from the strips): that
+  device is generated with `viagate 0` and gets its Via1 0.5 um further out.
+- Via enclosure 0.05 on two opposite sides (V3.c1, M5.c1): every wire ends 0.145 past the
+  via centre; capacitor lines start 0.2 before the exit via.
+- NW.b1 (1.8 um between wells of different nets), NW.d1/NW.f1 (0.62 um from hv n+ Activ and
+  hv p+ ties), NW.e1 (0.62 um enclosure of the n+ tap), pSD.b (pmos pSD touch): the row
+  pitch is computed from these (`pitch`).
+- M3.b / V3.b: two stubs of one net side by side in a column are joined on the track with
+  one via.
+- TM1.b (1.64 um): Ck's and Cb1's plates stand 0.1 um apart and are joined by a Metal5 bar.
+- Integer division in Tcl (`1 / 2` is 0) placed the L = 1 and 2 um devices' terminals
+  wrong in a first version: every half width is `/ 2.0`.
+
+**Planted faults** (`faults.tsv`): `cb_short` (a Metal5 bridge from Cb's top-plate island
+onto its bottom plate) misses lvs only (10: KLayout and netgen name boot_t and boot_b as one
+net); `sw_metal_space` (the vss bus 0.205 um from the phi bus) misses drc only (M4.b 1);
+`sw_guard_ring` (sw_plain's ring deleted, its vss tap stub kept) misses ring only ("1 of 69 MOS
+gates outside every closed p+ ring"), drc and lvs stay 0.
+
+**Run times** (one core, `zosdlab check 1 DIR --post --corners tt`): Magic build 1.3 s,
+KLayout DRC with antenna 16-19 s wall (17.7 s CPU), LVS (KLayout deep + netgen) 4.5-8 s,
+ring check 0.7 s, extraction 1.5 s; 73 devices in the extracted netlist (892 lines with
+wiring R and C).
