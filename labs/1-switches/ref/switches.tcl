@@ -11,14 +11,24 @@
 #                  | clock pair: pmos   |             | clock pair: pmos       |
 #                  |   (phib, phidd,    |             |   (the same block)     | Ck
 #                  |    ten, n7) nmos   | spines      |                 nmos   |
-#      +-----+     | switch pair: TGp,  | (M3)   Cb   | switch pair: TGp, MP,  | Cb2
-#      |plain|     |   MC, MPT, M5      |             |   MC1, MC2, MPT, M5    |
-#      | SW  |     |   MBd, TG.. SW     |             |   PN.., MD, M9.. SW    |
+#      +-----+     | switch pair: MC,   | (M3)   Cb   | switch pair: TQp, TGp, | Cb2
+#      |plain|     |   MPT, M5 .. TGp   |             |  MP, MC1, MC2, MPT, M5 |
+#      | SW  |     |   SW, M9.. TG, MBd |             |  PN.., TG, MD, M9b, SW |
 #      +-----+     +--------------------+             +------------------------+
 #      ================== vss, phi buses (Metal4) =====================
 #      in, out, vdd pins (Metal3) at the bottom edge
-#      sw_plain 4.7 x 10.5, sw_boot 28.9 x 34.8 (+ Cb 19.2), sw_comp 41.1 x 37.4
-#      (+ caps 30.4 wide), the whole 135.4 x 52.2 um
+#      sw_plain 4.4 x 10.2, sw_boot 29.0 x 36.3 (+ Cb 19.2), sw_comp 45.8 x 41.3
+#      (+ caps 30.4 wide), the whole 140.8 x 52.2 um
+#
+# The switch pairs are ordered for the parasitics that matter (issue of the first layout:
+# gmin15_comp 1.4 uS, idd_boot 2.04 uA after extraction). In sw_comp the devices on the gate g
+# and on y and t2 (SW, M7, M9b, MD below; MP, MC1, MC2, MPT, M5 above) stand together at the
+# right, next to the spines and the capacitors, and the clock-driven devices at the left: g, y
+# and t2 are what MP lifts at VDD 1.5 V, and their tracks no longer run along tenb, phib or the
+# length of the channel: wiring on g 16.1 -> 12.0 fF (its 3.1 fF to tenb and 3.0 of its 3.3 fF
+# to b1 gone), on y 25.6 -> 21.7 fF (3.6 fF to vdd gone); gmin15_comp at ss 506 -> 641 uS. In
+# sw_boot the devices on ten, tenb and n7 (TG, MBd, M7, M9a) stand at the right, next to those
+# nets' spines (idd_boot at ffh 2.068 -> 2.035 uA).
 #
 # How a cell is drawn (proc cell): its devices stand in pairs of rows around a
 # routing channel. The bottom row faces up, the top row faces down (the kit
@@ -48,13 +58,14 @@
 # between wells of different nets; pSD of neighbouring pmos touch or stand 0.31
 # apart; the ring's own ThickGateOx band is below TGO.f (0.86) on one side, so
 # the ring gets a 0.2 um p+ band inside it (proc guard_ring); TopMetal1 straps
-# 1.64 wide and 1.64 apart (TM1.a, TM1.b). Track pitch 0.52 (not 0.42) and spine
-# pitch 0.7 keep the coupling between neighbouring nets low: the clock's slow
-# inverters (L 2 um) drive a few fF only.
+# 1.64 wide and 1.64 apart (TM1.a, TM1.b). Track pitch 0.72 (not 0.42) and spine
+# pitch 1.0 keep the coupling between neighbouring nets low: every clock net's fF
+# is drawn from vdd at each edge (idd_boot), and g, y and t2's from MP (gmin15_comp);
+# from 0.52 and 0.7 they took idd_boot 2.035 -> 1.987 uA at ffh.
 
 # ---- numbers -----------------------------------------------------------------
-set T(pitch)  0.52  ;# M4 track pitch: 0.20 wide + 0.32 (M4.b 0.21; less coupling)
-set T(spine)  0.70  ;# M3 spine pitch in the spine zone
+set T(pitch)  0.72  ;# M4 track pitch: 0.20 wide + 0.52 (M4.b 0.21; less coupling)
+set T(spine)  1.00  ;# M3 spine pitch in the spine zone
 set T(gate)   0.80  ;# gate via line beyond the Activ of a row's tallest device
 set T(wgap)   1.82  ;# NWell to NWell of another net (NW.b1 1.80)
 set T(nwn)    0.64  ;# NWell to hv n+ Activ (NW.d1 0.62)
@@ -538,19 +549,21 @@ proc to_top {x y xi xt} {
 
 # ---- the circuits ----------------------------------------------------------------
 # Items as in switches.spice: mos NAME n|p W L D G S WELL (drain left, source right;
-# MP's drain and source are swapped so that y comes to its right end, near the caps).
+# where a device is written with its drain and source swapped, it is so that the
+# channel's vertical constraints have no cycle, or that y comes to MP's right end;
+# LVS takes a MOS's drain and source as interchangeable).
 # The clock block of sw_boot and sw_comp, one pair: nmos below, pmos (well vdd) above.
 proc clock_pair {} {
     list {
-        {mos I1n n 1 1 phib phi vss -}      {mos I2n n 0.5 2 x2 phib vss -}
-        {mos I3n n 0.5 2 x3 x2 vss -}       {mos I4n n 1 0.45 phidd x3 vss -}
+        {mos I1n n 1 1 phib phi vss -}      {mos I2n n 0.5 1 x2 phib vss -}
+        {mos I3n n 0.5 1 x3 x2 vss -}       {mos I4n n 1 0.45 phidd x3 vss -}
         {mos NA1 n 2 0.45 tenb phi na -}    {mos NA2 n 2 0.45 na phidd vss -}
         {mos IEn n 1 0.45 ten tenb vss -}   {mos OR1 n 1 0.45 n7b phi vss -}
         {mos OR2 n 1 0.45 n7b phidd vss -}  {mos I7n n 2 0.45 n7 n7b vss -}
     } {
         {tap vdd}
-        {mos I1p p 2 1 phib phi vdd vdd}    {mos I2p p 1 2 x2 phib vdd vdd}
-        {mos I3p p 1 2 x3 x2 vdd vdd}       {mos I4p p 2 0.4 phidd x3 vdd vdd}
+        {mos I1p p 2 1 phib phi vdd vdd}    {mos I2p p 1 1 x2 phib vdd vdd}
+        {mos I3p p 1 1 x3 x2 vdd vdd}       {mos I4p p 2 0.4 phidd x3 vdd vdd}
         {mos NP1 p 1 0.4 tenb phi vdd vdd}  {mos NP2 p 1 0.4 tenb phidd vdd vdd}
         {mos IEp p 2 0.4 ten tenb vdd vdd}  {mos OP1 p 4 0.4 no phi vdd vdd}
         {mos OP2 p 4 0.4 n7b phidd no vdd}  {mos I7p p 4 0.4 n7 n7b vdd vdd}
@@ -562,29 +575,31 @@ set plain_pairs {
 }
 set boot_pairs [list {
     {
-        {mos MBd n 2 0.45 b tenb vss -}     {mos TGn n 2 0.45 in ten b -}
-        {mos M9a n 1 0.45 p n7 b -}         {mos M9b n 1 0.45 p g b -}
-        {mos M7 n 2 0.45 g vdd n7 -}        {mos SW n 6 0.6 in g out - direct}
+        {mos SW n 6 0.6 in g out - direct}  {mos M9b n 1 0.45 b g p -}
+        {mos M9a n 0.5 0.45 b n7 p -}       {mos M7 n 2 0.45 n7 vdd g -}
+        {mos TGn n 2 0.45 b ten in -}       {mos MBd n 1 0.45 vss tenb b -}
     } {
-        {mos TGp p 4 0.4 in tenb b vdd}     {tap vdd}
         {tap t}                             {mos MC p 1 0.4 vdd g t t}
-        {mos MPT p 2 0.4 t p g t}           {mos M5 p 0.5 0.4 vdd g p t}
+        {mos MPT p 2 0.4 g p t t}           {mos M5 p 2 0.4 p g vdd t}
+        {tap vdd}                           {mos TGp p 4 0.4 b tenb in vdd}
     }
 } [clock_pair]]
 set comp_pairs [list {
     {
         {mos PN1 n 1 0.45 pls phib vss -}   {mos PN2 n 1 0.45 pls phidd vss -}
         {mos M9a n 2 0.45 n9c pls vss -}    {mos M9c n 2 0.45 p vdd n9c -}
-        {mos MBd1 n 2 0.45 b1 tenb vss -}   {mos TGn n 2 0.45 in ten b1 -}
-        {mos MD n 2 0.6 y y b1 -}           {mos M9b n 1 0.45 p g y -}
-        {mos M7 n 2 0.45 g vdd n7 -}        {mos SW n 6 0.6 in g out - direct}
+        {mos TQn n 0.5 0.45 in phidd q -}   {mos MBd1 n 2 0.45 b1 tenb vss -}
+        {mos TGn n 2 0.45 in ten b1 -}      {mos MD n 2 0.6 b1 y y -}
+        {mos M9b n 1 0.45 q g p -}          {mos M7 n 1 0.45 n7 vdd g -}
+        {mos SW n 6 0.6 in g out - direct}
     } {
         {mos PP1 p 4 0.4 pno phib vdd vdd}  {mos PP2 p 4 0.4 pls phidd pno vdd}
-        {mos TGp p 4 0.4 in tenb b1 vdd}    {tap vdd}
-        {tap t1}                            {mos MC1 p 1 0.4 vdd g t1 t1}
-        {mos MP p 1 10 t1 b1 y t1}
-        {tap t2}                            {mos MC2 p 1 0.4 vdd g t2 t2}
-        {mos MPT p 2 0.4 t2 p g t2}         {mos M5 p 0.5 0.4 vdd g p t2}
+        {mos TQp p 2 0.4 in pls q vdd}       {mos TGp p 4 0.4 in tenb b1 vdd}
+        {tap vdd}
+        {tap t1}                            {mos MP p 1 10 t1 b1 y t1}
+        {mos MC1 p 1 0.4 t1 g vdd t1}
+        {tap t2}                            {mos MC2 p 0.5 0.4 vdd g t2 t2}
+        {mos MPT p 1 0.4 t2 p g t2}         {mos M5 p 0.5 0.4 vdd g p t2}
     }
 } [clock_pair]]
 

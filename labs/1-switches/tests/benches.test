@@ -41,7 +41,7 @@
 #                                      rel 1 %      [0.13 0.19 % / 0.14 0.17 %]
 #     vstress: cycle (the grader's @STRESS@ lines) vs vstress.tcl (wave.raw and ngspice's own
 #       expanded netlist, read in Tcl)  abs 0.1 mV   [3e-6 / 1e-6 V: the bench prints 6 digits];
-#       the worst device and pair the same; the device list (stress.tsv) the same, 69 MOS
+#       the worst device and pair the same; the device list (stress.tsv) the same, every MOS
 #     the output node's own capacitance from gtau's two capacitances: -5..20 fF [-2.3..8.7 fF]
 #   Each comparison also fails, as a case of its own, when fed a value just past its
 #   tolerance (1.01 x), and passes just inside it (0.99 x).
@@ -95,6 +95,10 @@ namespace eval ::bt {
 	idd_comp		idd_comp		idd_comp_droop		rel 0.01
 	vstress			vstress			vstress_wave		abs 1e-4
     }]
+    # the MOS of the reference, counted from its text (each cell is placed once): the
+    # device list the two readings of vstress must both hold
+    variable mos [llength [regexp -all -inline -line {^X\S+\s.*\ssg13_hv_[np]mos\s} \
+        [::zosdlab::readfile [file join [dict get [::zosdlab::spec::lab 1] dir] ref switches.spice]]]]
 }
 set ::zosdlab::err [open [file join [tmpdir] progress.txt] w]
 
@@ -485,7 +489,7 @@ foreach corner $::bt::corners {
 	set g [lsort [::bt::Tsv [file join [dict get $::bt::dirs($corner) cycle] stress.tsv]]]
 	set w [lsort [lmap l [::bt::Tsv [file join [dict get $::bt::dirs($corner) vstress.tcl] vstress_wave.tsv]] {lrange $l 0 3}]]
 	list [llength $g] [expr {$g eq $w}]
-    } -result {69 1}
+    } -result [list $::bt::mos 1]
 
     test spec-$corner "the reference meets every simulated row of spec.tsv at $corner" -body {
 	set f [::bt::Figures $corner]

@@ -59,12 +59,19 @@ test ref-1.4 {the other kit in the shell is named once on stderr, never in the t
 set ::plots [lmap {m f} [regexp -all -inline -line {^plot: (\S+/gds\.svg)} $::out] {set f}]
 
 test ref-2.0 {four conductance plots (pre, post; 2.7 V, 1.5 V), SVG and PNG, each with the reference's curves} -body {
-    lmap f [lsort $::plots] {
+    lsort -index 0 [lmap f $::plots {
 	set svg [slurp $f]
 	list [file tail [file dirname $f]] [file exists [file rootname $f].png] \
 	    [regexp {id="gnuplot_plot_6"} $svg] [regexp {>reference<} $svg]
-    }
+    }]
 } -result {{post-gsweep-tt 1 1 1} {post-gsweep-tt-vdd1.5 1 1 1} {pre-gsweep-tt 1 1 1} {pre-gsweep-tt-vdd1.5 1 1 1}}
+
+test ref-2.0.1 {the spectrum plots of bench thd, pre and post, each with the three cells' THD in its key} -body {
+    lsort [lmap {m f} [regexp -all -inline -line {^plot: (\S+/thd\.svg)} $::out] {
+	list [string range [file tail [file dirname $f]] 0 7] [file exists [file rootname $f].png] \
+	    [regexp -all {(plain|bootstrapped|compensated), THD -\d+\.\d dBc} [slurp $f]]
+    }]
+} -result {{post-thd 1 3} {pre-thd- 1 3}}
 
 # The committed reference curves (plots/gsweep_ref_<vdd>.tsv) against this run's pre-layout
 # gsweep.txt at tt: the same points, each conductance within 1 % or 2 uS.
@@ -77,7 +84,7 @@ proc curveDiff {ref new} {
 	}]
     }
     lassign $rows a b
-    if {[llength $a] != [llength $b]} {return "[llength $b] points, committed [llength $a]"}
+    if {[llength $a] != [llength $b]} {return [list "[llength $b] points, committed [llength $a]"]}
     set bad {}
     foreach x $a y $b {
 	foreach u $x v $y k {vin plain boot comp} {
