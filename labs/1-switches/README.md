@@ -70,44 +70,59 @@ circuit we call "the body-effect-compensated switch" from here on; the diode dev
 
 ### Clocking inside the cells (from `phi` only)
 
-phib = not phi; phidd = phi delayed ~2 ns (two slow inverters, L = 2 um, and a buffer); ten =
-phi and phidd (the transmission gate opens late, closes first); n7 = phi or phidd (up first,
-down last: M7's source and the gate of M9a); sw_comp adds pls = phi and not phidd (a ~2 ns start
-pulse). Turn-on: n7 up, M9a (boot) or the pulse (comp) pulls MPT's gate low, MPT connects the
-charged top plate to g (g -> ~VDD), then ten puts the bottom plate on the input and g rides up.
-Turn-off: ten down, the bottom plate goes to ground and takes g down by vin, then n7 falls and
-M7 pulls g from ~VDD to ground.
+phib = not phi; phidd = phi delayed ~1 ns (0.6..1.4 ns over the corners: two slow inverters, L =
+1 um, and a buffer); ten = phi and phidd (the transmission gate opens late, closes first); n7 =
+phi or phidd (up first, down last: M7's source and the gate of M9a); sw_comp adds pls = phi and
+not phidd (a ~1 ns start pulse). Turn-on: n7 up, M9a (boot) or the pulse (comp) pulls MPT's gate
+low, MPT connects the charged top plate to g (g -> ~VDD), then ten puts the bottom plate on the
+input and g rides up. Turn-off: ten down, the bottom plate goes to ground and takes g down by
+vin, then n7 falls and M7 pulls g from ~VDD to ground.
+
+**MPT's gate in sw_comp, after layout.** In the milestone's prototype M9b held MPT's gate p on
+y (as M9b holds it on b in sw_boot). The start pulse then pulled y, Cb2's bottom plate, from VR
+to ~0.1 V at every turn-on, and MP (~1 uA at VDD 1.5 V) had to lift y back before it could add
+dVt. Before layout that fit in the phase; after layout (~25 fF more on y, g and t2) it did not:
+gmin15_comp fell to 1.4 uS at tt and MP saw t1 - y = 3.50 V at turn-on (vstress). Now M9b holds
+p on a node q that two small devices tie to the input (TQn, gate phidd; TQp, gate pls), never
+during the start pulse (so the pulse has no path from the input to ground) and always while b1
+falls at turn-off (so p follows the input down and MPT's |Vgs| stays within SW's own). y keeps
+its charge: after layout gmin15_comp is 631 uS at ss, vstress 3.03 V. Rejected on the way (post
+layout, ss): M9b weakened but still on y (139 uS), p on b1 (MPT at 3.59 V at turn-off), p
+straight on the input (370-420 fC a cycle drawn from the input during the pulse).
 
 ## 2. First sizing
 
 Prototype netlists: inside `analysis/proto_boot.spice` and `analysis/proto_comp.spice`
-(self-contained). Logic in both cells: INV 1/1 n + 2/1 p; two slow inverters 0.5/2 n + 1/2 p;
-INV 1/0.45 + 2/0.4 -> phidd; NAND2 (2/0.45 n, 1/0.4 p) + INV -> ten, tenb; NOR2 (1/0.45 n, 4/0.4
-p) + INV 2/0.45 + 4/0.4 -> n7 (20 devices). W/L in um, ng = 1, m = 1.
+(self-contained). The reference (`ref/switches.spice`) is the prototype with the changes the
+layout asked for (column "reference", each with its reason in the netlist's comments; section 10
+has the figures). Logic in both cells: INV 1/1 n + 2/1 p; two slow inverters 0.5/1 n + 1/1 p
+(prototype L = 2); INV 1/0.45 + 2/0.4 -> phidd; NAND2 (2/0.45 n, 1/0.4 p) + INV -> ten, tenb;
+NOR2 (1/0.45 n, 4/0.4 p) + INV 2/0.45 + 4/0.4 -> n7 (20 devices). W/L in um, ng = 1, m = 1.
 
-| cell | device | type | W/L | role |
-|---|---|---|---|---|
-| all | SW | hv nmos | 6/0.6 | the switch, in -> out, body vss |
-| boot | Cb | cap_cmim | 18 x 18 (0.49 pF) | bootstrap capacitor t - b |
-| boot | MC | hv pmos, well t | 1/0.4 | charges t to VDD while g is low |
-| boot | MBd | hv nmos | 2/0.45 | b to ground, gate tenb (first at turn-off) |
-| boot | TG | hv nmos + pmos | 2/0.45 + 4/0.4 | b to the input while on (ten, tenb; pmos well VDD) |
-| boot | MPT | hv pmos, well t | 2/0.4 | t to g while on, gate p |
-| boot | M5 | hv pmos, well t | 0.5/0.4 | p up to VDD when g falls (MPT off) |
-| boot | M9a, M9b | hv nmos | 1/0.45 each | p to b: gate n7 (start), gate g (keeps p = b when b > VDD - Vt) |
-| boot | M7 | hv nmos | 2/0.45 | g to n7, gate VDD |
-| comp | Cb1 | cap_cmim | 25.8 x 25.8 (1.0 pF) | floating supply t1 - b1 for MD's current |
-| comp | MC1 | hv pmos, well t1 | 1/0.4 | charges t1 to VDD while g is low |
-| comp | MBd1, TG | as boot | 2/0.45; 2/0.45 + 4/0.4 | b1 to ground off, to the input on |
-| comp | MP | hv pmos, well t1 | 1/10 | MD's current, Vsg = Cb1's voltage: ~5 uA at tt |
-| comp | MD | hv nmos | 2/0.6 | the seed's diode: gate = drain = y, source b1, body vss |
-| comp | Ck | cap_cmim | 7 x 7 (75 fF) | y follows b1 at turn-on (MP's Vds < 3.3 V) |
-| comp | Cb2 | cap_cmim | 18 x 18 (0.49 pF) | level shift t2 - y, charged to VDD - VR |
-| comp | MC2, MPT, M5 | hv pmos, well t2 | 1/0.4, 2/0.4, 0.5/0.4 | as boot, on t2 |
-| comp | M9b | hv nmos | 1/0.45 | p to y, gate g |
-| comp | M9c, M9a | hv nmos | 2/0.45 each | start pulse: p to ground through M9c (gate VDD, a cascode: p reaches 3.8 V) and M9a (gate pls) |
-| comp | pulse NOR | hv nmos + pmos | 1/0.45, 4/0.4 | pls = phi and not phidd |
-| comp | M7 | hv nmos | 2/0.45 | g to n7, gate VDD |
+| cell | device | type | W/L (prototype) | reference | role |
+|---|---|---|---|---|---|
+| all | SW | hv nmos | 6/0.6 | | the switch, in -> out, body vss |
+| boot | Cb | cap_cmim | 18 x 18 (0.49 pF) | | bootstrap capacitor t - b |
+| boot | MC | hv pmos, well t | 1/0.4 | | charges t to VDD while g is low |
+| boot | MBd | hv nmos | 2/0.45 | 1/0.45 | b to ground, gate tenb (first at turn-off); slower, so that g and p follow b down (M9b's Vgs at ssc 3.25 -> 3.12 V) |
+| boot | TG | hv nmos + pmos | 2/0.45 + 4/0.4 | | b to the input while on (ten, tenb; pmos well VDD) |
+| boot | MPT | hv pmos, well t | 2/0.4 | | t to g while on, gate p |
+| boot | M5 | hv pmos, well t | 0.5/0.4 | 2/0.4 | p up to VDD when g falls (MPT off before M7 drains t) |
+| boot | M9a, M9b | hv nmos | 1/0.45 each | M9a 0.5/0.45 | p to b: gate n7 (start), gate g (keeps p = b when b > VDD - Vt) |
+| boot | M7 | hv nmos | 2/0.45 | | g to n7, gate VDD |
+| comp | Cb1 | cap_cmim | 25.8 x 25.8 (1.0 pF) | | floating supply t1 - b1 for MD's current |
+| comp | MC1 | hv pmos, well t1 | 1/0.4 | | charges t1 to VDD while g is low |
+| comp | MBd1, TG | as boot | 2/0.45; 2/0.45 + 4/0.4 | | b1 to ground off, to the input on |
+| comp | MP | hv pmos, well t1 | 1/10 | | MD's current, Vsg = Cb1's voltage: ~5 uA at tt |
+| comp | MD | hv nmos | 2/0.6 | | the seed's diode: gate = drain = y, source b1, body vss |
+| comp | Ck | cap_cmim | 7 x 7 (75 fF) | | y follows b1 at turn-on (MP's Vds < 3.3 V) |
+| comp | Cb2 | cap_cmim | 18 x 18 (0.49 pF) | | level shift t2 - y, charged to VDD - VR |
+| comp | MC2, MPT, M5 | hv pmos, well t2 | 1/0.4, 2/0.4, 0.5/0.4 | MC2 0.5/0.4, MPT 1/0.4 | as boot, on t2; smaller: less load on g and t2, which MP lifts with y |
+| comp | M9b | hv nmos | 1/0.45 | | p to y, gate g (reference: p to q) |
+| comp | TQn, TQp | hv nmos + pmos | - | 0.5/0.45 + 2/0.4 | q to the input: gates phidd and pls (section 1, "MPT's gate in sw_comp") |
+| comp | M9c, M9a | hv nmos | 2/0.45 each | | start pulse: p to ground through M9c (gate VDD, a cascode: p reaches 3.8 V) and M9a (gate pls) |
+| comp | pulse NOR | hv nmos + pmos | 1/0.45, 4/0.4 | | pls = phi and not phidd |
+| comp | M7 | hv nmos | 2/0.45 | 1/0.45 | g to n7, gate VDD |
 
 Why these sizes: Cb, Cb2 ~ 25 x the gate load (SW's 17 fF of W L Cox plus ~10 fF of junctions),
 so charge sharing costs ~4 % of VDD; MD at SW's length so that its threshold tracks SW's (dVt is
@@ -116,7 +131,7 @@ hardly depends on its Vds; Cb1 so that MP's current (3.9..7.1 uA for 180 ns) dro
 V and MP stays saturated; Ck = 75 fF is the trade found in the prototype: 10 x 10 um keeps MP at
 3.0 V but slows the lift of y at VDD 1.5 V (g at 1.5 V falls to 0.78 mS at tt, 0.40 mS at ss), 7
 x 7 um gives 1.17 / 0.63 mS with MP at 3.18 V worst. Area: MIM ~1040 um2 (comp), ~320 um2
-(boot), plus ~45 and ~31 hv devices.
+(boot), plus 40 and 30 hv MOS (the reference; the prototype's comp had 38).
 
 ## 3. Hand analysis and limits
 
@@ -431,9 +446,9 @@ Mutations of the benches, planted in a scratch copy at tt:
 | thd.py's boot and comp columns swapped | 0.9 dB against 0.01 dB: caught |
 | gsweep reading the 1.3 V point instead of interpolating to 1.35 V | ron_plain -14 %: caught. ron_boot and ron_comp move only 0.6 % and 0.1 %, inside 1 %: only ron_plain catches it |
 
-The planted fault md_open (faults.tsv) misses one row at tt: flat_comp, 12.5 % against max 8 %.
-Nothing else misses: vstress stays 3.176 V (set by sw_boot's M9b), idd_comp falls to 1.9 uA,
-ton_comp is 38 ns and ron_comp 428 ohm.
+The planted fault md_open (faults.tsv) misses one row at tt: flat_comp, 11.6 % against max 8 %.
+Nothing else misses: vstress stays 3.081 V (set by sw_boot), idd_comp falls to 1.1 uA, ton_comp
+is 11.5 ns and ron_comp 439 ohm (the reference as of section 2).
 
 ## 9. Layout (`ref/switches.tcl`)
 
@@ -447,12 +462,17 @@ tied to `vss`; the capacitors stand outside the rings, right of their cell.
     ============ vss, phi buses (Metal4) =============
     in_*, out_*, vdd_boot, vdd_comp pins (Metal3) at the bottom edge
 
-| block | ring (centre line, um) | with its capacitors (um) | area |
-|---|---|---|---|
-| sw_plain | 4.4 x 10.2 | - | 49 um2 (ring outer edge) |
-| sw_boot | 28.6 x 34.5 | 50.4 x 34.8 (Cb 19.2 x 19.2 plate) | 1756 um2 |
-| sw_comp | 40.8 x 37.1 | 73.9 x 48.2 (Cb2, Cb1 with Ck) | 3560 um2 |
-| switches | | 135.4 x 52.2 (bounding box) | 7060 um2 |
+| block | area |
+|---|---|
+| switches (bounding box, KLayout) | 140.8 x 52.2 um = 7343 um2 |
+
+The first layout (135.4 x 52.2 um, 7060 um2) had a 0.52 um track pitch and the devices of g, y
+and t2 spread over sw_comp's rows; after layout gmin15_comp, vstress, idd_boot and ton_comp
+missed (section 10). The reference's rows are reordered so that the devices on g, y and t2 sit
+together next to the spines and capacitors (g's wiring 16.1 -> 12.0 fF, y's 25.6 -> 21.7 fF,
+their coupling to tenb, b1 and vdd gone), and the track pitch is 0.72 um, the spine pitch 1.0 um
+(less coupling between the clock nets: idd_boot at ffh 2.035 -> 1.987 uA, before the circuit's
+own changes).
 
 **How a cell is built.** The script holds each cell as data (its devices as in
 `switches.spice`, in rows) and one procedure, `cell`, draws and routes any of them. Devices
@@ -491,10 +511,72 @@ stand in an n-well of their own with an n+ tap on that net, 1.8 um from any othe
 **Planted faults** (`faults.tsv`): `cb_short` (a Metal5 bridge from Cb's top-plate island
 onto its bottom plate) misses lvs only (10: KLayout and netgen name boot_t and boot_b as one
 net); `sw_metal_space` (the vss bus 0.205 um from the phi bus) misses drc only (M4.b 1);
-`sw_guard_ring` (sw_plain's ring deleted, its vss tap stub kept) misses ring only ("1 of 69 MOS
+`sw_guard_ring` (sw_plain's ring deleted, its vss tap stub kept) misses ring only ("1 of 71 MOS
 gates outside every closed p+ ring"), drc and lvs stay 0.
 
 **Run times** (one core, `zosdlab check 1 DIR --post --corners tt`): Magic build 1.3 s,
 KLayout DRC with antenna 16-19 s wall (17.7 s CPU), LVS (KLayout deep + netgen) 4.5-8 s,
-ring check 0.7 s, extraction 1.5 s; 73 devices in the extracted netlist (892 lines with
+ring check 0.7 s, extraction 1.5 s; 75 devices in the extracted netlist (912 lines with
 wiring R and C).
+
+## 10. Measured: the reference through the grader (`zosdlab ref 1`)
+
+Every corner, pre and post layout (Magic extraction with wiring R and C, 912 lines, 75
+devices): 227 of 227 lines pass (`datasheet.md`, written by `make datasheet LAB=1`; 264 s of
+wall time on 8 cores, 1747 s of tool CPU time). Each row at tt / its worst corner:
+
+| row | limit | pre: tt / worst | post: tt / worst | margin (worst line) |
+|---|---|---|---|---|
+| ron_plain | <= 3.0 kohm | 1.604 / 2.543 (ss) | 1.612 / 2.551 (ss) | 0.449 kohm (15 %) |
+| dead_plain | >= 0.5 V | 0.808 / 0.714 (ffh) | 0.808 / 0.714 (ffh) | 0.214 V |
+| thd_plain | <= -76 dBc | -85.4 / -83.1 (ssc) | -86.5 / -83.4 (ssc) | 7.1 dB |
+| ron_boot | <= 0.85 kohm | 0.434 / 0.677 (ss) | 0.450 / 0.697 (ss) | 0.153 kohm (18 %) |
+| flat_boot | <= 15 % | 11.1 / 12.3 (ssc) | 12.1 / 13.1 (ssc) | 1.9 points |
+| gmin15_boot | >= 350 uS | 707 / 449 (ss) | 633 / 407 (ss) | 57 uS (16 %) |
+| thd_boot | <= -100 dBc | -142.0 / -139.3 (ssc) | -143.4 / -138.6 (sf) | 38.6 dB |
+| ton_boot | <= 6 ns | 1.55 / 2.18 (ss) | 2.48 / 3.48 (ss) | 2.5 ns |
+| idd_boot | <= 2.0 uA | 1.01 / 1.13 (ffh) | 1.71 / 1.85 (ffh) | 0.15 uA (7.5 %) |
+| ron_comp | <= 0.75 kohm | 0.400 / 0.612 (ss) | 0.416 / 0.632 (ss) | 0.119 kohm (16 %) |
+| flat_comp | <= 8 % | 5.06 / 6.43 (ssc) | 5.87 / 7.02 (ssc) | 0.98 points |
+| gmin15_comp | >= 500 uS | 1162 / 764 (ss) | 1060 / 631 (ss) | 131 uS (26 %) |
+| thd_th (binding) | <= -70 dBc | -140.8 / -139.9 (ssc) | -141.5 / -138.3 (ssc) | 68.3 dB |
+| ton_comp | <= 60 ns | 12.5 / 18.3 (ss) | 22.3 / 32.7 (ss) | 27.3 ns |
+| idd_comp | <= 10 uA | 5.66 / 6.92 (ff) | 6.79 / 8.04 (ff) | 1.96 uA (20 %) |
+| vstress | <= 3.3 V | 3.080 / 3.128 (ssc) | 3.025 / 3.031 (sf) | 0.172 V (pre ssc: sw_boot's M9b, Vgs at turn-off) |
+| drc, lvs, ring | 0, 0, 1 | | 0, 0 (both tools), 1 (71 gates) | |
+
+Against the milestone's expectations (section 5): the prototype's figures hold before layout
+within a few % where the circuit did not change; ton is shorter (phidd ~1 ns, was ~2.5 ns);
+vstress reads higher than the prototype decks said (3.13 V at ssc against 3.16..3.18 V quoted
+at reltol 1e-3, which reads ~38 mV low: bench cycle runs at reltol 1e-5). What layout costs:
+the wiring's capacitance on the clock nets and on the bootstrapped nodes: idd_boot +70 % (the
+tightest row after layout, 7.5 %), ton x 1.6..1.8, flatness +0.6..0.9 points, ron +2..4 %
+(30..40 ohm of wiring R and C on the gate). sw_comp's rows needed the changes of section 2 to
+survive it (section 1, "MPT's gate in sw_comp"); the first layout with the prototype's circuit
+gave gmin15_comp 1.4 uS at tt, vstress 3.50 V, ton_comp 79 ns at ss and idd_boot 2.04 uA.
+
+The seed's claim of ~20 dB better THD for the compensated switch than for the bootstrapped one
+is not seen here, as section 3 (thd_th) expected: both sit at the floor of the readout (about
+-140 dBc) in band with a charge readout, 60 dB inside the binding -70 dBc.
+
+## 11. Faults and cases
+
+Planted faults (`faults.tsv`; `zosdlab faults`, tests/tool/faults.test), each caught by its own
+family and no other:
+
+| fault | edit | caught by |
+|---|---|---|
+| md_open | MD's source left open | sim: flat_comp 11.6 % against max 8 % at tt (the compensated switch falls back to a bootstrapped one) |
+| cb_short | a Metal5 bridge from Cb's top-plate island onto its bottom plate | lvs: boot_t and boot_b one net (KLayout and netgen) |
+| sw_metal_space | the vss bus 0.205 um from the phi bus | drc: M4.b, 1 |
+| sw_guard_ring | sw_plain's ring deleted, its vss stub kept | ring: 1 of 71 gates outside every closed ring; drc and lvs stay clean |
+
+Cases just past the limits: `tests/limits.tsv` (score boundaries of every row, each side),
+`tests/cases/sim/` (real netlists just inside and just past seven limits, and the seed's
+compensated switch taken literally, which misses vstress at 3.71 V: `tests/cases.test`), the
+faults above for DRC, LVS and the ring (the reference is the at-limit case: 0, 0, 1).
+
+Tests: `tests/benches.test` (each figure against its independent check at tt and ss, the
+reference against spec.tsv there, md_open), `tests/cases.test`, `tests/ref.test` (the reference
+through `zosdlab check` as a teacher types it at tt and ssc, pre and post layout, with two
+Monte Carlo samples; the plots; the committed reference curves; the fetched stub's misses).
