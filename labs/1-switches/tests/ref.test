@@ -69,7 +69,7 @@ test ref-2.0 {four conductance plots (pre, post; 2.7 V, 1.5 V), SVG and PNG, eac
 test ref-2.0.1 {the spectrum plots of bench thd, pre and post, each with the three cells' THD in its key} -body {
     lsort [lmap {m f} [regexp -all -inline -line {^plot: (\S+/thd\.svg)} $::out] {
 	list [string range [file tail [file dirname $f]] 0 7] [file exists [file rootname $f].png] \
-	    [regexp -all {(plain|bootstrapped|compensated), THD -\d+\.\d dBc} [slurp $f]]
+	    [llength [lsort -unique [regexp -all -inline {(?:plain|bootstrapped|compensated), THD -\d+\.\d dBc} [slurp $f]]]]
     }]
 } -result {{post-thd 1 3} {pre-thd- 1 3}}
 

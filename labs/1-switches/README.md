@@ -555,6 +555,13 @@ tightest row after layout, 7.5 %), ton x 1.6..1.8, flatness +0.6..0.9 points, ro
 survive it (section 1, "MPT's gate in sw_comp"); the first layout with the prototype's circuit
 gave gmin15_comp 1.4 uS at tt, vstress 3.50 V, ton_comp 79 ns at ss and idd_boot 2.04 uA.
 
+Monte Carlo (`zosdlab check 1 DIR --corners tt --mc 30`, the _mismatch sections, seeds 1001..1030,
+pre layout): every row holds in all 30 samples. Worst / mean / sigma: thd_th -130.5 / -139.3 /
+3.3 dBc (mismatch between the p and n cells lets HD2 through, still 60 dB inside -70 dBc),
+thd_boot -133.5 / -139.0 / 2.3 dBc, thd_plain -85.15 / -85.35 / 0.12 dBc, ron_plain 1.643 /
+1.610 / 0.023 kohm, flat_comp 5.11 / 5.06 / 0.03 %, vstress 3.087 / 3.080 / 0.003 V, idd_comp
+5.68 / 5.66 / 0.013 uA (2265 s of tool CPU time, 492 s on 6 workers).
+
 The seed's claim of ~20 dB better THD for the compensated switch than for the bootstrapped one
 is not seen here, as section 3 (thd_th) expected: both sit at the floor of the readout (about
 -140 dBc) in band with a charge readout, 60 dB inside the binding -70 dBc.
