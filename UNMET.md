@@ -37,7 +37,7 @@ each lab's README.md.
 | 5 | ota_pm | binding | >= 60 deg | needs the OTA in the integrator's feedback (issues 9, 11) |
 | 5 | int_settle | binding | <= 150 ns | needs the OTA and the integrating capacitor (issue 11) |
 | 5 | i_ota | binding | <= 80 uA | needs the OTA and its CMFB (issue 9) |
-| 5 | thd_th | binding | <= -70 dBc | needs the body-effect-compensated switch (lab 1, issue 8) |
+| 5 | thd_th | binding | <= -70 dBc | lab 1's compensated switch is built and meets it alone (-138.3 dBc worst, issue 8); lab 5 measures it again in its whole integrator (issue 11) |
 | 5 | sndr_peak | binding | >= 80 dB | needs the behavioural loop fed by the extracted OTA (lab 6) |
 | 5 | area | stretch | <= 28000 um2 | the whole integrator is not laid out yet (issue 11) |
 | 6 | sqnr_peak | lab | >= 110 dB | lab 6's modulator and behavioural loop not built yet |
