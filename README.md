@@ -44,9 +44,10 @@ CPU time. Runs go to `DIR/.zosdlab/<time>-<pid>/` (for `ref` and `faults`, to `r
 for a folder whose path holds a space, a quote or `$`, to `runs/checks/`): one folder a
 run, nothing of the student's is written, the last 3 runs are kept (`--keep`). Ctrl-C
 ends the whole run, every tool with it. Below the table, `plot:` lines name the pictures
-gnuplot drew (SVG and PNG) from the tt runs, one a script of the lab's `plots/` (lab 5:
-the settling of bench step, the spectrum of bench thd). A refusal or an input error
-follows the table of what did run.
+gnuplot drew (SVG and PNG) from the tt runs, one a script of the lab's `plots/` (lab 1: the
+conductance against the input over the reference's at 2.7 V and 1.5 V, and the spectrum of the
+held samples; lab 5: the settling of bench step, the spectrum of bench thd). A refusal or
+an input error follows the table of what did run.
 
 Each table opens with a summary, one line a row at its worst line with its margin, then
 every line. Every gating row weighs the same: its score is shared among its lines (a row
