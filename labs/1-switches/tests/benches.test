@@ -2,14 +2,14 @@
 #
 #   Lab 1: each figure of the benches against an independent method, at tt and ss of
 #   labs/corners.tsv, in the rows' own conditions (spec.tsv: thd at fft=32). Then the
-#   reference against labs/1-switches/spec.tsv's limits at those corners, and the planted
-#   fault md_open of faults.tsv, which must miss at least one simulated row at tt.
+#   reference against labs/1-switches/spec.tsv's limits at those corners (the planted fault
+#   md_open is tests/tool/faults.test's, with every lab's faults).
 #
 #   Everything runs through the grader's own code: ::zosdlab::check::ngspice::benchJob fills
 #   the templates (benches/, and checks/ with -from checks), ::zosdlab::pool::run runs every
-#   bench and check of both corners and of the fault in one call (the longest first),
+#   bench and check of both corners in one call (the longest first),
 #   ::zosdlab::check::ngspice::figures reads the RESULT lines, ::zosdlab::spec::toUnit and
-#   ::zosdlab::spec::verdict judge the rows, and ::zosdlab::faults::plant plants the fault.
+#   ::zosdlab::spec::verdict judge the rows.
 #   checks/vstress.tcl and checks/ton.tcl are run by tclsh on check wave's waveforms, their
 #   output kept in run folders of their own; check thd_stair runs on bench thd's samples.
 #
@@ -49,9 +49,9 @@
 #   Needs ngspice (with XSPICE), python3 with numpy, the kit under $PDK_ROOT. Nothing is
 #   skipped: a missing tool or kit fails the tests. Run folders go to runs/tests/benches-<pid>/
 #   and are removed at the end unless ZOSDLAB_KEEP is set; the pool's progress goes to
-#   progress.txt there. 2 min 45 s on two cores (ZOSDLAB_JOBS=2): 310 s of tool CPU, the benches
-#   175 s (thd 81 s, cycle 34 s, the fault 28 s), the checks 135 s (gtau 45 s, wave 35 s, gtau15
-#   27 s, idd_droop 24 s), plus 5 s of Tcl reading wave.raw.
+#   progress.txt there. About 2.5 min on two cores: 280 s of tool CPU, the benches 147 s (thd
+#   81 s, cycle 34 s), the checks 135 s (gtau 45 s, wave 35 s, gtau15 27 s, idd_droop 24 s),
+#   plus 5 s of Tcl reading wave.raw.
 
 source [file join [file dirname [file normalize [info script]]] .. .. .. tests helpers.tcl]
 
@@ -59,7 +59,7 @@ namespace eval ::bt {
     variable lab [::zosdlab::spec::lab 1]
     variable ref [file join [dict get $lab dir] ref switches.spice]
     variable corners {tt ss}
-    variable memo	;# array: corner (or fault) -> dict of figure -> value, plus -errors
+    variable memo	;# array: corner -> dict of figure -> value, plus -errors
     array set memo {}
     variable dirs	;# array: corner -> dict of run key -> run folder
     array set dirs {}
@@ -136,9 +136,8 @@ proc ::bt::BenchRuns {} {
 
 # ---------------------------------------------------------------------------------
 # ::bt::RunAll --
-#   Runs every bench and check at every corner of ::bt::corners, and benches cycle and
-#   gsweep on the planted fault md_open at tt, in one pool call, bench thd first (the
-#   longest). Then the Tcl checks on check wave's folder and check thd_stair on bench thd's
+#   Runs every bench and check at every corner of ::bt::corners in one pool call, bench
+#   thd first (the longest). Then the Tcl checks on check wave's folder and check thd_stair on bench thd's
 #   samples. Fills ::bt::dirs. Once.
 proc ::bt::RunAll {} {
     variable corners
@@ -156,20 +155,6 @@ proc ::bt::RunAll {} {
 	    dict set dirs($c) $key [dict get $job dir]
 	    lappend jobs $job
 	}
-    }
-    # the planted fault: benches gsweep and cycle at tt
-    set fault [lsearch -inline -exact -index 1 [lmap f [::zosdlab::spec::tsv \
-	[file join [dict get $lab dir] faults.tsv]] {list $f [dict get $f id]}] md_open]
-    set src [file join [tmpdir] fault src]
-    ::zosdlab::faults::plant [file join [dict get $lab dir] ref] [lindex $fault 0] $src
-    set dirs(fault) [dict create]
-    foreach t [BenchRuns] {
-	lassign $t from name cond
-	if {$name ni {gsweep cycle} || $cond ne "-"} continue
-	lassign [Job $from $name $cond tt [file join $src switches.spice] [file join [tmpdir] fault]] key job
-	dict set job label "md_open tt $from/$key"
-	dict set dirs(fault) $key [dict get $job dir]
-	lappend jobs $job
     }
     # the longest first: bench thd, then the rest in their order
     set first [lsearch -all -inline -glob $jobs "*thd@*"]
@@ -248,7 +233,7 @@ proc ::bt::Results {dirs} {
 
 # ---------------------------------------------------------------------------------
 # ::bt::Figures --
-#   Arguments: a corner name (or fault). Results: the dict of every bench and check figure
+#   Arguments: a corner name. Results: the dict of every bench and check figure
 #   there, with the figures derived from the checks' time constants:
 #     ron_gtau_<cell>, flat_gtau_boot|comp (%), cp_<cell>_<vin> (F: the output node's own
 #     capacitance, from gtau's two capacitances), g_<cell>_<vin> (S, VDD 1.5 V),
@@ -258,9 +243,7 @@ proc ::bt::Figures {cname} {
     variable dirs
     if {[info exists memo($cname)]} {return $memo($cname)}
     RunAll
-    set f [Results $dirs($cname)]
-    if {$cname ne "fault"} {set f [Derive $f]}
-    set memo($cname) $f
+    set memo($cname) [Derive [Results $dirs($cname)]]
 }
 
 # ---------------------------------------------------------------------------------
@@ -535,18 +518,6 @@ test past-errors {the errors the tolerances are there for: a factor of 2 (ron, i
     }
     set out
 } -result {}
-
-# === the planted fault ==============================================================
-
-test fault-md_open {MD's source left open (faults.tsv md_open) misses at least one simulated row at tt} -body {
-    set figs [::bt::Figures fault]
-    set missed {}
-    foreach r [::bt::SimRows] {
-	if {[dict get $r bench] ni {gsweep cycle} || [dict get $r conditions] ne "-"} continue
-	if {[::bt::Misses $r $figs] ne ""} {lappend missed [dict get $r row]}
-    }
-    list [expr {[llength $missed] >= 1}] $missed
-} -match glob -result {1 *}
 
 # === cleanup ========================================================================
 

@@ -584,6 +584,8 @@ compensated switch taken literally, which misses vstress at 3.71 V: `tests/cases
 faults above for DRC, LVS and the ring (the reference is the at-limit case: 0, 0, 1).
 
 Tests: `tests/benches.test` (each figure against its independent check at tt and ss, the
-reference against spec.tsv there, md_open), `tests/cases.test`, `tests/ref.test` (the reference
-through `zosdlab check` as a teacher types it at tt and ssc, pre and post layout, with two
-Monte Carlo samples; the plots; the committed reference curves; the fetched stub's misses).
+reference against spec.tsv there), `tests/cases.test`, `tests/ref.test` (the reference
+through `zosdlab check` as a teacher types it at tt and ssc, pre and post layout, with one
+Monte Carlo sample; the plots; the committed reference curves; the fetched stub's misses).
+After layout a check runs at least at tt and ssc (`post_corners`): ssc is where vstress, the
+flatness and the THD rows are tightest.
