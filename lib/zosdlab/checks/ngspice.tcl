@@ -17,8 +17,8 @@
 #	             is written "from to step"
 #	A placeholder left unfilled is an error that names the setting to add. The bench
 #	prints `RESULT name value` lines (SI units) and may print `NOTE text` lines, shown
-#	under a row that misses; a NAME.py beside it runs after ngspice in
-#	the same folder (numpy FFTs) and prints more.
+#	under a row that misses; a NAME.py beside it runs after ngspice in the same folder
+#	(numpy FFTs) and prints more.
 
 namespace eval ::zosdlab::check::ngspice {
     variable gives ""
@@ -210,7 +210,8 @@ proc ::zosdlab::check::ngspice::V {node} {
 
 # ::zosdlab::check::ngspice::figures --
 #	Results: a dict name -> SI value from a run's RESULT lines, the key -notes with its
-#	NOTE lines when it printed any, plus the key -error with ngspice's first error line when it reported one.
+#	NOTE lines when it printed any, and the key -error with ngspice's first error line
+#	when it reported one.
 proc ::zosdlab::check::ngspice::figures {rundir} {
     set out [dict create]
     set text ""
