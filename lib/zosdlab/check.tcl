@@ -219,7 +219,13 @@ proc ::zosdlab::check::Lines {r steps results} {
 	    lappend lines [dict merge $base [dict create stage $stage corner [dict get $s corner] \
 		measured [expr {$v eq "" ? "-" : $v}] status $st message [expr {$st eq "pass" ? "" : $msg}]]]
 	}
-	if {[llength $samples]} {lappend lines [McLine $base $r $samples $results]}
+	if {[llength $samples]} {
+	    lappend lines [McLine $base $r $samples $results]
+	} elseif {$stage eq "pre" && [lindex [::zosdlab::spec::statistic [dict get $r result]] 0] ne ""} {
+	    # a statistic with no samples (spec.test holds every such row to an mc condition)
+	    lappend lines [dict merge $base [dict create stage pre corner tt-mc0 measured - status miss \
+		message "no Monte Carlo samples to take the [dict get $r result] of: the row needs an mc condition"]]
+	}
     }
     return $lines
 }
@@ -233,7 +239,7 @@ proc ::zosdlab::check::Value {r step res} {
     if {[dict exists $res -error]} {return [list "" [dict get $res -error] error]}
     if {[dict exists $res -empty]} {return [list "" "[dict get $res -empty]. Needs: [dict get $r hint]" miss]}
     set note [expr {[dict exists $res -note] ? [dict get $res -note] : ""}]
-    set key [dict get $r result]
+    set key [lindex [::zosdlab::spec::statistic [dict get $r result]] 1]
     if {[dict exists $res $key]} {
 	# printed when the line misses: the check's own note, else what the row needs
 	set msg [expr {$note ne "" ? $note : "Needs: [dict get $r hint]"}]
@@ -243,8 +249,11 @@ proc ::zosdlab::check::Value {r step res} {
     list "" "no $key from [dict get $step what] (${why}see [dict get $step dir]). Needs: [dict get $r hint]" ""
 }
 
-# Monte Carlo: the worst sample is graded; mean and sigma are printed beside it.
+# Monte Carlo: the worst sample is graded, or the row's statistic of the samples (its
+# result mean(key) or sigma(key)); mean and sigma are printed beside it (and a
+# statistic's samples from the least to the largest).
 proc ::zosdlab::check::McLine {base r samples results} {
+    lassign [::zosdlab::spec::statistic [dict get $r result]] stat
     set vals {}
     set msgs {}
     set err 0
@@ -265,10 +274,18 @@ proc ::zosdlab::check::McLine {base r samples results} {
     set var 0.0
     foreach v $vals {set var [expr {$var + ($v - $mean)**2}]}
     set sigma [expr {$mc > 1 ? sqrt($var / ($mc - 1)) : 0.0}]
-    dict merge $line [dict create measured $w \
-	status [::zosdlab::spec::verdict [dict get $r sense] [dict get $r limit] $w] \
-	message [format "worst of %d samples; mean %s, sigma %s %s" $mc \
-	    [::zosdlab::table::fmt $mean] [::zosdlab::table::fmt $sigma] [dict get $r unit]]]
+    if {$stat eq "sigma" && $mc < 2} {
+	return [dict merge $line [dict create measured - status miss \
+	    message "a sigma needs 2 samples or more, not $mc"]]
+    }
+    set graded [dict get [dict create "" $w mean $mean sigma $sigma] $stat]
+    set what [dict get {"" "worst of" mean "mean of" sigma "sigma of"} $stat]
+    dict merge $line [dict create measured $graded \
+	status [::zosdlab::spec::verdict [dict get $r sense] [dict get $r limit] $graded] \
+	message [format "%s %d samples; mean %s, sigma %s %s%s" $what $mc \
+	    [::zosdlab::table::fmt $mean] [::zosdlab::table::fmt $sigma] [dict get $r unit] \
+	    [expr {$stat eq "" ? "" : "; samples [::zosdlab::table::fmt [tcl::mathfunc::min {*}$vals]] ..\
+		[::zosdlab::table::fmt [tcl::mathfunc::max {*}$vals]]"}]]]
 }
 
 # A row's fields that every one of its table lines carries.

@@ -99,7 +99,7 @@ proc ::zosdlab::cli::fetch {n dir} {
     file mkdir $dir
     foreach f $files {file copy [file join $stub $f] [file join $dir $f]}
     ::zosdlab::say "lab $n ([dict get $lab title]): copied [join $files {, }] into $dir"
-    ::zosdlab::say "next: edit them, then  zosdlab check $n $dir --corners tt,ss,ff --post"
+    ::zosdlab::say "next: edit them, then  zosdlab check $n $dir --corners tt,ss,ff[expr {[dict get $lab layout] eq "-" ? "" : " --post"}]"
     return 0
 }
 
@@ -295,7 +295,8 @@ proc ::zosdlab::cli::Grade {lab items o {heading ""}} {
 	set h [expr {$heading ne "" ? $heading : "lab $n: [dict get $lab title] -- $dir"}]
 	append h [format "\ncorners %s; Monte Carlo %s; layout %s\n%s" \
 	    [join [dict get $o corners] ,] [expr {[dict get $o mc] ? "[dict get $o mc] samples at tt" : "off"}] \
-	    [expr {[dict get $o post] ? "and post-layout" : "not checked (--post)"}] [dict get $facts signoff]]
+	    [expr {[dict get $lab layout] eq "-" ? "none in this lab yet" : [dict get $o post] ? "and post-layout" : "not checked (--post)"}] \
+	    [dict get $facts signoff]]
 	set t [::zosdlab::table::print $h [dict get $r notes] [dict get $r lines] \
 	    [expr {[dict get $facts caveat] ? [dict get $facts signoff] : ""}]]
 	set files [::zosdlab::results::write [file join $root results] [list [list [file tail $dir] $t]] $facts]
@@ -317,10 +318,13 @@ proc ::zosdlab::cli::Facts {lab o} {
     if {[llength [dict get $o corners]] < [llength $all]} {
 	lappend caveat "[llength [dict get $o corners]] of the spec's [llength $all] corners"
     }
-    if {![dict get $o post]} {lappend caveat "no layout (--post)"}
+    # a lab with no layout yet is signed off before layout
+    set laid [expr {[dict get $lab layout] ne "-"}]
+    if {$laid && ![dict get $o post]} {lappend caveat "no layout (--post)"}
     dict create lab [dict get $lab n] title [dict get $lab title] corners [dict get $o corners] \
 	post [dict get $o post] mc [dict get $o mc] caveat [llength $caveat] \
-	signoff [expr {[llength $caveat] ? "not a sign-off: [join $caveat {, }]" : "every corner, pre and post layout"}]
+	signoff [expr {[llength $caveat] ? "not a sign-off: [join $caveat {, }]" :
+	    $laid ? "every corner, pre and post layout" : "every corner (the lab has no layout yet)"}]
 }
 
 proc ::zosdlab::cli::faults {} {

@@ -138,7 +138,7 @@ proc ::zosdlab::results::class {students} {
 proc ::zosdlab::results::datasheet {lab t plots facts} {
     set md "# Lab [dict get $lab n] datasheet: [dict get $lab title]\n\n"
     append md "The reference through the grader (`zosdlab ref [dict get $lab n] --datasheet`): corners\
-	[join [dict get $facts corners] {, }], pre and post layout; [dict get $facts signoff].\
+	[join [dict get $facts corners] {, }]; [dict get $facts signoff].\
 	Each row at its worst line, with the margin to its limit in the row's unit.\n\n"
     append md "| row | kind | worst (stage, corner) | measured | limit | margin | lines met | score |\n"
     append md "|---|---|---|---|---|---|---|---|\n"

@@ -120,6 +120,15 @@ proc ::zosdlab::spec::rows {lab} {
     dict get $lab rows
 }
 
+# ::zosdlab::spec::statistic --
+#	Arguments: a row's result cell. Results: {statistic key}: a figure graded over the
+#	Monte Carlo samples as a whole is written `mean(key)` or `sigma(key)` (the bench gives
+#	key once a sample); any other result is {"" result}, graded line by line.
+proc ::zosdlab::spec::statistic {result} {
+    if {[regexp {^(mean|sigma)\((\w+)\)$} $result -> fn key]} {return [list $fn $key]}
+    list "" $result
+}
+
 # ::zosdlab::spec::corners --
 #	Arguments: names (a list; empty for all). Results: a dict name -> corner dict.
 #	Errors on a name that is not a corner.

@@ -40,10 +40,10 @@ test faults-1.1 {each planted fault of each built lab is caught at its own stage
 } -result {}
 
 test faults-1.2 {the written spec's faults that need blocks not built yet are listed as such} -body {
-    lmap id {cascode_short tail_quarter cmfb_open wwl_via} {
+    lmap id {tail_quarter wwl_via} {
 	regexp -line "^$id\\s.*not built" $::fout
     }
-} -result {1 1 1 1}
+} -result {1 1}
 
 test faults-2.0 {a fault whose find text is not in the reference cannot be planted} -body {
     set d [file join [tmpdir] plant]

@@ -75,6 +75,51 @@ test checks-2.3 {a post-only row of a layout kind adds nothing before layout} -b
     plan [list [row c ring - post]] {corners tt}
 } -result {}
 
+test checks-2.4 {a row graded by a statistic of the samples runs in the samples only, beside its bench's other rows} -body {
+    set s [row s ngspice vos pre mc=2]
+    dict set s result sigma(vos)
+    set a [row a ngspice vos pre mc=2]
+    set lab [dict merge [::zosdlab::spec::lab 5] [dict create rows [list $s $a]]]
+    set ctx [dict create lab $lab corners [::zosdlab::spec::corners] src . root /R have {} \
+	opts {corners {tt ss} mc 0 post 0}]
+    set out [lmap st [::zosdlab::check::Plan $ctx [list $s $a]] {
+	if {[dict get $st kind] ne "ngspice"} continue
+	list [dict get $st id] [dict get $st rows]
+    }]
+    # with no row of the bench graded line by line, no corner runs at all
+    dict set ctx lab rows [list $s]
+    lappend out [lmap st [::zosdlab::check::Plan $ctx [list $s]] {
+	if {[dict get $st kind] ne "ngspice"} continue
+	dict get $st id
+    }]
+} -result {{pre-vos-tt-mc2 a} {pre-vos-ss-mc2 a} {pre-vos-tt-mc1-mc2 {s a}} {pre-vos-tt-mc2-mc2 {s a}} {pre-vos-tt-mc1-mc2 pre-vos-tt-mc2-mc2}}
+
+# The lines of a row from sample results made here (values in the row's unit: mV).
+proc mclines {result sense limit values} {
+    set r [dict create row v result $result sense $sense limit $limit unit mV kind lab brief - hint h quantity q]
+    set steps {}
+    set results {}
+    set k 0
+    foreach v $values {
+	incr k
+	lappend steps [dict create id s$k stage pre corner tt sample $k rows v what w dir d]
+	dict set results s$k [expr {$v eq "" ? {} : [dict create vos [expr {$v * 1e-3}]]}]
+    }
+    lmap l [::zosdlab::check::Lines $r $steps $results] {
+	list [dict get $l corner] [expr {[dict get $l measured] eq "-" ? "-" : [format %.4g [dict get $l measured]]}] [dict get $l status] [dict get $l message]
+    }
+}
+
+test checks-2.5 {a statistic row: sigma (n - 1) or mean of the samples graded, the samples' span beside it} -body {
+    list [mclines sigma(vos) max 2.58 {1 -1 3 -3}] [mclines sigma(vos) max 2.59 {1 -1 3 -3}] \
+	[mclines mean(vos) range -1..1 {1 2 3}] [mclines mean(vos) range -1..1 {-1 0 2}] [mclines vos max 2.5 {1 -1 3 -3}]
+} -result {{{tt-mc4 2.582 miss {sigma of 4 samples; mean 0, sigma 2.582 mV; samples -3 .. 3}}} {{tt-mc4 2.582 pass {sigma of 4 samples; mean 0, sigma 2.582 mV; samples -3 .. 3}}} {{tt-mc3 2 miss {mean of 3 samples; mean 2, sigma 1 mV; samples 1 .. 3}}} {{tt-mc3 0.3333 pass {mean of 3 samples; mean 0.3333, sigma 1.528 mV; samples -1 .. 2}}} {{tt-mc4 3 miss {worst of 4 samples; mean 0, sigma 2.582 mV}}}}
+
+test checks-2.6 {a statistic row with one sample or a sample with no figure misses, saying why} -body {
+    list [lrange [lindex [mclines sigma(vos) max 2.0 {1}] 0] 2 3] [lindex [mclines sigma(vos) max 2.0 {1 {}}] 0 2] \
+	[::zosdlab::spec::statistic sigma(vos)] [::zosdlab::spec::statistic mean(x_1)] [::zosdlab::spec::statistic ron] [::zosdlab::spec::statistic max(x)]
+} -result {{miss {a sigma needs 2 samples or more, not 1}} miss {sigma vos} {mean x_1} {{} ron} {{} max(x)}}
+
 # === the whole check on a throw-away lab, with two kinds made for the test ============
 
 namespace eval ::zosdlab::check::toymake {
@@ -187,6 +232,13 @@ test checks-3.6 {an ngspice run's figures and its first error line; a figure nam
     ::zosdlab::writefile [file join $d stderr.txt] "errors are fine in a word: fatalism\n"
     list $f [::zosdlab::check::ngspice::figures $d]
 } -result {{gainerror 1.5 ron 1580 -error {Error: singular matrix:  check node cbot}} {gainerror 1.5 ron 1580}}
+
+test checks-3.6.1 {a RESULT of NaN or Inf is no figure but a note, so that no row grades it} -body {
+    set d [file join [tmpdir] nan]
+    file mkdir $d
+    ::zosdlab::writefile [file join $d stdout.txt] "RESULT noise -NAN\nRESULT pm inf\nRESULT fc 2.5e7\n"
+    ::zosdlab::check::ngspice::figures $d
+} -result {-notes {{noise: the bench computed -NAN, not a number} {pm: the bench computed inf, not a number}} fc 2.5e7}
 
 test checks-3.7 {NOTE lines are notes: under a row that misses, after ngspice's error line} -body {
     set d [file join [tmpdir] notes]

@@ -35,7 +35,7 @@ test cli-1.1 {list shows the seven labs, each with its state and how many of its
 	set unmet [llength [lsearch -all [::zosdlab::spec::unmet] [dict get $l n]/*]]
 	lappend got [regexp -line "^[dict get $l n]\\s+[dict get $l dir]\\s+[dict get $l state]\\s+[expr {[llength $rows] - $unmet}] of [llength $rows]\\s" $out]
     }
-    list $rc $got [regexp -line {^5\s+5-integrator\s+spine\s+12 of 19} $out] [regexp -line {^2\s+2-ota\s+not built yet\s+0 of} $out]
+    list $rc $got [regexp -line {^5\s+5-integrator\s+spine\s+12 of 19} $out] [regexp -line {^3\s+3-comparator\s+not built yet\s+0 of} $out]
 } -result {0 {1 1 1 1 1 1 1} 1 1}
 
 test cli-1.2 {fetch copies the stub's netlist and Magic script} -body {
@@ -69,14 +69,14 @@ test cli-1.5 {an unknown lab, corner or option is a clear error} -body {
 } -result {{2 {zosdlab fetch: no lab 9: the labs are 1, 2, 3, 4, 5, 6, 7}} {2 {zosdlab check: unknown corner 'xx': the corners are tt, ss, ff, sf, fs, ssc, ffh}} {2 {zosdlab check: --mc needs a sample count from 0 to 1000, not '-3'}} {2 {zosdlab check: unknown option '--fast'}}}
 
 test cli-1.6 {a lab not built yet says so: fetch and check refuse, ref prints its rows unmet} -body {
-    lassign [zosdlab fetch 2 [file join [tmpdir] ota]] rc out err
-    lassign [zosdlab check 2 [file join [tmpdir] ota]] rc2 out2 err2
-    lassign [zosdlab ref 2] rc3 out3 err3
+    lassign [zosdlab fetch 3 [file join [tmpdir] comp]] rc out err
+    lassign [zosdlab check 3 [file join [tmpdir] comp]] rc2 out2 err2
+    lassign [zosdlab ref 3] rc3 out3 err3
     set l3 [tablelines $out3]
-    list $rc [string match "zosdlab fetch: lab 2 (Folded-cascode OTA with CMFB) is not built yet:*" [string trim $err]] \
-	[file exists [file join [tmpdir] ota]] $rc2 [string match "*not built yet*" $err2] \
+    list $rc [string match "zosdlab fetch: lab 3 ([dict get [::zosdlab::spec::lab 3] title]) is not built yet:*" [string trim $err]] \
+	[file exists [file join [tmpdir] comp]] $rc2 [string match "*not built yet*" $err2] \
 	$rc3 [llength $l3] [lsort -unique [lmap l $l3 {dict get $l status}]] [string match "*not built yet*" $err3]
-} -result [list 2 1 0 2 1 2 [llength [::zosdlab::spec::rows [::zosdlab::spec::lab 2]]] unmet 1]
+} -result [list 2 1 0 2 1 2 [llength [::zosdlab::spec::rows [::zosdlab::spec::lab 3]]] unmet 1]
 
 test cli-1.6.1 {ref takes no folder; check takes --datasheet from no one but ref} -body {
     lassign [zosdlab ref 5 somewhere] rc1 o1 e1

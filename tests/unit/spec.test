@@ -187,7 +187,11 @@ test spec-1.7 {every row: a sense and its limit, a unit the grader scales, a kin
 	if {([dict get $r check] eq "-") != ([dict get $r result] eq "-")} {lappend bad "$name: check and result"}
 	if {([dict get $r check] eq "ngspice") != ([dict get $r bench] ne "-")} {lappend bad "$name: a bench is an ngspice row's, and only its"}
 	if {[dict get $r check] in $kinds && [set ::zosdlab::check::[dict get $r check]::gives] ne ""} {lappend bad "$name: [dict get $r check] measures no row"}
-	if {[catch {::zosdlab::spec::conditions [dict get $r conditions]} e]} {lappend bad "$name: $e"}
+	if {[catch {::zosdlab::spec::conditions [dict get $r conditions]} e]} {lappend bad "$name: $e"; continue}
+	# a statistic of the Monte Carlo samples (mean(x), sigma(x)) needs samples of its own
+	set c [::zosdlab::spec::conditions [dict get $r conditions]]
+	if {[lindex [::zosdlab::spec::statistic [dict get $r result]] 0] ne ""
+		&& (![dict exists $c mc] || [dict get $c mc] < 2)} {lappend bad "$name: a statistic row sets mc=2 or more"}
     }
     set bad
 } -result {}
@@ -224,7 +228,7 @@ test spec-2.1 {a built lab has its reference, stub and benches; a lab not built 
 	list [dict get $l n] [expr {[dict get $l state] ne $::zosdlab::spec::notbuilt}] \
 	    [file isdirectory [file join $dir ref]] [file isdirectory [file join $dir stub]]
     }
-} -result {{1 1 1 1} {2 0 0 0} {3 0 0 0} {4 0 0 0} {5 1 1 1} {6 0 0 0} {7 0 0 0}}
+} -result {{1 1 1 1} {2 1 1 1} {3 0 0 0} {4 0 0 0} {5 1 1 1} {6 0 0 0} {7 0 0 0}}
 
 test spec-2.1.1 {every lab.tsv names title, state, top, pins, netlist; a built lab uses only built labs' tops} -body {
     set bad {}
@@ -254,8 +258,9 @@ test spec-2.2 {conditions: key=value pairs of labs/conditions.tsv, a number or a
 test spec-2.3 {docs/spec.md's summary holds every row with its sense, limit and unit, and nothing else} -body {
     set table {}
     foreach line [split [slurp [file join $::T(root) docs spec.md]] \n] {
-	if {[regexp {^\|\s*(\d)\s*\|\s*`([a-z_0-9]+)`\s*\|\s*(\S+)\s*\|\s*(>=|<=)\s*(\S+)\s+(\S+)\s*\|} $line -> n row kind s lim unit]} {
-	    lappend table $n/$row [list $kind [expr {$s eq ">=" ? "min" : "max"}] $lim $unit]
+	# a range row's limit reads "in lo..hi"
+	if {[regexp {^\|\s*(\d)\s*\|\s*`([a-z_0-9]+)`\s*\|\s*(\S+)\s*\|\s*(>=|<=|in)\s*(\S+)\s+(\S+)\s*\|} $line -> n row kind s lim unit]} {
+	    lappend table $n/$row [list $kind [dict get {>= min <= max in range} $s] $lim $unit]
 	}
     }
     set bad {}
@@ -264,7 +269,8 @@ test spec-2.3 {docs/spec.md's summary holds every row with its sense, limit and 
 	set want [list [dict get $r kind] [dict get $r sense] [dict get $r limit] [dict get $r unit]]
 	if {![dict exists $table $k]} {lappend bad "$k: not in docs/spec.md"; continue}
 	set got [dict get $table $k]
-	if {[lrange $got 0 1] ne [lrange $want 0 1] || [lindex $got 2] != [lindex $want 2] || [lindex $got 3] ne [lindex $want 3]} {
+	set same [expr {[lindex $got 1] eq "range" ? [lindex $got 2] eq [lindex $want 2] : [lindex $got 2] == [lindex $want 2]}]
+	if {[lrange $got 0 1] ne [lrange $want 0 1] || !$same || [lindex $got 3] ne [lindex $want 3]} {
 	    lappend bad "$k: docs/spec.md $got, spec.tsv $want"
 	}
 	dict unset table $k

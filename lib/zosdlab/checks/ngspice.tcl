@@ -32,7 +32,8 @@ proc ::zosdlab::check::ngspice::needs {stage} {
 
 # Steps: for each bench and set of conditions its rows name, every requested corner at
 # each stage the rows hold at (post: with the lab's own post corners), and the Monte
-# Carlo samples at tt, pre (the check's --mc, or a row's `mc` condition).
+# Carlo samples at tt, pre (the check's --mc, or a row's `mc` condition). A row graded by
+# a statistic of the samples (spec::statistic) runs in the samples only.
 proc ::zosdlab::check::ngspice::steps {ctx rows} {
     set o [dict get $ctx opts]
     set pre [dict get $o corners]
@@ -47,14 +48,19 @@ proc ::zosdlab::check::ngspice::steps {ctx rows} {
 	if {$stage eq "post" && ![dict get $o post]} continue
 	dict for {key rs} $groups {
 	    lassign $key bench cell
-	    set names [lmap r $rs {
-		if {$stage ni [split [dict get $r stages] ,]} continue
+	    set rs [lmap r $rs {if {$stage ni [split [dict get $r stages] ,]} continue; set r}]
+	    if {![llength $rs]} continue
+	    set names [lmap r $rs {dict get $r row}]
+	    # a statistic over the samples (mean, sigma) has no line of its own at a corner
+	    set lined [lmap r $rs {
+		if {[lindex [::zosdlab::spec::statistic [dict get $r result]] 0] ne ""} continue
 		dict get $r row
 	    }]
-	    if {![llength $names]} continue
 	    set conds [::zosdlab::spec::conditions $cell]
-	    foreach c [expr {$stage eq "pre" ? $pre : $post}] {
-		lappend out [Step $ctx $stage $bench $c "" $cell $names]
+	    if {[llength $lined]} {
+		foreach c [expr {$stage eq "pre" ? $pre : $post}] {
+		    lappend out [Step $ctx $stage $bench $c "" $cell $lined]
+		}
 	    }
 	    if {$stage ne "pre"} continue
 	    set mc [dict get $o mc]
@@ -209,8 +215,8 @@ proc ::zosdlab::check::ngspice::V {node} {
 }
 
 # ::zosdlab::check::ngspice::figures --
-#	Results: a dict name -> SI value from a run's RESULT lines, the key -notes with its
-#	NOTE lines when it printed any, and the key -error with ngspice's first error line
+#	Results: a dict name -> SI value from a run's RESULT lines (NaN or Inf: a note
+#	instead), the key -notes with its NOTE lines when it printed any, and the key -error with ngspice's first error line
 #	when it reported one.
 proc ::zosdlab::check::ngspice::figures {rundir} {
     set out [dict create]
@@ -220,7 +226,12 @@ proc ::zosdlab::check::ngspice::figures {rundir} {
     }
     foreach line [split $text \n] {
 	if {[regexp {^RESULT\s+(\S+)\s+(\S+)\s*$} $line -> k v] && [string is double -strict $v]} {
-	    dict set out $k $v
+	    # NaN and Inf are doubles to Tcl but no figure: a note, never a value to grade
+	    if {[regexp -nocase {nan|inf} $v]} {
+		dict lappend out -notes "$k: the bench computed $v, not a number"
+	    } else {
+		dict set out $k $v
+	    }
 	} elseif {[regexp {^NOTE\s+(.*\S)\s*$} $line -> n]} {
 	    dict lappend out -notes $n
 	} elseif {![dict exists $out -error] && [regexp -nocase {^\s*(error|fatal)\y.*} $line m]} {

@@ -9,17 +9,6 @@ each lab's README.md.
 
 | lab | row | kind | limit | why not yet |
 |-----|-----|------|-------|-------------|
-| 2 | gain | lab | >= 75 dB | lab 2's OTA not built yet (issue 9) |
-| 2 | gain_swing | lab | >= 70 dB | lab 2's OTA not built yet (issue 9) |
-| 2 | pm | lab | >= 70 deg | lab 2's OTA not built yet (issue 9) |
-| 2 | fc | lab | >= 15 MHz | lab 2's OTA not built yet (issue 9) |
-| 2 | i_total | lab | <= 80 uA | lab 2's OTA not built yet (issue 9) |
-| 2 | cm_err | lab | <= 100 mV | lab 2's OTA not built yet (issue 9) |
-| 2 | cm_pm | lab | >= 60 deg | lab 2's OTA not built yet (issue 9) |
-| 2 | slew | lab | >= 20 V/us | lab 2's OTA not built yet (issue 9) |
-| 2 | noise | lab | <= 10 uV | lab 2's OTA not built yet (issue 9) |
-| 2 | settle | lab | <= 130 ns | lab 2's OTA not built yet (issue 9) |
-| 2 | vos_sigma | stretch | <= 2.0 mV | lab 2's OTA not built yet (issue 9) |
 | 3 | comp_vos | stretch | <= 20 mV | lab 3's comparator not built yet |
 | 3 | tres | lab | <= 4 ns | lab 3's comparator not built yet |
 | 3 | kick | lab | <= 0.5 mV | lab 3's comparator not built yet |

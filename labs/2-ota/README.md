@@ -1,16 +1,20 @@
-# Lab 2: the folded-cascode OTA with CMFB (hand analysis; not built yet)
+# Lab 2: the folded-cascode OTA with CMFB
 
 A single-stage, fully differential folded-cascode OTA on sg13_hv_nmos and sg13_hv_pmos, with a
 switched-capacitor CMFB and its own bias network fed by one reference current, sized for the
 first integrator of docs/system.md (Cs 1 pF, Ci 2 pF, the next stage's 0.25 pF, fs = 2.5 MHz).
-A later issue builds the reference, the stub and the benches; this README holds the first
-sizing, the hand analysis behind every row of `spec.tsv`, and the decks in `analysis/` that pin
-the coefficients it uses. The binding rows that rest on this OTA (ota_gain, ota_pm, int_settle,
+The reference (`ref/ota.spice`), the stub, the benches, the independent checks and the planted
+faults are built (issue 9); every row is graded before layout, at every corner. The layout and
+the rows after extraction come with issue 10 (`lab.tsv`: `layout -` until then). This README
+holds the first sizing, the hand analysis behind every row of `spec.tsv`, the decks in
+`analysis/` that pin the coefficients it uses, then the benches, the checks and what the
+reference measures. The binding rows that rest on this OTA (ota_gain, ota_pm, int_settle,
 i_ota) are lab 5's: their analysis is in `../5-integrator/README.md`, section "Whole
 integrator", with the figures of this lab.
 
-Files: `spec.tsv` (rows and limits), `lab.tsv` (settings as planned), `analysis/` (the decks,
-`pinned.tsv`). Every deck is self-contained: the first-sizing netlist below is inlined in each
+Files: `spec.tsv` (rows and limits), `lab.tsv` (settings), `ref/ota.spice` (the reference),
+`stub/ota.spice` (what `zosdlab fetch 2` copies), `benches/`, `checks/`, `plots/`, `faults.tsv`,
+`tests/`, `analysis/` (the decks, `pinned.tsv`). Every deck is self-contained: the first-sizing netlist below is inlined in each
 deck that needs it (between the lines `* ---- lab 2 first sizing` and `* ---- end of the first
 sizing`).
 
@@ -82,11 +86,11 @@ carry 2.5 uA; currents at tt (`ota_dc.spice` operating point).
 | MNB3 | sg13_hv_nmos 0.5/5, 1, 1 | diode: vbnc (1.118 V) for the nmos cascodes |
 | MPB3 | sg13_hv_pmos 1/4, 1, 1 | diode: vbpc (1.461 V) for the pmos cascodes |
 | MPT | sg13_hv_pmos 8/2, 1, 14 | tail, 34.8 uA |
-| M1, M2 | sg13_hv_pmos 120/0.5, 8, 1 | input pair, 17.4 uA each, gm/Id 17.8, bulk at cs |
+| M1, M2 | sg13_hv_pmos 120/0.5, 12, 1 | input pair, 17.4 uA each, gm/Id 17.8, bulk at cs |
 | MNBp/n | sg13_hv_nmos 8/4, 1, 12 | folding sinks on vbn, 29.5 uA |
 | MNCp/n | sg13_hv_nmos 8/4, 1, 2 | folding sinks on cmg (CMFB), 5.3 uA |
-| MNKp/n | sg13_hv_nmos 28/1, 2, 1 | nmos cascodes, 17.3 uA |
-| MPKp/n | sg13_hv_pmos 56/1, 4, 1 | pmos cascodes, 17.3 uA |
+| MNKp/n | sg13_hv_nmos 28/1, 4, 1 | nmos cascodes, 17.3 uA |
+| MPKp/n | sg13_hv_pmos 56/1, 8, 1 | pmos cascodes, 17.3 uA |
 | MPSp/n | sg13_hv_pmos 8/2, 1, 7 | top sources on vbp, 17.3 uA |
 | Ccp/n | cap_cmim 7 x 7 | 75 fF from each output to cms |
 | Csp/n | cap_cmim 5 x 5 | 38 fF: vcm - vbn in phi1, across output and cms in phi2 |
@@ -94,6 +98,13 @@ carry 2.5 uA; currents at tt (`ota_dc.spice` operating point).
 | S3p/n | sg13_hv_nmos 1/0.45 + sg13_hv_pmos 1/0.4 | phi2: Csc to the output (a transmission gate: the output reaches 2.05 V) |
 | S4p/n | sg13_hv_nmos 0.5/0.45 | phi2: Csc to cms (small: its charge injection moves the CM) |
 | XIP, XIN | sg13_hv_pmos 1/0.4, sg13_hv_nmos 0.5/0.45 | inverter: phi2b for S3's pmos |
+
+Fingers: the model's valid width is 0.3..10 um a finger (kit/ihp-sg13g2/devices.tsv), which the
+grader's netlist reader enforces. The reference has the pair in 12 fingers of 10 um, the nmos
+cascodes in 4 and the pmos cascodes in 8 of 7 um; the decks of `analysis/` keep the first
+sizing's 15 and 14 um fingers (8, 2 and 4 fingers), which they pinned. The reference's figures
+are the decks' within 0.3 % (tt and ss: gain 81.3 / 81.6 dB against 81.4 / 81.8, pm 83.2 / 84.1
+deg against 83.1 / 84.0, settle 92.3 / 110.4 ns against 92.4 / 110.4).
 
 Supply: tail 35 + two output branches 2 x 17.5 + bias 3 x 1.25 = 73.75 uA by the ratios; no
 node leaves 0..2.7 V, so no device sees more than 2.7 V on any pair of terminals.
@@ -130,6 +141,16 @@ Cc + Csc 0.113 + drains ~0.06 + Ci (Cs + Cp + Cin) / (Ci + Cs + Cp + Cin) 0.746 
   over the whole +-1.4 V (lab 6 puts integrator 1 at 1.36 V differential at -6 dBFS); margin
   5.5 dB at ss. A bias that puts the folding node 0.1 V higher would cost the low side about
   10 dB and miss.
+- **swing** (added with the benches, issue 9): the differential output swing, the smaller of both
+  signs, up to which the gain stays at or above gain_swing's 70 dB: where the modulator's range
+  ends (docs/system.md). A cascode leaves saturation where its Vds reaches Vdsat: low side at
+  vo = v_fold + Vdsat_nk = 0.326 + 0.145 = 0.47 V (tt), 0.390 + 0.180 = 0.57 V (ss), that is
+  vod = 2 (1.35 - vo) = 1.76 / 1.56 V; high side at vo = tp - Vdsat_pk = 2.369 - 0.149 = 2.22 V
+  (tt), 2.301 - 0.187 = 2.11 V (ss): vod = 1.74 / 1.53 V. The gain falls to 70 dB a little before
+  (gm/gds of the cascode falls over the last 50..100 mV): about 1.6 V at tt and 1.45..1.5 V at
+  ss. **Limit min 1.4 V**, docs/system.md's +-1.4 V; margin about 0.05..0.1 V at ss, the
+  thinnest of the lab. The row says in volts what gain_swing says in dB: a bias that raises the
+  folding node by 0.1 V moves swing by 0.2 V and misses both.
 - **pm**: the only non-dominant pole is the folding node's: C_fold ~ Cgs_nk 65 fF + the pair's
   drain and Cgd ~45 fF + the sinks' drains (112 um) ~45 fF = 0.155 pF, f_nd = gm_nk /
   (2 pi C_fold) = 242 uS / (2 pi 0.155 pF) = 250 MHz (tt), 200 MHz (ss). PM = 90 -
@@ -160,9 +181,14 @@ Cc + Csc 0.113 + drains ~0.06 + Ci (Cs + Cp + Cin) / (Ci + Cs + Cp + Cin) 0.746 
   worst of the end of phi1 and the end of phi2, vod up to 1.46 V: 37.7 mV (tt), 20.3 (ss),
   35.6 (ssc), 55.7 mV (ff -40 C, at the end of phi1; 19 mV at the end of phi2). **Limit max
   100 mV**, the worst of both phase ends (the next stage samples in phi1, lab 6): 44 mV of
-  margin; a larger error eats the +-1.4 V swing's headroom (60 mV at ss, above). With a sense
-  tap opened (planted fault `cmfb_open`) the CMFB sees one output and vocm follows vod / 2:
-  0.35..0.75 V in the same transient, a miss.
+  margin; a larger error eats the +-1.4 V swing's headroom (60 mV at ss, above). The grader's
+  bench `cm` (section 7) runs the hard-wired phi2 network with vod stepping +1, 0, -1, 0 V a
+  period each: 21.1 mV (tt), 30.3 mV (ff, the worst), 10.3 mV (ss); the hand-run's larger figures
+  come from the switches of the whole integrator and vod up to 1.46 V, which lab 5 grades. With
+  a sense tap opened (planted fault `cmfb_open`) the CMFB senses one output more than the other,
+  and vocm follows vod while vod changes from period to period (with vod held for many periods
+  the Cc plates keep their charge and the Csc pair alone restores the common mode: 30 mV, a
+  pass; hence the bench's pattern): 341 mV at tt, 332..349 mV over the corners, a miss.
 - **cm_pm**: in phi2 the outputs reach cmg through the divider k = 2 (Cc + Csc) / (2 (Cc + Csc)
   + C_cmg) = 0.226 / (0.226 + 0.35) = 0.39; the CMFB sinks' gm is 52 uS per side, so the CM
   loop crosses at k gm_cm / (2 pi C_L) = 0.39 x 52 uS / (2 pi 1.19 pF) = 2.7 MHz, a tenth of
@@ -210,6 +236,20 @@ Cc + Csc 0.113 + drains ~0.06 + Ci (Cs + Cp + Cin) / (Ci + Cs + Cp + Cin) 0.746 
   +-13 % (1 sigma), so the reference passes with 2.5 sigma to spare; a pair of a quarter the
   area (Vt term 1.64 mV) gives 2.06 mV, past the limit.
 
+- **vos_mean** (added with the benches, issue 9): the mean of the 30 samples' offsets. The two
+  halves are the same devices and connections, so the systematic offset is 0 before layout
+  (the reference's vos at every corner without mismatch: 0 within 1 uV); the mean of 30 draws
+  of sigma 1.5 mV spreads 1.5 / sqrt(30) = 0.27 mV. **Limit -1.0..1.0 mV**: 3.7 standard errors,
+  so a symmetric circuit passes (two-sided, 2e-4 of seeds would fail) while one folding sink unit
+  more on one side (2.5 uA / 310 uS = 8 mV) or a half finger of difference in a pair device
+  misses.
+- **vstress**: every node of the block stays inside 0..VDD: the supply and the clock phases are
+  2.7 V, and the capacitors of the CMFB couple the outputs' steps into cms by Cc / (2 Cc + Csc +
+  C_cmg) ~ 0.17, a few tens of mV. The largest terminal voltage is VDD on the phase inverter and
+  on the S3 pmos gate (2.7 V), plus edge overshoot. **Limit max 3.3 V**, the hv rating
+  (docs/system.md, "Devices"); margin ~0.6 V. Measured over the clocked bench of cm_err with the
+  grader's stress lines.
+
 ## Coefficients pinned by simulation
 
 Decks in `analysis/` (placeholders @LIBS@ @TEMP@ @VDD@; `pinned.tsv` lists 129 figures with
@@ -241,6 +281,9 @@ their corners and tolerances, which a test re-runs). Run times 0.1..4.9 s.
 | noise | max 10 uV | 7.26 uV | 8.98 uV (ss) | 1.0 uV (10 %) |
 | settle | max 130 ns | 92.4 ns | 110.4 ns (ss) | 19.6 ns (15 %) |
 | vos_sigma (stretch) | max 2.0 mV | 1.49 mV (Pelgrom), 1.48 mV (MC) | (tt only: mismatch) | 0.5 mV (34 %) |
+| swing | min 1.4 V | ~1.6 V | ~1.45..1.5 V (ss) | ~0.05..0.1 V |
+| vos_mean | -1.0..1.0 mV | 0 (symmetric) +- 0.27 mV (30 samples) | (tt only) | 0.7 mV (2.7 standard errors) |
+| vstress | max 3.3 V | 2.7 V + overshoot | (every corner alike) | ~0.6 V |
 
 Corners: tt, ss (125 C, cap_wcs), ssc (-40 C), ff (-40 C, cap_bcs), ffh (125 C), sf, fs; every
 deck ran at all seven (sf and fs sit within 0.5 % of tt).
@@ -254,9 +297,8 @@ deck ran at all seven (sf and fs sit within 0.5 % of tt).
   multi-finger layout averages it, so vos_sigma post-layout may be lower.
 - The CMFB's charge injection in detail (the phi1 / phi2 difference of 15..35 mV, dummy
   switches, phi2d instead of phi2 for S3 and S4) and its start-up: from an arbitrary charge the
-  SC CMFB converges over ~10 cycles (4 us); the cm_err bench must start from the bias's
-  operating point or run that long. The CM error row is hand-run, not pinned (8 us of
-  transient take about a minute).
+  SC CMFB converges over ~10 cycles (4 us); the cm_err bench starts from the charge balance's
+  operating point, held by a servo over the first phi1 and phi2 (section 7).
 - PSRR, CMRR, the offset's temperature drift, the bias network's start-up (a current-fed
   mirror needs none, with the bench's reference) and the reference current's tolerance (the
   block's currents scale with it: i_total is 14.75 x iref).
@@ -264,3 +306,89 @@ deck ran at all seven (sf and fs sit within 0.5 % of tt).
   differential) only sets where slewing ends; the OTA never sees more than the 0.6 V
   differential kick of the phi2 edge.
 - The bias branches' noise (common mode: rejected) and the CMFB switches' kT/C (common mode).
+
+## 7. Benches (`benches/`; placeholders @LIBS@ @TEMP@ @VDD@ @DUT@ @DUTLINE@ @STRESS@ @CLOAD@)
+
+Every bench drives the student's `ota` with the pins of `lab.tsv`; the 5 uA reference comes from
+the bench's own supply, sunk into `iref`; vcm is 1.35 V. The phi2 network (Ci 2 pF from each
+output to the opposite input, Cs 1 pF + 60 fF from each input to ground, CLOAD = 0.27 pF on each
+output: the lab's `conditions`) scales its capacitors with the kit's MIM corner (cap_carea /
+1.5 fF/um2: 1.1 at cap_wcs, 0.9 at cap_bcs), as cap_cmim would; without it fc at ss reads 9 %
+high. A bench prints a figure only where its circuit holds (outputs near vcm, inp raising outp,
+servos off their clamps); else a `NOTE` says what the outputs do, and the rows miss with it.
+Run times on one core, the reference, over the seven corners:
+
+| bench | what | results | run time |
+|---|---|---|---|
+| `dc` | open loop, clocks static in phi2, cms tied to cmg; a 100 V/V servo on the inputs sets vod, one on cmg holds the CM; the gain as the AC ratio vod/vx at 1 Hz in the operating points vod = 0 and +-1.4 V; sweeps of vod to +-2.0 V in 2 mV steps for swing | `gain`, `gain_swing` (dB), `swing` (V), `i_op` (A) | 1.6..3.6 s |
+| `loop` | Tian's method (a voltage and a current injection, two AC runs a loop, 1 kHz..1 GHz): the DM loop in the phi2 network, probe at the inputs; the CM loop, probe between cms and cmg; one instance, the four runs taking turns by `alter`, so each loop is measured with the other closed | `pm`, `cm_pm` (deg), `fc`, `cm_fc` (Hz); writes `loop.txt` | 0.3..1.3 s |
+| `step` | the phi2 network without switches, the bottom plates stepped by 2 V differential (vod -0.5 -> +0.5 V and back); step <= 0.2 ns, reltol 1e-5 | `slew` (V/s, the smaller sign, 30..70 %), `settle` (s, the slower sign, from the source edge to the last exit of the 0.1 % band); writes `step.txt` | 1.5..3.4 s |
+| `noise` | open loop, DC held through 1 Gohm / 1 F; `.noise` input-referred to the differential source; the band integral by trapezoids on 500 points a decade (ngspice's own total moves with the grid and gave NaN for a low-gain circuit) | `noise` (V rms, 150 Hz..10 kHz), `noise_1k`, `noise_th` (V/rtHz at 1 kHz, 10 MHz); writes `noise.txt` | 0.3..1.1 s |
+| `cm` | clocked at 2.5 MHz in the phi2 network, vod stepping +1, 0, -1, 0 V a period each, four times (6.6 us); a servo puts cmg at the charge balance over the first phi1 and phi2 and lets go; reltol 1e-5; `@STRESS@` | `cm_err` (V: the largest |vocm - vcm| at the ends of phi2 and phi1, last periods at +1 and -1 V), `i_total` (A, mean from vdd over the last 1.6 us), `vstress` (V) | 7..11 s |
+| `vos` | the operating point of `dc` with vod servoed to 0, once per Monte Carlo sample (the kit's _mismatch sections and seed 1000 + k through @LIBS@) | `vos` (V, signed: the vinp - vinn that brings vod to 0) | 0.2..0.8 s |
+
+**Why cm's vod alternates.** With vod held at +1 V for several periods and then at -1 V, a CMFB
+with one sense capacitor open (the planted fault `cmfb_open`) recovers: the Cc plates keep their
+charge, and in the steady state only the Csc pair, still symmetric, restores the common mode (30
+mV at tt, a pass). The integrator's output moves every period; so does the bench's, and the
+open tap then shows as a 341 mV error, with a `NOTE` that vocm moves 616 mV between vod = +1
+and -1 V: the CMFB senses one output more than the other. A run twice as long moves cm_err by
+0.02..0.25 mV over the corners.
+
+**Sign and hold checks.** A DUT with its outputs swapped holds an operating point (an unstable
+one that Newton finds) in every open-loop bench; `dc`, `vos`, `noise` and `loop` check the sign
+of the gain and print no figure for it, so a swapped pin never passes.
+
+## 9. Measured: the reference through the grader (`zosdlab ref 2`)
+
+`zosdlab ref 2` (every corner, before layout): 85 of 85 lines pass, 13 of 13 rows (26 s wall,
+104 s of tool CPU on 8 cores: 65 runs). `datasheet.md` holds the table; each row at its worst
+corner, against the hand analysis (section 5):
+
+| row | limit | tt | worst (corner) | margin | hand, worst |
+|---|---|---|---|---|---|
+| gain | >= 75 dB | 81.32 | 80.90 (ff) | 5.90 dB | 81.0 (ff) |
+| gain_swing | >= 70 dB | 78.33 | 75.29 (ss) | 5.29 dB | 75.5 (ss) |
+| swing | >= 1.4 V | 1.724 | 1.533 (ss) | 0.133 V | ~1.45..1.5 (ss) |
+| pm | >= 70 deg | 83.22 | 82.00 (ff) | 12.0 deg | 81.8 (ff) |
+| fc | >= 15 MHz | 25.20 | 18.51 (ss) | 3.51 MHz (23 %) | 18.7 (ss) |
+| i_total | <= 80 uA | 73.29 | 73.84 (ffh) | 6.16 uA | 73.8 (ffh) |
+| cm_err | <= 100 mV | 21.14 | 30.26 (ff) | 69.7 mV | 56 (ff, in the switched integrator) |
+| cm_pm | >= 60 deg | 93.07 | 92.66 (ss) | 32.7 deg | 92.6 (ss) |
+| slew | >= 20 V/us | 28.57 | 25.75 (ss) | 5.75 V/us | 25.8 (ss) |
+| noise | <= 10 uV | 7.193 | 8.874 (ss) | 1.13 uV | 8.98 (ss) |
+| settle | <= 130 ns | 92.42 | 110.6 (ss) | 19.4 ns | 110.4 (ss) |
+| vos_mean | -1..1 mV | -0.087 (30 samples) | - | 0.91 mV | 0 +- 0.27 |
+| vos_sigma (stretch) | <= 2.0 mV | 1.223 (30 samples) | - | 0.78 mV | 1.49 (Pelgrom) |
+| vstress | <= 3.3 V | 2.719 | 2.726 (ss) | 0.574 V | 2.7 + overshoot |
+
+The thinnest margins: swing at ss (0.133 V, 9.5 %), noise at ss (1.13 uV, 11 %), i_total at
+ffh (6.16 uA, 7.7 %). The worst vstress is the phi2b inverter (XIN), whose output overshoots a
+rail by about 20 mV on phi2's edges. fc at ss reads 1 % under the pinned 18.75 MHz: the analysis
+decks run at ngspice's default reltol, where the operating point stops ~1 mV off on the pair's
+common source; the benches use reltol 1e-5 where it matters.
+
+**Monte Carlo**, `zosdlab ref 2 --mc 30` (seeds 1001..1030, every bench a sample: 215 runs,
+162 s wall, 484 s of tool CPU): 97 of 97 lines pass. Worst sample / mean / sigma at tt:
+
+| row | worst | mean | sigma |
+|---|---|---|---|
+| gain | 81.13 dB | 81.31 | 0.11 |
+| gain_swing | 78.10 dB | 78.33 | 0.11 |
+| swing | 1.709 V | 1.725 | 0.008 |
+| pm | 83.17 deg | 83.22 | 0.03 |
+| fc | 23.95 MHz | 25.11 | 0.49 |
+| i_total | 76.63 uA | 72.92 | 1.85 |
+| cm_err | 58.02 mV | 23.52 | 13.3 |
+| cm_pm | 92.22 deg | 93.26 | 0.58 |
+| slew | 26.58 V/us | 28.31 | 0.70 |
+| noise | 7.215 uV | 7.195 | 0.010 |
+| settle | 98.62 ns | 93.20 | 2.22 |
+| vos | -3.06 .. 2.25 mV | -0.087 | 1.223 |
+| vstress | 2.719 V | 2.719 | 0.0003 |
+
+Mismatch moves i_total (the reference's mirror MNB0 against the 14 tail and 7 top-source units:
+sigma 2.5 %) and cm_err (the sinks on cmg and vbn, the sense capacitors) most: i_total's worst
+sample keeps 3.4 uA, cm_err's 42 mV. vos_sigma is 1.22 mV with these seeds against the 1.48 mV
+that `analysis/ota_mc.spice` found over 75 samples of other seeds: the first sizing gives 1.22 mV
+with the grader's seeds too (a 30-sample sigma spreads +-13 %).

@@ -1,6 +1,6 @@
 # Lab 5 datasheet: First integrator, laid out whole
 
-The reference through the grader (`zosdlab ref 5 --datasheet`): corners tt, ss, ff, sf, fs, ssc, ffh, pre and post layout; every corner, pre and post layout. Each row at its worst line, with the margin to its limit in the row's unit.
+The reference through the grader (`zosdlab ref 5 --datasheet`): corners tt, ss, ff, sf, fs, ssc, ffh; every corner, pre and post layout. Each row at its worst line, with the margin to its limit in the row's unit.
 
 | row | kind | worst (stage, corner) | measured | limit | margin | lines met | score |
 |---|---|---|---|---|---|---|---|
