@@ -15,39 +15,9 @@
 # time) and RESULT tail <V> (the input at it); nothing for a cell whose current never
 # reaches 90 %, nothing at all when wave.raw is missing or has no such cycle.
 package require Tcl 8.6
-source [file join [file dirname [file normalize [info script]]] raw.tcl]
+source [file join [file dirname [file normalize [info script]]] .. .. .. tests checks raw.tcl]
 
-namespace eval ::ton {}
-
-# ::ton::at --
-#	Results: the value of list y at time x, linear between the points of list t.
-proc ::ton::at {t y x} {
-    set n [llength $t]
-    for {set i 1} {$i < $n} {incr i} {
-	if {[lindex $t $i] >= $x} break
-    }
-    if {$i >= $n} {return [lindex $y end]}
-    set t0 [lindex $t $i-1]; set t1 [lindex $t $i]
-    set y0 [lindex $y $i-1]; set y1 [lindex $y $i]
-    if {$t1 == $t0} {return $y1}
-    expr {$y0 + ($y1 - $y0) * ($x - $t0) / ($t1 - $t0)}
-}
-
-# ::ton::mean --
-#	Results: the time average of y over [a, b] (trapezoids, the ends interpolated).
-proc ::ton::mean {t y a b} {
-    set xs [list $a]
-    set ys [list [at $t $y $a]]
-    foreach ti $t yi $y {
-	if {$ti > $a && $ti < $b} {lappend xs $ti; lappend ys $yi}
-    }
-    lappend xs $b; lappend ys [at $t $y $b]
-    set s 0.0
-    for {set i 1} {$i < [llength $xs]} {incr i} {
-	set s [expr {$s + 0.5 * ([lindex $ys $i] + [lindex $ys $i-1]) * ([lindex $xs $i] - [lindex $xs $i-1])}]
-    }
-    expr {$s / ($b - $a)}
-}
+namespace eval ::ton {namespace import ::rawfile::at ::rawfile::mean}
 
 proc ::ton::main {{dir .}} {
     set path [file join $dir wave.raw]

@@ -5,7 +5,7 @@
 * and analysis lines, which tests/benches.test holds to the bench's). ngspice measures nothing
 * here: it writes every node voltage and source current to wave.raw (binary, ~90 MB with the
 * models' internal nodes) and its own flattened netlist to listing.txt (`listing expand`:
-* every MOS with the nodes of its d g s b), and checks/vstress.tcl and checks/ton.tcl read them.
+* every MOS with the nodes of its d g s b), and tests/checks/vstress.tcl and checks/ton.tcl read them.
 * Results: RESULT wave_points <count> (time points written).
 @LIBS@
 .temp @TEMP@

@@ -10,7 +10,7 @@
 #   bench and check of both corners in one call (the longest first),
 #   ::zosdlab::check::ngspice::figures reads the RESULT lines, ::zosdlab::spec::toUnit and
 #   ::zosdlab::spec::verdict judge the rows.
-#   checks/vstress.tcl and checks/ton.tcl are run by tclsh on check wave's waveforms, their
+#   tests/checks/vstress.tcl and checks/ton.tcl are run by tclsh on check wave's waveforms, their
 #   output kept in run folders of their own; check thd_stair runs on bench thd's samples.
 #
 #   What is compared, the tolerance, and in brackets the agreement measured at tt / ss
@@ -168,7 +168,8 @@ proc ::bt::RunAll {} {
 	    file mkdir $d
 	    set cwd [pwd]
 	    cd $d
-	    catch {exec [info nameofexecutable] [file join [dict get $lab dir] checks $s.tcl] $wave \
+	    set tcl [expr {$s eq "vstress" ? [file join $::T(root) tests checks vstress.tcl] : [file join [dict get $lab dir] checks $s.tcl]}]
+	    catch {exec [info nameofexecutable] $tcl $wave \
 		>stdout.txt 2>stderr.txt}
 	    cd $cwd
 	    dict set dirs($c) $s.tcl $d
@@ -430,8 +431,7 @@ test tools-5 {every check of checks/ is run by this file} -body {
     set missing {}
     foreach f [glob -directory [file join [dict get $::bt::lab dir] checks] *.spice *.tcl] {
 	set n [file rootname [file tail $f]]
-	if {$n eq "raw"} continue	;# a library of vstress.tcl and ton.tcl
-	if {[file extension $f] eq ".tcl" && $n in {vstress ton}} continue
+	if {[file extension $f] eq ".tcl" && $n eq "ton"} continue
 	if {$n ni $run} {lappend missing [file tail $f]}
     }
     set missing

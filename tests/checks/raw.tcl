@@ -1,15 +1,19 @@
 # raw.tcl --
 #
-#	Lab 1 checks: reads an ngspice raw file (binary or ascii, real data) in Tcl, with no
-#	ngspice in the loop. Sourced by vstress.tcl and ton.tcl.
+#	The labs' independent checks: reads an ngspice raw file (binary or ascii, real data)
+#	in Tcl, with no ngspice in the loop. Sourced by vstress.tcl beside it, lab 1's
+#	checks/ton.tcl and lab 2's checks/step.tcl and cm_err.tcl.
 #	  ::rawfile::read PATH  -> dict {names {...} n N points P data BYTES|LIST format binary|ascii}
 #	  ::rawfile::index R NAME -> the column of a vector (v(x), x, i(v), v#branch), or -1
 #	  ::rawfile::column R I -> the values of column I, a list of P doubles
 #	  ::rawfile::row R K   -> the values of point K, a list of N doubles
+#	  ::rawfile::at T Y X  -> a waveform Y (over times T, ascending) at time X, linear
+#	  ::rawfile::mean T Y A B -> its time average over [A, B]
+#	(at and mean are exported: a check imports them into its own namespace)
 #	Errors on a file that is not a real-valued transient raw file.
 package require Tcl 8.6
 
-namespace eval ::rawfile {}
+namespace eval ::rawfile {namespace export at mean}
 
 # ::rawfile::read --
 #	Arguments: path of the raw file (ngspice `write`). Results: the dict above; the
@@ -101,4 +105,37 @@ proc ::rawfile::column {r i} {
 	lappend out [lindex $data [expr {$n * $k + $i}]]
     }
     return $out
+}
+
+# ::rawfile::at --
+#	Results: y at time x, linear between the points of t (ascending), held at the ends.
+proc ::rawfile::at {t y x} {
+    set lo 0
+    set hi [expr {[llength $t] - 1}]
+    if {$x <= [lindex $t 0]} {return [lindex $y 0]}
+    if {$x >= [lindex $t $hi]} {return [lindex $y $hi]}
+    while {$hi - $lo > 1} {
+	set m [expr {($lo + $hi) / 2}]
+	if {[lindex $t $m] <= $x} {set lo $m} else {set hi $m}
+    }
+    set t0 [lindex $t $lo]; set t1 [lindex $t $hi]
+    set y0 [lindex $y $lo]; set y1 [lindex $y $hi]
+    if {$t1 == $t0} {return $y1}
+    expr {$y0 + ($y1 - $y0) * ($x - $t0) / ($t1 - $t0)}
+}
+
+# ::rawfile::mean --
+#	Results: the time average of y over [a, b] (trapezoids, the ends interpolated).
+proc ::rawfile::mean {t y a b} {
+    set xs [list $a]
+    set ys [list [at $t $y $a]]
+    foreach ti $t yi $y {
+	if {$ti > $a && $ti < $b} {lappend xs $ti; lappend ys $yi}
+    }
+    lappend xs $b; lappend ys [at $t $y $b]
+    set s 0.0
+    for {set i 1} {$i < [llength $xs]} {incr i} {
+	set s [expr {$s + 0.5 * ([lindex $ys $i] + [lindex $ys $i-1]) * ([lindex $xs $i] - [lindex $xs $i-1])}]
+    }
+    expr {$s / ($b - $a)}
 }

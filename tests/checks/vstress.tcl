@@ -1,7 +1,7 @@
-# Lab 1 check `vstress`: the largest |Vgs|, |Vgd| or |Vds| of any MOS, read outside ngspice.
+# Check `vstress` (labs 1 and 2): the largest |Vgs|, |Vgd| or |Vds| of any MOS, read outside ngspice.
 #
-# Usage: tclsh vstress.tcl RUNDIR, where RUNDIR is check wave's run folder: wave.raw (every
-# node voltage over bench cycle's run, ngspice binary raw) and listing.txt (ngspice's own
+# Usage: tclsh vstress.tcl RUNDIR, where RUNDIR is a check's run folder: wave.raw (every
+# node voltage over a transient bench's run, ngspice binary raw) and listing.txt (ngspice's own
 # flattened netlist, `listing expand`). Independent of the grader's @STRESS@ lines
 # (netlist::mosfets): the devices and their d g s nodes come from ngspice's expansion, every
 # MOS instance line (`n.<path>.nsg13_hv_{n,p}mos d g s b model ...`), and the maxima are

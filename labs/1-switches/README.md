@@ -396,7 +396,7 @@ percentage.
 | fund_gain_boot, fund_gain_comp | `thd_stair.spice` | < 4e-6 | 1e-4 |
 | ton_boot, ton_comp | `wave.spice` runs bench cycle's circuit and analysis again, line for line (a test holds them equal), and writes `wave.raw`. `ton.tcl` reads that file in Tcl: it finds phi's rising 50 % crossing, picks the cycle whose input is 1.85 V at that edge, averages the current over 135.5..175.5 ns after the edge, and finds the first time the current, in that direction, reaches 90 % of the average | 0.002, 0.0015 % / 0.009, 0.001 % | 0.1 % (a swapped edge is 179 ns off) |
 | idd_boot, idd_comp | `idd_droop.spice`: bench cycle's drive, but each cell's supply pin hangs on an ideal 1 nF capacitor, and an ideal switch cuts it from the source at 800 ns. idd = C (V(800 ns) - V(1200 ns)) / 400 ns over the same 1.35 V cycle. The sag is < 3 mV; reltol 1e-5 (at 1e-3 the charge balance moves by 0.5 %) | 0.13, 0.19 % / 0.14, 0.17 % | 1 % |
-| vstress | `vstress.tcl`: reads `wave.raw` and ngspice's own flattened netlist (`listing expand` in `wave.spice`: every MOS instance with its d g s b nodes). It takes max \|Vgs\|, \|Vgd\|, \|Vds\| per device, point by point, in Tcl, and names the worst device and pair | 3e-6 / 1e-6 V (the bench prints 6 digits) | 0.1 mV |
+| vstress | `vstress.tcl` (`tests/checks/`, shared with lab 2): reads `wave.raw` and ngspice's own flattened netlist (`listing expand` in `wave.spice`: every MOS instance with its d g s b nodes). It takes max \|Vgs\|, \|Vgd\|, \|Vds\| per device, point by point, in Tcl, and names the worst device and pair | 3e-6 / 1e-6 V (the bench prints 6 digits) | 0.1 mV |
 
 The test also checks the following:
 

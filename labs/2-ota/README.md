@@ -335,9 +335,48 @@ open tap then shows as a 341 mV error, with a `NOTE` that vocm moves 616 mV betw
 and -1 V: the CMFB senses one output more than the other. A run twice as long moves cm_err by
 0.02..0.25 mV over the corners.
 
+**Plots** (`plots/`, drawn by the grader in each tt run folder after a check; `tests/plot.test`
+reads every trace back from the SVG against the bench's data file):
+- `loop.gp`: the DM and CM loop gains, magnitude and phase over 1 kHz..1 GHz, fc and cm_fc
+  marked, each phase margin a bar from -180 deg to the phase at its crossover.
+- `step.gp`: the rising and the falling step (vod and the ideal drive x Cs/Ci), and below them
+  the error in % of the step with the +-0.1 % band and the settle time. The feedthrough kick at
+  each edge (vod first jumps about 1 V the wrong way through Cs and Ci) shows there.
+- `noise.gp`: the input-referred density, 150 Hz..10 MHz, the 150 Hz..10 kHz band shaded with
+  its rms, noise_1k and the thermal floor marked.
+
 **Sign and hold checks.** A DUT with its outputs swapped holds an operating point (an unstable
 one that Newton finds) in every open-loop bench; `dc`, `vos`, `noise` and `loop` check the sign
 of the gain and print no figure for it, so a swapped pin never passes.
+
+## 8. Independent checks (`checks/`, run by `tests/benches.test` at tt and ss)
+
+Each figure a bench gives is held to another analysis or method; each comparison also fails at
+1.01 x its tolerance and passes at 0.99 x, and a set of deliberate errors (a factor of 2 on fc,
+cm_fc, slew, i_total and noise, the gain 6 dB off, noise_1k over sqrt 2, settle taken from the
+30 % crossing, cm_err sampled at the phases' starts, vos's sign flipped, pm given as a phase lag,
+the better sample for the worse) must fail too. Agreement measured at tt / ss:
+
+| figure | check | method | agreement | tolerance |
+|---|---|---|---|---|
+| gain | `gain_ac` | open loop, the DC held through a buffer, 1 Gohm and 1 F (the 1 Gohm straight across the 37 Mohm output would cost 0.32 dB); vod / vid at 1 Hz | 0.0014 / 0.0018 dB | 0.01 dB |
+| gain_swing | `gain_ac` | the same AC gain with vod set to +-1.4 V by an offset (corrected once) | 0.0010 / 0.0008 dB | 0.01 dB |
+| swing | `gain_ac` | the 70 dB crossing found by regula falsi on AC gains, each sign | 0.01 / 0.02 mV | 0.3 mV |
+| pm, fc | `loop_break` | the loop cut at the inputs, driven there, the feedback nodes loaded by a replica OTA's inputs (without the replica fc reads 13 % high) | 0.0002 / 0.0003 deg; 2.4e-5 / 1.6e-5 | 0.01 deg; 2e-4 |
+| cm_pm, cm_fc | `loop_break` | the CM loop cut between cms and cmg, cms loaded by a replica's cmg pin | 0.015 / 0.014 deg; 0.21 / 0.19 % | 0.05 deg; 0.5 % |
+| i_total | `buffer` | the operating point's current (clocks static, the CM held) against the clocked average | 0.076 / 0.064 % | 0.5 % |
+| cm_err | `cm_wave` + `cm_err.tcl` | bench cm's run again, wave.raw read in Tcl (`tests/checks/raw.tcl`): the phases' ends found from the clocks, vod's sign from the drive | 0.7 / 0.2 uV | 5 uV |
+| slew, settle | `step_wave` + `step.tcl` | bench step's run again, read in Tcl: the edges from the drive, the 30 / 70 % crossings and the band's last exit found there | 3.5e-6 / 4.5e-6; 0.008 / 0.010 ns | 1e-4; 0.03 ns |
+| noise, noise_1k, noise_th | `noise_cl` | the OTA as a unity-gain buffer: its output noise over its closed-loop gain, integrated in the check | 0.08 / 0.08 %; < 1e-5; 0.09 / 0.12 % | 0.5 %, 0.1 %, 0.5 % |
+| noise_th | `noise_cl` | by hand from the operating point's gm: 2 x 8kT / (3 gm1) x (1 + gm_sink / gm1 + gm_top / gm1) | 14.0 / 15.7 % (the kit's PSP is noisier than the long-channel 2/3) | 30 % |
+| vstress | `cm_wave` + `tests/checks/vstress.tcl` | wave.raw and ngspice's own expanded netlist read in Tcl, every MOS (shared with lab 1) | 3.6 uV / 0, the same worst device and pair, the same 32 devices | 0.1 mV |
+| vos | `buffer` | seeds 1001 and 1002 at tt (-18.7 and -509.8 uV): minus vod of the OTA as a unity-gain buffer, from its operating point | 0.006 / 0.046 uV | 0.2 uV |
+
+The replica loads matter: a loop cut at the inputs and left open there loses the inputs' gate
+capacitance in the feedback factor. With the replica the cut agrees with Tian's at the
+crossover; below 100 kHz it reads 3 dB more loop gain (the replica's outputs are held, so its
+gates miss the Miller part of Cgd), which moves no figure. Checks `step_wave` and `cm_wave` are
+benches step and cm line for line (a test holds them so), writing waveforms instead of measuring.
 
 ## 9. Measured: the reference through the grader (`zosdlab ref 2`)
 
@@ -392,3 +431,41 @@ sigma 2.5 %) and cm_err (the sinks on cmg and vbn, the sense capacitors) most: i
 sample keeps 3.4 uA, cm_err's 42 mV. vos_sigma is 1.22 mV with these seeds against the 1.48 mV
 that `analysis/ota_mc.spice` found over 75 samples of other seeds: the first sizing gives 1.22 mV
 with the grader's seeds too (a 30-sample sigma spreads +-13 %).
+
+## 10. Faults and cases
+
+Planted faults (`faults.tsv`; `zosdlab faults`, held by tests/tool/faults.test), each caught
+by the rows of its family at tt:
+
+| fault | edit | what misses |
+|---|---|---|
+| `cascode_short` | a 10/0.5 um rsil strip (a few ohms) from drain to source of each of the four cascodes | gain 43.2 dB (min 75), gain_swing 0.8 dB, swing 0 with a NOTE; the loop, the step and the noise still pass, as a folded cascode without cascodes is still an amplifier |
+| `cmfb_open` | Ccn's output plate on a net of its own | cm_err 341 mV at tt (332..349 mV over the corners; max 100), with the NOTE that vocm moves 616 mV between vod = +1 and -1 V: the CMFB senses one output more than the other |
+
+Cases just inside and just past each limit, as real netlists (`tests/cases/sim`: edits of a
+frozen copy of the reference; `tests/cases.test` grades each through the grader at tt, on its
+bench's rows; the table with every sweep is in `tests/cases/sim/README.md`): 12 pairs, each
+within 0.9..2.4 % of its limit.
+
+| row | edit of the reference | inside | past |
+|---|---|---|---|
+| gain | nmos cascodes' L (1 um) | 0.53 um: 75.78 dB | 0.46 um: 74.31 dB |
+| gain_swing | vbnc diode MNB3 (0.5/5 um) at L = 10 | W 0.52: 71.14 dB | 0.495: 69.24 dB |
+| swing | vbpc diode MPB3 (1/4 um) at L = 10 | W 0.83: 1.431 V | 0.70: 1.370 V |
+| pm | a cap_cmim from fp and fn to vss | 17.8 um square: 70.96 deg | 19.2: 69.25 deg |
+| fc | the pair's L (0.5 um) | 1.45: 15.20 MHz | 1.53: 14.69 MHz |
+| cm_pm | S4 0.3/10 and Cc 2 x 2 um, then Csc's side | 15 um: 61.01 deg | 16 um: 59.24 deg |
+| slew | the tail at 10 units of W (and 10 sinks a side) | 8.2 um: 20.31 V/us | 7.95: 19.70 V/us |
+| settle | the top sources at 5 units of W (and 10 sinks a side) | 7.0 um: 128.1 ns | 6.75: 132.2 ns |
+| noise | the pair's W (120 um) | 62: 9.866 uV | 58.5: 10.16 uV |
+| i_total | the vbpc branch k times (MNB2 4k/4, MPB3 k/4) | k = 5.5: 78.98 uA | 7: 80.93 uA |
+| cm_err | the CMFB sinks' W (8 um) | 4.18: 98.09 mV | 4.08: 101.3 mV |
+| vos_mean | MNCp's W alone (8 um), 30 samples | 7.585: -0.979 mV | 7.565: -1.024 mV |
+
+Both settle cases also miss slew (settle is the slewing plus the linear tail, and the two limits
+sit close); the gain_swing and swing pairs move both rows (one edge of one curve: the nmos side
+for gain_swing, the pmos side for swing). cm_pm needs three changes at once: the reference's CM
+loop has no pole of its own near its crossover. No netlist case for **vstress** (with a 2.7 V
+supply only a node bootstrapped above VDD could pass 3.3 V; the reference's worst is 2.719 V) or
+for vos_sigma (a stretch row; a pair at W 28 / 26 um gives 1.975 / 2.034 mV through the grader,
+24 s more of CI): their bounds are held by the score cases of `tests/limits.tsv`, as every row's.
