@@ -107,14 +107,14 @@ test cli-4.script {a hostile layout script: exit 2, a clear error, nothing writt
     list $rc [regexp {layout script: .*exec} $out] [file exists $canary]
 } -result {2 1 0}
 
-# S1 at w=4.4u settles in time at tt but not at ssc (about 103 ns against 100): the
-# default check grades every corner, so it misses there.
-test cli-3.3 {a design that misses only at the worst corner misses in the default check} -body {
+# S1 at w=4.4u settles in time at tt but not at ssc (about 103 ns against 100): a check
+# that grades that corner misses there (the default check grades every corner: cli-3.0).
+test cli-3.3 {a design that misses only at the worst corner misses in a check that grades it} -body {
     set d [file join [tmpdir] s1narrow]
     file mkdir $d
     ::zosdlab::writefile [file join $d branch.spice] [string map {"XS1 in phi1d cbot vss sg13_hv_nmos w=6u" \
 	"XS1 in phi1d cbot vss sg13_hv_nmos w=4.4u"} [slurp [file join $::T(root) labs 5-integrator ref branch.spice]]]
-    lassign [zosdlab check 5 $d] rc out err
+    lassign [zosdlab check 5 $d --corners tt,ssc] rc out err
     set settle [lmap l [tablelines $out] {if {[dict get $l row] ne "settle"} continue; list [dict get $l corner] [dict get $l status]}]
     list $rc [lsearch -inline -index 0 $settle tt] [lsearch -inline -index 0 $settle ssc]
 } -result {1 {tt pass} {ssc miss}}

@@ -1,13 +1,14 @@
 # ref.test --
 #
 #	Lab 1's reference through the grader as a teacher types it (in a shell that names
-#	another kit), at tt and ssc (the corner where vstress, flatness and the plain switch's
-#	THD are worst, and the lab's post corner; benches.test grades ss too before layout),
-#	pre and post layout, with one fixed-seed Monte Carlo sample at tt: every gating line
+#	another kit), at tt, pre and post layout, and at the lab's post corner ssc (where
+#	vstress, flatness and the plain switch's THD are worst) after layout: every gating line
 #	passes, DRC 0, LVS 0, every gate in its ring, the conductance plots drawn over the
-#	committed reference curves, which a fresh run reproduces. Every corner at once is
-#	`zosdlab ref 1` (make ref LAB=1; README.md, "Measured"): too long for CI on two cores.
-#	Then the fetched stub: a table of misses, each saying what to draw.
+#	committed reference curves, which a fresh run reproduces. benches.test grades tt and ss
+#	before layout; Monte Carlo runs in lab 2's and lab 5's tests. Every corner at once is
+#	`zosdlab ref 1` (make ref LAB=1; README.md, "Measured"), with --mc 30 `make bench
+#	LAB=1`: too long for CI on two cores. Then the fetched stub: a table of misses, each
+#	saying what to draw.
 
 source [file join [file dirname [file normalize [info script]]] .. .. .. tests helpers.tcl]
 
@@ -15,19 +16,19 @@ set lab [::zosdlab::spec::lab 1]
 set src [file join [tmpdir] ref]
 file mkdir $src
 foreach f [glob -directory [file join [dict get $lab dir] ref] *] {file copy $f $src}
-lassign [zosdlab -typed -env {PDK nokit} check 1 $src --corners tt,ssc --post --mc 1] ::rc ::out ::err
+lassign [zosdlab -typed -env {PDK nokit} check 1 $src --corners tt --post] ::rc ::out ::err
 set ::lines [tablelines $::out]
 
 test ref-1.0 {check 1 of the reference exits 0 with every gating line passing} -body {
     list $::rc [regexp {total: (\d+) of \1 lines pass, (\d+) of \2 rows met, score 100.0 %} $::out]
 } -result {0 1}
 
-test ref-1.1 {every simulated row passes at tt and ssc, pre and post layout, and in the Monte Carlo sample at tt} -body {
+test ref-1.1 {every simulated row passes at tt, pre and post layout, and at ssc after layout} -body {
     set got [lmap l $::lines {list [dict get $l row] [dict get $l stage] [dict get $l corner] [dict get $l status]}]
     set missing {}
     foreach r [::zosdlab::spec::rows $lab] {
 	if {[dict get $r check] ne "ngspice"} continue
-	foreach {stage corner} {pre tt pre ssc pre tt-mc1 post tt post ssc} {
+	foreach {stage corner} {pre tt post tt post ssc} {
 	    if {[lsearch -exact $got [list [dict get $r row] $stage $corner pass]] < 0} {
 		lappend missing "[dict get $r row] $stage $corner"
 	    }

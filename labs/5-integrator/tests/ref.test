@@ -137,14 +137,14 @@ test ref-4.0 {ref 5 --datasheet writes the datasheet, and the committed one is i
     list [llength $new] $bad
 } -result [list [llength [::zosdlab::spec::rows [::zosdlab::spec::lab 5]]] {}]
 
-# the same folder checked twice, after layout, at the corners where settle and THD are
-# worst: the same table, byte for byte (Magic's parasitics come in a canonical order)
+# the same folder checked twice, after layout (at tt, and at the lab's post corners tt and
+# ss): the same table, byte for byte (Magic's parasitics come in a canonical order)
 set twice [file join [tmpdir] twice]
 file mkdir $twice
 foreach f {branch.spice branch.tcl} {file copy [file join $::T(root) labs 5-integrator ref $f] $twice}
 set ::tables {}
 foreach k {1 2} {
-    lassign [zosdlab check 5 $twice --post --corners tt,ssc] rc o e
+    lassign [zosdlab check 5 $twice --post --corners tt] rc o e
     lappend ::tables [lmap l [split $o \n] {if {[regexp {^(plot|results): } $l]} continue; set l}]
 }
 

@@ -34,7 +34,8 @@ Pass the tests (what CI runs, through `.ci/run`):
 `--post`, the heading and the total say it is not a sign-off. It exits 0 when every gating
 line passes, 1 on a miss, 2 on an error (a refused netlist, a broken layout script, no
 kit, a tool). `--mc N` runs N mismatch samples at tt with fixed seeds (the table shows the
-worst, with mean and sigma). `--post` runs the student's Magic script, KLayout DRC with
+worst, with mean and sigma; a row that grades a statistic of the samples, as lab 2's offset
+mean and sigma, sets its own count and prints that statistic). `--post` runs the student's Magic script, KLayout DRC with
 the kit's antenna rules, KLayout and netgen LVS (pins by name, devices by size and
 terminals), the guard-ring check (a closed p+ ring tied to vss around every MOS), Magic
 extraction with wiring R and C, and the benches again on the extracted netlist (lines
@@ -46,7 +47,8 @@ run, nothing of the student's is written, the last 3 runs are kept (`--keep`). C
 ends the whole run, every tool with it. Below the table, `plot:` lines name the pictures
 gnuplot drew (SVG and PNG) from the tt runs, one a script of the lab's `plots/` (lab 1: the
 conductance against the input over the reference's at 2.7 V and 1.5 V, and the spectrum of the
-held samples; lab 5: the settling of bench step, the spectrum of bench thd). A refusal or
+held samples; lab 2: the loop gains' Bode plot, the closed-loop step, the input noise; lab 5:
+the settling of bench step, the spectrum of bench thd). A refusal or
 an input error follows the table of what did run.
 
 Each table opens with a summary, one line a row at its worst line with its margin, then
@@ -122,6 +124,8 @@ in UNMET.md with its reason.
     tests/tool/             the grader's tests with the tools (a throw-away lab among them)
     tests/cases/            inputs the grader's tests write themselves, each folder with
                             its expected file; tests/all.tcl runs unit, tool, then labs/*/tests
+    tests/checks/           tools the labs' independent checks share (an ngspice raw-file
+                            reader, the device-stress reader); tests/svg.tcl reads plots back
     UNMET.md                every row not met yet, with its reason; CI prints it
 
 ## Adding a lab
@@ -142,7 +146,11 @@ the decks that pin the analyses' coefficients run in CI. Lab 1 (the three switch
 built: reference netlist and Magic layout, benches over every corner and Monte Carlo, KLayout
 DRC and LVS, netgen, extraction, post-layout benches, the conductance plots, planted faults
 and cases just past its limits; every lab 1 row, the binding thd_th among them, holds at
-every corner before and after layout (labs/1-switches/README.md). Lab 5 stands in spine
+every corner before and after layout (labs/1-switches/README.md). Lab 2 (the folded-cascode
+OTA with its switched-capacitor CMFB) is built before layout: reference netlist, benches over
+every corner and Monte Carlo, independent checks, plots, the planted faults cascode_short and
+cmfb_open, and cases just past its limits; every lab 2 row holds at every corner
+(labs/2-ota/README.md); its layout is next. Lab 5 stands in spine
 form: its bottom-plate sampling branch goes the whole road. The other labs are not built
 yet; their rows, and lab 5's binding rows, stand in UNMET.md.
 The first release is labs 1, 2 and 5 with the grader.

@@ -28,7 +28,7 @@ Stretch rows: measured and printed, gating nothing; their limits set here, once:
 | 2 | vos_sigma | <= 2.0 mV | - | 1.49 mV (Pelgrom), 1.48 mV (75 Monte Carlo samples) | tt only (mismatch) | 0.51 mV (1.34 x) | pmos pair 120/0.5 um, the kit's A_VT; the mirrors add little (lab 2's README) |
 | 3 | comp_vos | <= 20 mV | - | sigma 4.4 mV | worst of 30 samples ~10.5 mV | ~2 x | preamp gain 5.4 divides the latch's offset; a 1-bit loop shapes the offset out of band, so 20 mV (4.5 sigma) costs nothing measurable (lab 3's README) |
 | 5 | area | <= 28000 um2 | - | ~19 000 um2 compact estimate | - | 1.47 x | 12 units of 0.5 pF in a common-centroid array with dummies, the OTA, two compensated switch cells, guard ring (lab 5's README) |
-| 6 | dr | >= 89 dB | 90 dB | 92.4 dB | 90.8 dB (ffh) | 1.8 dB | revised by 1 dB (within 3.01 dB: a power ratio): against full scale, by the slope-1 fit's 0 dB crossing, the noise floor at 125 C leaves 0.8 dB above 90 with lab 2's OTA noise not yet measured (lab 6's README) |
+| 6 | dr | >= 89 dB | 90 dB | 92.4 dB | 90.8 dB (ffh) | 1.8 dB | revised by 1 dB (within 3.01 dB: a power ratio): against full scale, by the slope-1 fit's 0 dB crossing, the noise floor at 125 C leaves 0.8 dB above 90 with the OTA flicker budgeted at 10 uV (lab 2 measures 8.87 uV at ss; lab 6's README) |
 | 7 | leak | <= 70 nW | - | 16.8 nW (tt at 125 C) | 45.4 nW (ffh) | 1.52 x | graded hot (temp=125): the standby budget matters when the part is hot, and leakage rises 130-450 x from 27 C; all devices at L = 0.6 um (lab 7's README) |
 | 7 | t_read | <= 5 ns | - | 2.73 ns | 3.90 ns (ss) | 28 % | the decoder and the 16-cell read bitline set the access; the 2.5 MHz neighbour needs < 200 ns (lab 7's README) |
 

@@ -585,7 +585,8 @@ faults above for DRC, LVS and the ring (the reference is the at-limit case: 0, 0
 
 Tests: `tests/benches.test` (each figure against its independent check at tt and ss, the
 reference against spec.tsv there), `tests/cases.test`, `tests/ref.test` (the reference
-through `zosdlab check` as a teacher types it at tt and ssc, pre and post layout, with one
-Monte Carlo sample; the plots; the committed reference curves; the fetched stub's misses).
+through `zosdlab check` as a teacher types it at tt, pre and post layout, and at ssc after
+layout; the plots; the committed reference curves; the fetched stub's misses; Monte Carlo is
+graded in `make bench LAB=1`, and the grader's Monte Carlo path in labs 2 and 5's tests).
 After layout a check runs at least at tt and ssc (`post_corners`): ssc is where vstress, the
 flatness and the THD rows are tightest.

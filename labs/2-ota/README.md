@@ -14,11 +14,11 @@ integrator", with the figures of this lab.
 
 Files: `spec.tsv` (rows and limits), `lab.tsv` (settings), `ref/ota.spice` (the reference),
 `stub/ota.spice` (what `zosdlab fetch 2` copies), `benches/`, `checks/`, `plots/`, `faults.tsv`,
-`tests/`, `analysis/` (the decks, `pinned.tsv`). Every deck is self-contained: the first-sizing netlist below is inlined in each
-deck that needs it (between the lines `* ---- lab 2 first sizing` and `* ---- end of the first
-sizing`).
+`datasheet.md`, `tests/`, `analysis/` (the decks, `pinned.tsv`). Every analysis deck is
+self-contained: the first-sizing netlist below is inlined in each deck that needs it (between
+the lines `* ---- lab 2 first sizing` and `* ---- end of the first sizing`).
 
-## Block
+## 1. Block
 
 ```
    vbp -|MPT 14u (35 uA)                 vbp -|MPSp 7u            vbp -|MPSn 7u      (u: a 2.5 uA unit)
@@ -72,7 +72,7 @@ Choices:
   over the corners (operating point: tt 0.326 / 0.331 V, ss 0.390 / 0.399, ssc 0.300 / 0.290,
   ff 0.291 / 0.286), each at least 0.13 V above its Vdsat.
 
-## First sizing
+## 2. First sizing
 
 Per side where a device pair is listed (p/n). Units: the pmos unit 8/2 and the nmos unit 8/4
 carry 2.5 uA; currents at tt (`ota_dc.spice` operating point).
@@ -109,7 +109,7 @@ deg against 83.1 / 84.0, settle 92.3 / 110.4 ns against 92.4 / 110.4).
 Supply: tail 35 + two output branches 2 x 17.5 + bias 3 x 1.25 = 73.75 uA by the ratios; no
 node leaves 0..2.7 V, so no device sees more than 2.7 V on any pair of terminals.
 
-## Hand analysis and limits
+## 3. Hand analysis and limits
 
 Coefficients from `analysis/devices.spice` at the devices' operating points (tt / ss 125 C):
 input pair gm/Id 17.8 / 14.0 (gm1 = 310 / 243 uS at 17.4 uA), gm/gds 280 / 273; nmos
@@ -250,7 +250,7 @@ Cc + Csc 0.113 + drains ~0.06 + Ci (Cs + Cp + Cin) / (Ci + Cs + Cp + Cin) 0.746 
   (docs/system.md, "Devices"); margin ~0.6 V. Measured over the clocked bench of cm_err with the
   grader's stress lines.
 
-## Coefficients pinned by simulation
+## 4. Coefficients pinned by simulation
 
 Decks in `analysis/` (placeholders @LIBS@ @TEMP@ @VDD@; `pinned.tsv` lists 129 figures with
 their corners and tolerances, which a test re-runs). Run times 0.1..4.9 s.
@@ -266,7 +266,7 @@ their corners and tolerances, which a test re-runs). Run times 0.1..4.9 s.
 | `ota_step.spice` | the 1.0 V differential step in the hard-wired phi2 network: settling to 0.1 %, slew 30..70 % | 92.4 ns; 28.6 V/us | 110.4 ns; 25.8 V/us | ff 79.0 ns, 31.4 V/us |
 | `int_settle.spice` | lab 5's whole integrator (kit switches, Cs2 in phi2, clocked CMFB): settling both signs, clocked supply current | 101.1 ns; 73.5 uA | 124.1 ns; 73.3 uA | ssc 107.0 ns, ff 85.2 ns |
 
-## Expected margins
+## 5. Expected margins
 
 | row | limit | expected (tt) | expected worst corner | margin |
 |---|---|---|---|---|
@@ -288,7 +288,7 @@ their corners and tolerances, which a test re-runs). Run times 0.1..4.9 s.
 Corners: tt, ss (125 C, cap_wcs), ssc (-40 C), ff (-40 C, cap_bcs), ffh (125 C), sf, fs; every
 deck ran at all seven (sf and fs sit within 0.5 % of tt).
 
-## Not analysed
+## 6. Not analysed
 
 - Layout: the common-centroid pair, the interdigitated unit rows (the half units MNB1, MNB2,
   MPB1, MPB2 as half-width fingers of the same rows), the folding-node wiring (it adds to the
