@@ -221,7 +221,8 @@ proc ::zosdlab::check::Lines {r steps results} {
 	}
 	if {[llength $samples]} {
 	    lappend lines [McLine $base $r $samples $results]
-	} elseif {$stage eq "pre" && [lindex [::zosdlab::spec::statistic [dict get $r result]] 0] ne ""} {
+	} elseif {$stage eq "pre" && "pre" in [split [dict get $r stages] ,]
+		&& [lindex [::zosdlab::spec::statistic [dict get $r result]] 0] ne ""} {
 	    # a statistic with no samples (spec.test holds every such row to an mc condition)
 	    lappend lines [dict merge $base [dict create stage pre corner tt-mc0 measured - status miss \
 		message "no Monte Carlo samples to take the [dict get $r result] of: the row needs an mc condition"]]

@@ -20,6 +20,9 @@
 #     gain: dc (vod / vx at 1 Hz, the DC servo holding vod = 0) vs gain_ac (open loop, DC feedback
 #       through a buffer, 1 Gohm and 1 F; vod / vid at 1 Hz)
 #                                      abs 0.01 dB   [0.0014 / 0.0018 dB]
+#     gain (again): dc vs gain_dc (the slope of an open-loop DC transfer, vid swept +-20 uV in
+#       0.5 uV steps, read where vod crosses 0)
+#                                      abs 0.01 dB   [0.0001 / 0.0002 dB]
 #     gain_swing: dc (the derivative of a 2 mV-step DC sweep of the servo, at +-1.4 V) vs gain_ac
 #       (AC at vod set to +-1.4 V by a corrected offset)
 #                                      abs 0.01 dB   [0.0010 / 0.0008 dB]
@@ -82,8 +85,8 @@ namespace eval ::bt {
     variable dirs	;# array: corner -> dict of run key -> run folder
     array set dirs {}
     # the checks run at each corner (folder, template, conditions), and at tt in each sample
-    variable checks {{checks gain_ac -} {checks loop_break -} {checks noise_cl -} {checks buffer -}
-	{checks step_wave -} {checks cm_wave -}}
+    variable checks {{checks gain_ac -} {checks gain_dc -} {checks loop_break -} {checks noise_cl -}
+	{checks buffer -} {checks step_wave -} {checks cm_wave -}}
     variable mcchecks {{checks buffer -}}
     variable mcbenches {{benches vos -}}
     # the Tcl checks: script (labs/<n>/checks/NAME, from the lab's folder), the check run it reads
@@ -94,6 +97,7 @@ namespace eval ::bt {
     # name, bench figure, check figure, rel|abs, tolerance; @S stands for each seed
     variable pairs {
 	gain		gain		gain_ac		abs 0.01
+	gain_slope	gain		gain_dc		abs 0.01
 	gain_swing	gain_swing	gain_swing_ac	abs 0.01
 	swing		swing		swing_ac	abs 0.3e-3
 	pm		pm		pm_break	abs 0.01

@@ -216,8 +216,8 @@ proc ::zosdlab::check::ngspice::V {node} {
 
 # ::zosdlab::check::ngspice::figures --
 #	Results: a dict name -> SI value from a run's RESULT lines (NaN or Inf: a note
-#	instead), the key -notes with its NOTE lines when it printed any, and the key -error with ngspice's first error line
-#	when it reported one.
+#	instead), the key -notes with its NOTE lines when it printed any, and the key -error
+#	with ngspice's first error line when it reported one.
 proc ::zosdlab::check::ngspice::figures {rundir} {
     set out [dict create]
     set text ""

@@ -360,6 +360,7 @@ the better sample for the worse) must fail too. Agreement measured at tt / ss:
 | figure | check | method | agreement | tolerance |
 |---|---|---|---|---|
 | gain | `gain_ac` | open loop, the DC held through a buffer, 1 Gohm and 1 F (the 1 Gohm straight across the 37 Mohm output would cost 0.32 dB); vod / vid at 1 Hz | 0.0014 / 0.0018 dB | 0.01 dB |
+| gain | `gain_dc` | the slope of the open-loop DC transfer: vid swept +-20 uV in 0.5 uV steps, read where vod crosses 0 | 0.0001 / 0.0002 dB | 0.01 dB |
 | gain_swing | `gain_ac` | the same AC gain with vod set to +-1.4 V by an offset (corrected once) | 0.0010 / 0.0008 dB | 0.01 dB |
 | swing | `gain_ac` | the 70 dB crossing found by regula falsi on AC gains, each sign | 0.01 / 0.02 mV | 0.3 mV |
 | pm, fc | `loop_break` | the loop cut at the inputs, driven there, the feedback nodes loaded by a replica OTA's inputs (without the replica fc reads 13 % high) | 0.0002 / 0.0003 deg; 2.4e-5 / 1.6e-5 | 0.01 deg; 2e-4 |
