@@ -12,8 +12,9 @@
 #   first), ::zosdlab::check::ngspice::figures reads the RESULT lines, ::zosdlab::spec::toUnit
 #   and ::zosdlab::spec::verdict judge the rows.
 #   checks/step.tcl, checks/cm_err.tcl and tests/checks/vstress.tcl are run by tclsh on the
-#   waveforms of checks step_wave and cm_wave (bench step's and bench cm's runs again, line for
-#   line), their output kept in run folders of their own.
+#   waveforms of checks step_wave and cm_wave (benches step and cm rendered, their control
+#   blocks replaced by the checks', which write the waveforms), their output kept in run folders
+#   of their own.
 #
 #   What is compared, the tolerance, and in brackets the agreement measured at tt / ss
 #   (checks/*.spice and *.tcl give each method in their headers):
@@ -88,6 +89,8 @@ namespace eval ::bt {
     variable checks {{checks gain_ac -} {checks gain_dc -} {checks loop_break -} {checks noise_cl -}
 	{checks buffer -} {checks step_wave -} {checks cm_wave -}}
     variable mcchecks {{checks buffer -}}
+    # the wave checks (a control block only) and the bench whose circuit each runs again
+    variable waves {step_wave step cm_wave cm}
     variable mcbenches {{benches vos -}}
     # the Tcl checks: script (labs/<n>/checks/NAME, from the lab's folder), the check run it reads
     variable tclchecks [list \
@@ -150,10 +153,29 @@ proc ::bt::Job {from name cond cname dut root {seed ""}} {
     set d [file join $root $cname-$from-[string map {@ - = "" , _} $key]]
     set conds [dict merge [::zosdlab::spec::conditions [dict get $lab conditions]] \
 	[::zosdlab::spec::conditions $cond]]
-    set o [list -from $from -conditions $conds]
+    set o [list -conditions $conds]
     if {$seed ne ""} {lappend o -seed $seed}
-    set j [::zosdlab::check::ngspice::benchJob $lab $name $corner $dut $d {*}$o]
+    if {$from eq "checks" && [dict exists $::bt::waves $name]} {
+	# a wave check is its bench's circuit with the check's control block in place of the
+	# bench's own: rendered as the bench, then spliced
+	set bench [dict get $::bt::waves $name]
+	set j [::zosdlab::check::ngspice::benchJob $lab $bench $corner $dut $d {*}$o]
+	set deck [file join $d $bench.spice]
+	set text [slurp $deck]
+	set ctl [slurp [file join [dict get $lab dir] checks $name.spice]]
+	::zosdlab::writefile $deck [string range $text 0 [::bt::Control $text]-1][string range $ctl [::bt::Control $ctl] end]
+    } else {
+	set j [::zosdlab::check::ngspice::benchJob $lab $name $corner $dut $d -from $from {*}$o]
+    }
     list $key [dict merge $j [dict create id $d label "$cname $from/$key"]]
+}
+
+# ---------------------------------------------------------------------------------
+# ::bt::Control --
+#   Results: where a deck's control block starts: its line `.control` (a comment may name it).
+proc ::bt::Control {text} {
+    if {![regexp -indices -line {^\.control\s*$} $text at]} {error "no .control line"}
+    lindex $at 0
 }
 
 # ---------------------------------------------------------------------------------
@@ -326,24 +348,6 @@ proc ::bt::Tsv {path} {
     lrange [lmap l [split [string trim [slurp $path]] \n] {split $l \t}] 1 end
 }
 
-# ---------------------------------------------------------------------------------
-# ::bt::Circuit --
-#   Arguments: a template's path. Results: its circuit and analysis, line by line: the lines
-#   from @LIBS@ to .control that are neither comments nor empty, then its tran line.
-proc ::bt::Circuit {path} {
-    set out {}
-    set in 0
-    foreach l [split [slurp $path] \n] {
-	set l [string trim $l]
-	if {$l eq "@LIBS@"} {set in 1}
-	if {[string match -nocase .control* $l]} {set in 0}
-	if {[regexp {^tran\s} $l]} {lappend out $l}
-	if {!$in || $l eq "" || [string index $l 0] eq "*"} continue
-	lappend out $l
-    }
-    return $out
-}
-
 # === tools ========================================================================
 
 test tools-1 {ngspice is on PATH} -body {
@@ -370,15 +374,23 @@ test tools-3 {the grader's deck leaves no placeholder unfilled in any bench or c
     set left
 } -result {}
 
-test tools-4 {checks step_wave and cm_wave are benches step and cm, circuit and analysis, line for line
+test tools-4 {checks step_wave and cm_wave run benches step and cm: the same rendered circuit, the same tran line
 	(slew, settle, cm_err and vstress are read again from the same run)} -body {
+    ::bt::RunAll
     set out {}
-    foreach {b c} {step step_wave cm cm_wave} {
-	set lines [lmap f [list benches/$b.spice checks/$c.spice] {::bt::Circuit [file join [dict get $::bt::lab dir] $f]}]
-	lappend out $c [expr {[lindex $lines 0] eq [lindex $lines 1] ? "same" : $lines}]
+    foreach {c b} $::bt::waves {
+	set decks [lmap k [list $b $c] {
+	    set text [slurp [file join [dict get $::bt::dirs(tt) $k] $b.spice]]
+	    list [string range $text 0 [::bt::Control $text]-1] \
+		[lsearch -inline -regexp [split [string range $text [::bt::Control $text] end] \n] {^tran\s}]
+	}]
+	lassign $decks bd cd
+	lappend out $c [expr {[lindex $bd 0] eq [lindex $cd 0] ? "same" : "circuit differs"}] \
+	    [expr {[lindex $bd 1] ne "" && [lindex $bd 1] eq [lindex $cd 1] ? "same" : "tran [lindex $cd 1], bench [lindex $bd 1]"}] \
+	    [regexp {RESULT (step|wave)_points} [slurp [file join [dict get $::bt::dirs(tt) $c] stdout.txt]]]
     }
     set out
-} -result {step_wave same cm_wave same}
+} -result {step_wave same same 1 cm_wave same same 1}
 
 test tools-5 {every check of checks/ is run by this file} -body {
     set run [concat [lmap t [concat $::bt::checks $::bt::mcchecks] {lindex $t 1}] \

@@ -377,7 +377,9 @@ The replica loads matter: a loop cut at the inputs and left open there loses the
 capacitance in the feedback factor. With the replica the cut agrees with Tian's at the
 crossover; below 100 kHz it reads 3 dB more loop gain (the replica's outputs are held, so its
 gates miss the Miller part of Cgd), which moves no figure. Checks `step_wave` and `cm_wave` are
-benches step and cm line for line (a test holds them so), writing waveforms instead of measuring.
+control blocks only: the test renders benches step and cm and puts them in place of the benches'
+own, so the circuit is the bench's and only the analysis's output differs (waveforms, no
+measurement); it holds their tran lines to the benches'.
 
 ## 9. Measured: the reference through the grader (`zosdlab ref 2`)
 
