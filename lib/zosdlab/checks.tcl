@@ -38,6 +38,7 @@
 #	  lvs      KLayout LVS and netgen
 #	  ring     the project's guard-ring check
 #	  area     the bounding-box area
+#	  match    the project's matching check: common centroid, interdigitation
 #	Room for more (liberty, pattern): a file here, and rows that name it.
 
 namespace eval ::zosdlab::checks {

@@ -22,7 +22,7 @@ namespace eval ::zosdlab::spec {
     variable scale {
 	ohm 1 kohm 1e3 Mohm 1e6 F 1 pF 1e-12 fF 1e-15 s 1 ns 1e-9 us 1e-6 ps 1e-12
 	V 1 mV 1e-3 uV 1e-6 A 1 mA 1e-3 uA 1e-6 nA 1e-9 pA 1e-12
-	W 1 uW 1e-6 nW 1e-9 pW 1e-12 V/V 1 dB 1 dBc 1 dBFS 1 deg 1 um2 1 count 1 % 1
+	W 1 uW 1e-6 nW 1e-9 pW 1e-12 V/V 1 dB 1 dBc 1 dBFS 1 deg 1 um 1 um2 1 count 1 % 1
 	V/us 1e6 Hz 1 kHz 1e3 MHz 1e6 S 1 uS 1e-6 fC 1e-15 nV/rtHz 1e-9 uV/rtHz 1e-6
     }
     variable notbuilt "not built yet"	;# the state of a lab with no reference

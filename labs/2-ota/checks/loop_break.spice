@@ -128,6 +128,11 @@ ECrs crs 0 ccmb 0 1
 .nodeset v(outp)=1.35 v(outn)=1.35 v(xp)=1.35 v(xn)=1.35 v(cmg)=0.8 v(cms)=0.8 v(iref)=0.8
 .nodeset v(coutp)=1.35 v(coutn)=1.35 v(cinp)=1.35 v(cinn)=1.35 v(ccmg)=0.8 v(ccms)=0.8 v(ciref)=0.8
 .nodeset v(rop)=1.35 v(ron)=1.35 v(rcg)=0.8 v(rref)=0.8 v(crop)=1.35 v(cron)=1.35 v(cref)=0.8
+* the low-passed hold nodes too: without them the operating point can end on a false solution
+* (seen when ota.spice's capacitor lines changed terminal order: the outputs at 0.87 V, the
+* replica's outputs at 0, pm 0.4 deg off and no CM crossing at all)
+.nodeset v(rop_l)=1.35 v(ron_l)=1.35 v(rcg_l)=0.8 v(crop_l)=1.35 v(cron_l)=1.35 v(cri_l)=1.35 v(crj_l)=1.35
+.nodeset v(lxp)=1.35 v(lxn)=1.35 v(cmf)=0.8 v(ccmf)=0.8
 .control
 set num_threads=1
 ac dec 40 1k 1g

@@ -33,8 +33,14 @@ XMPKp outp vbpc tp vdd sg13_hv_pmos w=56u l=1u ng=8 m=1
 XMPKn outn vbpc tn vdd sg13_hv_pmos w=56u l=1u ng=8 m=1
 XMPSp tp   vbp  vdd vdd sg13_hv_pmos w=8u l=2u ng=1 m=7
 XMPSn tn   vbp  vdd vdd sg13_hv_pmos w=8u l=2u ng=1 m=7
+* dummies at the ends of the matched rows (the layout's, README.md section 11): every terminal on the
+* row's rail, so each is off; drawn here so that LVS pairs them
+XMDQ cs  cs  cs  cs  sg13_hv_pmos w=10u l=0.5u ng=1 m=4
+XMDT vdd vdd vdd vdd sg13_hv_pmos w=8u l=2u ng=1 m=4
+XMDN vss vss vss vss sg13_hv_nmos w=8u l=4u ng=1 m=8
 * SC CMFB: Cc senses each output on cms; Csc is charged to vcm - vbn in phi1 and put between
-* its output and cms in phi2, so that in steady state vocm - cms = vcm - vbn
+* its output and cms in phi2, so that in steady state vocm - cms = vcm - vbn. Each cap_cmim's
+* first node is its top plate (TopMetal1), as the layout draws it: LVS compares the plates
 XCcp outp cms cap_cmim w=7u l=7u m=1
 XCcn outn cms cap_cmim w=7u l=7u m=1
 XCsp ap bp cap_cmim w=5u l=5u m=1

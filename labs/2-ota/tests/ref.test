@@ -1,49 +1,71 @@
 # ref.test --
 #
 #	The main job for lab 2: the reference through the grader as a teacher types it (in a
-#	shell that names another kit), `zosdlab ref 2 --datasheet`: every row at every corner
-#	of the spec (the lab has no layout yet: issue 10), and the offset's 30 Monte Carlo
-#	samples at tt, must pass; the datasheet is the committed one's figures. About 110 s
-#	of tool CPU. Then the fetched stub, and a netlist with its outputs swapped: tables of
-#	misses, each line saying what to fix. The planted faults: tests/tool/faults.test; the
-#	figures against independent checks: benches.test.
+#	shell that names another kit), `zosdlab check 2 REF --corners tt --post`: every row
+#	at tt before layout, at tt and ss after it (lab.tsv's post_corners: ss is where fc,
+#	slew, settle, noise and swing are tightest), the offset's 30 Monte Carlo samples at tt,
+#	DRC, LVS, the ring and the matching rows must pass. Every corner at once, pre and
+#	post, is `zosdlab ref 2` (make datasheet LAB=2: 106 runs, ~900 s of tool CPU), too long
+#	for CI on two cores; this run's lines are held to the committed datasheet that it
+#	wrote: a row whose worst line this run has must give the datasheet's figure, every
+#	other line must be no worse than the datasheet's worst. About 300 s of tool CPU. Then
+#	the fetched stub (its netlist and its layout script), and a netlist with its pair's
+#	gates swapped: tables of misses, each line saying what to fix. The planted faults:
+#	tests/tool/faults.test; the figures against independent checks: benches.test,
+#	layout.test, post.test.
 
 source [file join [file dirname [file normalize [info script]]] .. .. .. tests helpers.tcl]
 
 set lab [::zosdlab::spec::lab 2]
-lassign [zosdlab -typed -env {PDK nokit} ref 2 --datasheet] ::rc ::out ::err
+set ref [file join [tmpdir] ref]
+file mkdir $ref
+foreach f [glob -directory [file join [dict get $lab dir] ref] *] {file copy $f $ref}
+lassign [zosdlab -typed -env {PDK nokit} check 2 $ref --corners tt --post] ::rc ::out ::err
 set ::lines [tablelines $::out]
 
-test ref-1.0 {zosdlab ref 2 exits 0 with every gating line passing} -body {
+test ref-1.0 {check 2 of the reference at tt, pre and post layout, exits 0 with every gating line passing} -body {
     list $::rc [regexp {total: (\d+) of \1 lines pass, (\d+) of \2 rows met, score 100.0 %} $::out]
 } -result {0 1}
 
-test ref-1.1 {every row at every corner, each once; the Monte Carlo rows once, over 30 samples at tt} -body {
+test ref-1.1 {every simulated row at pre tt, post tt and post ss, each once; the Monte Carlo rows once, over 30 samples at tt; the layout rows once} -body {
     set got [lmap l $::lines {list [dict get $l row] [dict get $l stage] [dict get $l corner] [dict get $l status]}]
     set missing {}
     foreach r [::zosdlab::spec::rows $lab] {
-	set want [expr {[string match *(*) [dict get $r result]] ? "tt-mc30" : [dict keys [::zosdlab::spec::corners]]}]
-	foreach c $want {
-	    if {[llength [lsearch -all -exact $got [list [dict get $r row] pre $c pass]]] != 1} {
-		lappend missing "[dict get $r row] $c"
+	if {[string match *(*) [dict get $r result]]} {
+	    set want {{pre tt-mc30}}
+	} elseif {[dict get $r check] eq "ngspice"} {
+	    set want {{pre tt} {post tt} {post ss}}
+	} else {
+	    set want {{post -}}
+	}
+	foreach w $want {
+	    if {[llength [lsearch -all -exact $got [list [dict get $r row] {*}$w pass]]] != 1} {
+		lappend missing "[dict get $r row] $w"
 	    }
 	}
     }
     list $missing [llength $::lines]
-} -result {{} 86}
+} -result {{} 44}
 
-test ref-1.2 {lab 2 has no row in UNMET.md: none prints unmet; the table says it is signed off before layout} -body {
+test ref-1.2 {lab 2 has no row in UNMET.md: none prints unmet; the table says it is no sign-off (one corner)} -body {
     list [lsearch -all -inline [::zosdlab::spec::unmet] 2/*] \
 	[lmap l $::lines {if {[dict get $l status] ne "unmet"} continue; dict get $l row}] \
-	[regexp -line {^every corner \(the lab has no layout yet\)$} $::out]
-} -result {{} {} 1}
+	[regexp -line {^not a sign-off: 1 of the spec's 7 corners$} $::out] [regexp {no layout yet} $::out]
+} -result {{} {} 1 0}
+
+test ref-1.2.1 {after layout: DRC 0, LVS 0 in both tools, the ring closed, the pair a common centroid, the mirrors alternating} -body {
+    lmap l $::lines {
+	if {[dict get $l stage] ne "post" || [dict get $l corner] ne "-"} continue
+	list [dict get $l row] [dict get $l measured] [dict get $l status]
+    }
+} -result {{drc 0 pass} {lvs 0 pass} {ring 1 pass} {pair_centroid 0 pass} {pair_sides 0 pass} {mirror_alt 1 pass}}
 
 test ref-1.3 {the other kit in the shell is named once on stderr, never in the table; progress a line a run} -body {
     regexp {runs: (\d+), wall time ([\d.]+) s, tool CPU time ([\d.]+) s} $::err -> runs wall cpu
     list [llength [lsearch -all -exact [split $::err \n] \
 	{note: the shell names PDK=nokit; zosdlab runs every tool with PDK=ihp-sg13g2}]] [regexp {nokit} $::out] \
 	[expr {[regexp -all -line {^\[\s*\d+/\d+\] } $::err] == $runs}] $runs
-} -result {1 0 1 65}
+} -result {1 0 1 51}
 
 test ref-1.4 {the offset's lines: the mean and the sigma of the same 30 samples, each with its span} -body {
     set m [regexp -inline {vos_mean\s+pre\s+tt-mc30\s+(\S+) mV.*?\n\s+mean of 30 samples; mean (\S+), sigma (\S+) mV; samples (\S+) \.\. (\S+)} $::out]
@@ -53,61 +75,85 @@ test ref-1.4 {the offset's lines: the mean and the sigma of the same 30 samples,
 	[expr {[lindex $m 4] < 0 && [lindex $m 5] > 0}]
 } -result {1 1 1 1}
 
-# The datasheet (`ref 2 --datasheet`) against the committed one (labs/2-ota/datasheet.md,
-# written by `make datasheet LAB=2`): the same rows, kinds, worst lines, limits, lines met
-# and scores; each figure within 0.1 % (the runs are deterministic: fixed seeds, one thread).
+# The committed datasheet (labs/2-ota/datasheet.md, `make datasheet LAB=2`: every corner, pre and
+# post layout) against this run: the same rows; a row whose worst line (stage, corner) this run
+# holds gives the datasheet's figure within 0.1 % (the runs are deterministic: fixed seeds, one
+# thread); every other line of the row is no worse than the datasheet's worst (by its sense).
 proc datasheetRows {text} {
     lmap l [split $text \n] {
 	if {![regexp {^\| `(\w+)` \|} $l]} continue
 	lmap c [lrange [split $l |] 1 end-1] {string trim $c}
     }
 }
-proc sameSheet {old new} {
+proc consistent {sheet lines} {
     set bad {}
-    if {[llength $new] != [llength $old]} {lappend bad "[llength $new] rows, committed [llength $old]"}
-    foreach a $old b $new {
+    set rows [lmap r [::zosdlab::spec::rows $::lab] {dict get $r row}]
+    if {[llength $sheet] != [llength $rows]} {lappend bad "[llength $sheet] rows, the spec [llength $rows]"}
+    foreach a $sheet {
 	set row [string trim [lindex $a 0] `]
-	foreach k {0 1 2 4 6 7} {
-	    if {[lindex $a $k] ne [lindex $b $k]} {lappend bad "$row column $k: [lindex $b $k], committed [lindex $a $k]"}
-	}
-	set x [lindex [lindex $a 3] 0]
-	set y [lindex [lindex $b 3] 0]
-	if {![string is double -strict $x] || ![string is double -strict $y] || abs($y - $x) > 1e-3 * abs($x) + 1e-9} {
-	    lappend bad "$row: $y, committed $x"
+	set sense [dict get [lindex [::zosdlab::spec::rows $::lab] [lsearch $rows $row]] sense]
+	set where [lindex $a 2]
+	set worst [lindex [lindex $a 3] 0]
+	set mine [lmap l $lines {if {[dict get $l row] ne $row} continue; set l}]
+	if {![llength $mine]} {lappend bad "$row: no line in this run"; continue}
+	foreach l $mine {
+	    set v [dict get $l measured]
+	    if {![string is double -strict $v] || ![string is double -strict $worst]} {
+		lappend bad "$row: $v against $worst"
+		continue
+	    }
+	    set tol [expr {1e-3 * abs($worst) + 1e-9}]
+	    if {"[dict get $l stage] [dict get $l corner]" eq $where} {
+		if {abs($v - $worst) > $tol} {lappend bad "$row $where: $v, the datasheet $worst"}
+	    } elseif {($sense eq "min" && $v < $worst - $tol) || ($sense eq "max" && $v > $worst + $tol)} {
+		lappend bad "$row [dict get $l stage] [dict get $l corner]: $v, worse than the datasheet's worst $worst ($where)"
+	    }
 	}
     }
     return $bad
 }
+set ::sheet [datasheetRows [slurp [file join [dict get $lab dir] datasheet.md]]]
 
-test ref-2.0 {ref 2 --datasheet writes the datasheet, and the committed one is its figures} -body {
-    regexp -line {^datasheet: (\S+)$} $::out -> path
-    set new [datasheetRows [slurp $path]]
-    list [llength $new] [sameSheet [datasheetRows [slurp [file join [dict get $lab dir] datasheet.md]]] $new]
-} -result [list [llength [::zosdlab::spec::rows $lab]] {}]
+test ref-2.0 {the committed datasheet holds every row, signed off pre and post at every corner, and this run agrees with it} -body {
+    list [regexp {every corner, pre and post layout\.} [slurp [file join [dict get $lab dir] datasheet.md]]] \
+	[lsort -unique [lmap a $::sheet {lindex $a 6}]] [consistent $::sheet $::lines]
+} -result {1 {- 1/1 14/14} {}}
 
-test ref-2.1 {the datasheet comparison catches a figure 0.2 % off, another worst corner and a missing row} -body {
-    set old [datasheetRows [slurp [file join [dict get $lab dir] datasheet.md]]]
-    set k [lsearch -index 0 $old `gain`]
-    set row [lindex $old $k]
+test ref-2.1 {the comparison catches a figure 0.2 % off, a worst line better than this run's, a missing row} -body {
+    set k [lsearch -index 0 $::sheet `settle`]
+    set row [lindex $::sheet $k]
     lassign [lindex $row 3] v unit
-    set off [lreplace $old $k $k [lreplace $row 3 3 "[expr {$v * 1.002}] $unit"]]
-    set corner [lreplace $old $k $k [lreplace $row 2 2 "pre tt"]]
-    lmap x [list $off $corner [lrange $old 0 end-1] $old] {expr {[sameSheet $old $x] ne ""}}
-} -result {1 1 1 0}
+    # settle's worst is at post ss, which this run holds
+    set off [lreplace $::sheet $k $k [lreplace $row 3 3 "[expr {$v * 1.002}] $unit"]]
+    # a datasheet worst 5 % better than this run's post ss line, at a corner it does not hold
+    set better [lreplace $::sheet $k $k [lreplace [lreplace $row 2 2 "post ff"] 3 3 "[expr {$v * 0.95}] $unit"]]
+    list [lindex $row 2] [llength [consistent $off $::lines]] [llength [consistent $better $::lines]] \
+	[llength [consistent [lrange $::sheet 0 end-1] $::lines]] [llength [consistent $::sheet $::lines]]
+} -result {{post ss} 1 1 1 0}
 
-# The stub as fetched: nothing drawn, every row misses, each line says what it needs.
+# The stub as fetched (its netlist and its layout script: the pins alone), checked before and after
+# layout: every row misses, each line says what it needs.
 set stub [file join [tmpdir] stub]
 lassign [zosdlab fetch 2 $stub] frc fout ferr
-lassign [zosdlab check 2 $stub --corners tt] ::src ::sout ::serr
+lassign [zosdlab check 2 $stub --corners tt --post] ::src ::sout ::serr
 
 test ref-3.0 {the fetched stub checks to misses only, exit 1, every line saying what to draw} -body {
     set sl [tablelines $::sout]
-    list $frc [regexp {next: edit them, then  zosdlab check 2 \S+ --corners tt,ss,ff$} [string trim $fout]] $::src \
+    list $frc [lsort [glob -tails -directory $stub *]] \
+	[regexp {next: edit them, then  zosdlab check 2 \S+ --corners tt,ss,ff --post$} [string trim $fout]] $::src \
 	[lsort -unique [lmap l $sl {dict get $l status}]] \
 	[expr {[llength [lsort -unique [lmap l $sl {dict get $l row}]]] == [llength [::zosdlab::spec::rows $lab]]}] \
 	[regexp {places no device: nothing to measure\. Needs: a fully differential folded cascode} $::sout] \
 	[regexp {30 of 30 samples gave no result: the netlist's \.subckt ota places no device} $::sout]
-} -result {0 1 1 miss 1 1 1}
+} -result {0 {ota.spice ota.tcl} 1 1 miss 1 1 1}
+
+test ref-3.0.1 {the stub's layout: the layout rows miss, the matching rows saying which nets to label and draw} -body {
+    set sl [tablelines $::sout]
+    list [lmap l $sl {
+	if {[dict get $l corner] ne "-"} continue
+	list [dict get $l row] [dict get $l status]
+    }] [regexp {pair_centroid.*\n.*(inp|inn)} $::sout] [regexp {mirror_alt.*\n.*(fp|fn|label)} $::sout]
+} -result {{{drc miss} {lvs miss} {ring miss} {pair_centroid miss} {pair_sides miss} {mirror_alt miss}} 1 1}
 
 # The reference with its input pair's gates swapped (the pins in order, which the netlist
 # reader holds): inp now lowers outp. It holds an operating point (an unstable one) in

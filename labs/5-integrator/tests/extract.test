@@ -164,8 +164,8 @@ set raw [join {
     {C0 vcm ctop 0.65675f}
     {R0 cbot cbot.t1 28.7292}
     {C1 cbot ctop 2.93601f}
-    {R1 ctop.t1 ctop 0.0215732}
-    {R2 cbot.t0 cbot 0.101274}
+    {R1 ctop.t1 ctop 1.0215732}
+    {R2 cbot.t0 cbot 1.101274}
     {C2 ctop vss 4.79528f}
     {C3 cbot.t0 vss 0.01f $ **FLOATING}
     {.ends}
@@ -177,9 +177,9 @@ set canonical [join {
     {.subckt branch in phi1 phi1d vcm vss cbot ctop}
     {X0 ctop.t0 cbot.t0 cap_cmim l=25.8u w=25.8u}
     {X1 cbot.t1 phi1d in vss sg13_hv_nmos ad=2.04p pd=12.68u as=2.04p ps=12.68u w=6u l=0.6u}
-    {R1 cbot cbot.t0 0.101274}
+    {R1 cbot cbot.t0 1.101274}
     {R2 cbot cbot.t1 28.7292}
-    {R3 ctop ctop.t0 0.0215732}
+    {R3 ctop ctop.t0 1.0215732}
     {C1 cbot ctop 2.93601f}
     {C2 cbot.t0 vss 0.01f}
     {C3 ctop vcm 0.65675f}
@@ -194,6 +194,30 @@ proc Swap {text a b} {
     join $l \n
 }
 proc Reorder {text} {::zosdlab::check::extract::Reorder $text $::top $::pins}
+
+# wiring resistors below extract::rmin (1 ohm) are shorted: their nodes merge (a port's
+# name kept), what then joins a node to itself goes; 1 ohm itself stays
+test extract-1.1.1 {a resistor just below 1 ohm is shorted, one of 1 ohm kept; a port keeps its name} -body {
+    Reorder [join {
+	{.subckt branch in phi1 phi1d vcm vss cbot ctop}
+	{X1 cbot.t1 phi1d in.t0 vss sg13_hv_nmos w=6u l=0.6u}
+	{R0 in.t0 in 0.999}
+	{R1 cbot.t1 cbot 1.0}
+	{R2 cbot.t1 cbot.n0 0.5}
+	{C0 in.t0 in 1f}
+	{C1 cbot.n0 vss 2f}
+	{.ends}
+    } \n]
+} -result [join {
+    {* extracted by Magic; written by zosdlab in a canonical order:}
+    {* devices by name, then R and C each sorted by nodes and value and numbered in that order}
+    {* ports reordered by zosdlab to the lab's pin order: in phi1 phi1d vcm vss cbot ctop}
+    {.subckt branch in phi1 phi1d vcm vss cbot ctop}
+    {X1 cbot.n0 phi1d in vss sg13_hv_nmos w=6u l=0.6u}
+    {R1 cbot cbot.n0 1.0}
+    {C1 cbot.n0 vss 2f}
+    {.ends branch}
+} \n]\n
 
 test extract-1.1 {canonical form: pins in the lab's order, comments dropped, + joined, devices by name, R and C sorted and numbered} -body {
     Reorder $raw
@@ -316,14 +340,14 @@ test extract-3.0 {bounded by count: an extraction past ten times the lab's max_d
     set n [llength [regexp -all -inline -line {^[A-Za-z]\S*\s} [Sim ext1]]]
     set step [dict create dir [Dir ext1]]
     # the bound is 10 x max_devices: a lab of max_devices n/10 rounded up holds the netlist,
-    # one of max_devices (n-1)/10 rounded down does not (n = 31 here: 4 holds it, 3 does not)
+    # one of max_devices (n-1)/10 rounded down does not (n = 29 here: 3 holds it, 2 does not)
     set at [expr {($n + 9) / 10}]
     set past [expr {($n - 1) / 10}]
     set ok [::zosdlab::check::extract::result [dict create lab [dict create n 5 top $top pins $pins max_devices $at]] $step]
     set no [::zosdlab::check::extract::result [dict create lab [dict create n 5 top $top pins $pins max_devices $past]] $step]
     list [dict get $ok elements] [dict exists $ok -error] \
 	[string match "extraction: the extracted netlist holds $n elements, more than lab 5's bound of [expr {10 * $past}]*" [dict get $no -error]]
-} -result {31 0 1}
+} -result {29 0 1}
 
 close $::zosdlab::err
 # The run folders stay for a look only when a test failed.

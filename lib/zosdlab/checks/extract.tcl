@@ -11,6 +11,7 @@
 namespace eval ::zosdlab::check::extract {
     variable gives extracted
     variable family -
+    variable rmin 1.0	;# ohm: wiring resistors below this are shorted (Short)
 }
 
 proc ::zosdlab::check::extract::needs {stage} {return layout}
@@ -166,6 +167,7 @@ proc ::zosdlab::check::extract::Reorder {text top pins} {
 	    lappend devices $t
 	}
     }
+    lassign [Short $devices $parasitics [concat $words $pins]] devices parasitics
     set map [Renumber $devices $parasitics [concat $words $pins]]
 
     # {name line} pairs: by line, then (stable) by name
@@ -203,6 +205,55 @@ proc ::zosdlab::check::extract::Reorder {text top pins} {
     lappend out ".ends $top"
     lappend out {*}$after
     return [join $out \n]\n
+}
+
+# ::zosdlab::check::extract::Short --
+#	Resistors below rmin (ohm) are shorted: their two nodes become one, and what then
+#	joins a node to itself is dropped. extresist splits wide wires and via arrays into
+#	milliohm pieces; beside device resistances of kilohms they only ill-condition the
+#	solver's matrix (lab 2's DC sweep: 240 s and a point that failed to converge, against
+#	22 s with them shorted), and at the microamps here they drop less than 0.1 mV. The
+#	node kept for a merged set is a port where it holds one, else its first name in
+#	sorted order (Renumber then numbers it by what it connects to).
+#	Results: {devices parasitics} with the nodes renamed.
+proc ::zosdlab::check::extract::Short {devices parasitics ports} {
+    variable rmin
+    set parent [dict create]
+    set find {{parent n} {
+	while {[dict exists $parent $n]} {set n [dict get $parent $n]}
+	return $n
+    }}
+    foreach p $parasitics {
+	lassign $p ty a b v
+	if {$ty ne "R" || [catch {::zosdlab::netlist::Si $v} ohm] || $ohm >= $rmin} continue
+	set ra [apply $find $parent $a]
+	set rb [apply $find $parent $b]
+	if {$ra eq $rb} continue
+	# the root: a port, else the name first in sorted order
+	if {($rb in $ports && $ra ni $ports) || ($ra ni $ports && [string compare $rb $ra] < 0)} {
+	    dict set parent $ra $rb
+	} else {
+	    dict set parent $rb $ra
+	}
+    }
+    if {![dict size $parent]} {return [list $devices $parasitics]}
+    set devs [lmap d $devices {
+	set out [list [lindex $d 0]]
+	set nodes 1
+	foreach w [lrange $d 1 end] {
+	    if {[string first = $w] >= 0} {set nodes 0}
+	    lappend out [expr {$nodes ? [apply $find $parent $w] : $w}]
+	}
+	set out
+    }]
+    set pars [lmap p $parasitics {
+	lassign $p ty a b v
+	set a [apply $find $parent $a]
+	set b [apply $find $parent $b]
+	if {$a eq $b} continue
+	list $ty $a $b $v
+    }]
+    list $devs $pars
 }
 
 # ::zosdlab::check::extract::Renumber --

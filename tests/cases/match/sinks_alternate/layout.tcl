@@ -1,0 +1,7 @@
+# A B D A B: the sinks' fingers alternate, a diode finger (drain on iref) between.
+finger 0 0 iref vss fp
+finger 2 0 iref vss fn
+finger 4 0 iref vss iref
+finger 6 0 iref vss fp
+finger 8 0 iref vss fn
+finish

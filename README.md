@@ -37,8 +37,10 @@ kit, a tool). `--mc N` runs N mismatch samples at tt with fixed seeds (the table
 worst, with mean and sigma; a row that grades a statistic of the samples, as lab 2's offset
 mean and sigma, sets its own count and prints that statistic). `--post` runs the student's Magic script, KLayout DRC with
 the kit's antenna rules, KLayout and netgen LVS (pins by name, devices by size and
-terminals), the guard-ring check (a closed p+ ring tied to vss around every MOS), Magic
-extraction with wiring R and C, and the benches again on the extracted netlist (lines
+terminals), the guard-ring check (a closed p+ ring tied to vss around every MOS), the
+matching check where the lab names matched groups (lab 2: the input pair's common centroid, the
+mirrors' alternation), Magic extraction with wiring R and C (resistors below 1 ohm shorted), and
+the benches again on the extracted netlist (lines
 marked `post`, at the requested corners and at least the lab's post corners). Progress
 goes to stderr; the last line says how many tool runs, the wall time and the summed tool
 CPU time. Runs go to `DIR/.zosdlab/<time>-<pid>/` (for `ref` and `faults`, to `runs/`;
@@ -147,10 +149,12 @@ built: reference netlist and Magic layout, benches over every corner and Monte C
 DRC and LVS, netgen, extraction, post-layout benches, the conductance plots, planted faults
 and cases just past its limits; every lab 1 row, the binding thd_th among them, holds at
 every corner before and after layout (labs/1-switches/README.md). Lab 2 (the folded-cascode
-OTA with its switched-capacitor CMFB) is built before layout: reference netlist, benches over
-every corner and Monte Carlo, independent checks, plots, the planted faults cascode_short and
-cmfb_open, and cases just past its limits; every lab 2 row holds at every corner
-(labs/2-ota/README.md); its layout is next. Lab 5 stands in spine
+OTA with its switched-capacitor CMFB) is built and laid out: reference netlist and Magic layout
+(a common-centroid input pair, interdigitated mirrors with dummies), benches over every corner
+and Monte Carlo, independent checks, plots, DRC, LVS, the ring and the project's matching check
+(lib/flow/match_check.py), post-layout benches, the planted faults cascode_short, cmfb_open,
+pair_broken, cascode_bridge and cmfb_tap_open, and cases just past its limits; every lab 2 row
+holds at every corner before and after layout (labs/2-ota/README.md). Lab 5 stands in spine
 form: its bottom-plate sampling branch goes the whole road. The other labs are not built
 yet; their rows, and lab 5's binding rows, stand in UNMET.md.
 The first release is labs 1, 2 and 5 with the grader.

@@ -16,10 +16,10 @@ From the first milestone on it holds:
   - `sense` min (measured >= limit), max (measured <= limit) or range (`limit` is
     `lo..hi`: the min and the max of one quantity on one row); `limit` a number.
   - `unit` one of the grader's units (lib/zosdlab/spec.tcl: ohm kohm Mohm F pF fF s ns
-    us ps V mV uV A mA uA nA pA W uW nW pW V/V dB dBc dBFS deg um2 count % V/us Hz kHz
+    us ps V mV uV A mA uA nA pA W uW nW pW V/V dB dBc dBFS deg um um2 count % V/us Hz kHz
     MHz S uS fC nV/rtHz uV/rtHz).
   - `check`: the kind of check that measures the row (lib/zosdlab/checks/: `ngspice`,
-    `drc`, `lvs`, `ring`, `area`), or `-` while the block is not built (the row then
+    `drc`, `lvs`, `ring`, `area`, `match`), or `-` while the block is not built (the row then
     prints `unmet` and stands in UNMET.md).
   - `bench`: for an `ngspice` row, its bench `benches/NAME.spice` (a template: its
     placeholders are listed in lib/zosdlab/checks/ngspice.tcl), else `-`.

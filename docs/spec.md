@@ -55,20 +55,26 @@ Stretch rows: measured and printed, gating nothing; their limits set here, once:
 | 1 | `drc` | lab | <= 0 count | post | - | built | KLayout DRC violations, full deck with antenna rules |
 | 1 | `lvs` | lab | <= 0 count | post | - | built | LVS errors, KLayout and netgen |
 | 1 | `ring` | lab | >= 1 count | post | - | built | closed p+ guard ring tied to vss around every MOS of the three cells |
-| 2 | `gain` | lab | >= 75 dB | pre | - | built | open-loop differential DC gain at vod = 0 (clocks static in phi2) |
-| 2 | `gain_swing` | lab | >= 70 dB | pre | - | built | small-signal differential gain at vod = +-1.4 V, the worse sign (docs/system.md: the output range with the gain at its limit) |
-| 2 | `swing` | lab | >= 1.4 V | pre | - | built | differential output swing, the smaller of both signs, up to which the small-signal gain stays at or above 70 dB (gain_swing's limit) |
-| 2 | `pm` | lab | >= 70 deg | pre | - | built | phase margin of the loop in the integrator's phi2 network (Tian's injection at the inputs) |
-| 2 | `fc` | lab | >= 15 MHz | pre | - | built | unity-gain frequency of the loop in the integrator's phi2 network |
-| 2 | `i_total` | lab | <= 80 uA | pre | - | built | supply current from vdd: everything inside the block (the bench's 5 uA reference at iref excluded), clocked steady state |
-| 2 | `cm_err` | lab | <= 100 mV | pre | - | built | output common-mode error abs(vocm - vcm), the worse of the ends of phi1 and phi2, clocked steady state, vod = +-1.0 V |
-| 2 | `cm_pm` | lab | >= 60 deg | pre | - | built | phase margin of the common-mode loop, broken between cms and cmg, phi2 state, phi2 network |
-| 2 | `slew` | lab | >= 20 V/us | pre | - | built | differential output slew rate, 30 % to 70 % of a 1.0 V differential step in the phi2 network (2 V differential on the bottom plates) |
-| 2 | `noise` | lab | <= 10 uV | pre | - | built | input-referred differential noise integrated over 150 Hz .. 10 kHz (lab 6's band) |
-| 2 | `settle` | lab | <= 130 ns | pre | - | built | closed-loop step in the phi2 network (capacitors hard-wired, no switches), 0.1 % of a 1.0 V differential step, the slower sign, from the source edge |
+| 2 | `gain` | lab | >= 75 dB | pre,post | - | built | open-loop differential DC gain at vod = 0 (clocks static in phi2) |
+| 2 | `gain_swing` | lab | >= 70 dB | pre,post | - | built | small-signal differential gain at vod = +-1.4 V, the worse sign (docs/system.md: the output range with the gain at its limit) |
+| 2 | `swing` | lab | >= 1.4 V | pre,post | - | built | differential output swing, the smaller of both signs, up to which the small-signal gain stays at or above 70 dB (gain_swing's limit) |
+| 2 | `pm` | lab | >= 70 deg | pre,post | - | built | phase margin of the loop in the integrator's phi2 network (Tian's injection at the inputs) |
+| 2 | `fc` | lab | >= 15 MHz | pre,post | - | built | unity-gain frequency of the loop in the integrator's phi2 network |
+| 2 | `i_total` | lab | <= 80 uA | pre,post | - | built | supply current from vdd: everything inside the block (the bench's 5 uA reference at iref excluded), clocked steady state |
+| 2 | `cm_err` | lab | <= 100 mV | pre,post | - | built | output common-mode error abs(vocm - vcm), the worse of the ends of phi1 and phi2, clocked steady state, vod = +-1.0 V |
+| 2 | `cm_pm` | lab | >= 60 deg | pre,post | - | built | phase margin of the common-mode loop, broken between cms and cmg, phi2 state, phi2 network |
+| 2 | `slew` | lab | >= 20 V/us | pre,post | - | built | differential output slew rate, 30 % to 70 % of a 1.0 V differential step in the phi2 network (2 V differential on the bottom plates) |
+| 2 | `noise` | lab | <= 10 uV | pre,post | - | built | input-referred differential noise integrated over 150 Hz .. 10 kHz (lab 6's band) |
+| 2 | `settle` | lab | <= 130 ns | pre,post | - | built | closed-loop step in the phi2 network (capacitors hard-wired, no switches), 0.1 % of a 1.0 V differential step, the slower sign, from the source edge |
 | 2 | `vos_mean` | lab | in -1.0..1.0 mV | pre | mc=30 | built | OTA input offset, mean over the Monte Carlo samples (unity-gain null of vod by the differential input) |
 | 2 | `vos_sigma` | stretch | <= 2.0 mV | pre | mc=30 | built | OTA input offset sigma from Monte Carlo (unity-gain buffer, differential output) |
-| 2 | `vstress` | lab | <= 3.3 V | pre | - | built | largest |Vgs|, |Vgd| or |Vds| of any device over the clocked bench (cm_err's) |
+| 2 | `vstress` | lab | <= 3.3 V | pre,post | - | built | largest |Vgs|, |Vgd| or |Vds| of any device over the clocked bench (cm_err's) |
+| 2 | `drc` | lab | <= 0 count | post | - | built | KLayout DRC violations, full deck with antenna rules |
+| 2 | `lvs` | lab | <= 0 count | post | - | built | LVS errors, KLayout and netgen |
+| 2 | `ring` | lab | >= 1 count | post | - | built | closed p+ guard ring tied to vss around every MOS |
+| 2 | `pair_centroid` | lab | <= 0.005 um | post | - | built | input pair: distance between the centroids of M1's and M2's fingers (gate-area weighted) |
+| 2 | `pair_sides` | lab | <= 0 count | post | - | built | input pair: the difference between M1's and M2's finger counts on one side of the vertical or the horizontal axis through the common centroid, the worst side |
+| 2 | `mirror_alt` | lab | <= 1 count | post | - | built | current mirrors: the longest run of one side's fingers along a row |
 | 3 | `comp_vos` | stretch | <= 20 mV | pre,post | mc=30 | not built | comparator input offset: |differential input at the trip point| at vcm = 1.35 V (Monte Carlo: the worst sample) |
 | 3 | `tres` | lab | <= 4 ns | pre,post | vin=0.002 | not built | resolution time at fs: clk (phi1) falling edge to both outputs past VDD/2, input 1 mV beyond the trip point after a -1 V decision, either sign |
 | 3 | `kick` | lab | <= 0.5 mV | pre,post | vin=0.002 | not built | kickback: peak |v(inp) - v(inm) - vin| from 1 ns before to 10 ns after the latching edge, 1 mV beyond the trip point, source 10 kohm with 0.25 pF per side |

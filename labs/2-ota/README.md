@@ -250,6 +250,35 @@ Cc + Csc 0.113 + drains ~0.06 + Ci (Cs + Cp + Cin) / (Ci + Cs + Cp + Cin) 0.746 
   (docs/system.md, "Devices"); margin ~0.6 V. Measured over the clocked bench of cm_err with the
   grader's stress lines.
 
+Layout rows (issue 10; section 11 gives the layout and its figures):
+
+- **drc**: the kit's full KLayout deck with its antenna rules (no density rules: a block, not a
+  chip). **Limit max 0**: a rule is broken or it is not.
+- **lvs**: KLayout (deep mode) and netgen, each must match; netgen pairs the pins by name, which
+  KLayout's deck does not (docs/system.md). The dummies are in ota.spice (XMDQ, XMDT, XMDN, every
+  terminal on the row's rail), so that both tools pair them. **Limit max 0** errors.
+- **ring**: every gate inside a closed hv p+ ring tied through metal to vss (lib/flow/
+  ring_check.py), as in labs 1 and 5. **Limit min 1**.
+- **pair_centroid**: the distance between the centroids of M1's and M2's fingers. Monte Carlo
+  draws each device at random and knows no gradient; on silicon a linear gradient g of the
+  threshold across the pair (oxide, implant, stress) gives a systematic offset g x d, d the
+  distance between the two devices' centroids. Side by side (in each of the two rows 6 fingers
+  of M1, then 6 of M2, at the 1.54 um pitch) d = 6 x 1.54 = 9.24 um: at an illustrative g =
+  0.1 mV/um (the kit gives no figure), 0.92 mV, most of vos_mean's 1 mV and 0.75 of the random
+  sigma. ABBA / BAAB in two rows puts both centroids on
+  the same point, d = 0 by construction, and any d is one the layout drew: **limit max
+  0.005 um**, one grid step (the smallest error a drawn layout can make; 0.5 uV at that g).
+- **pair_sides**: a quadratic gradient (a bowl across the die) cancels only when each side of
+  each axis holds as many fingers of M1 as of M2, which equal centroids alone do not give (A B A
+  A B A has equal centroids and one A more on each side). **Limit max 0** fingers of difference.
+- **mirror_alt**: in a mirror's row the fp and fn units (folding sinks on iref and on cmg) and
+  the tp and tn units (top sources) alternate: the longest run of one side's units along a row.
+  Grouped (in each row of 8, four fp units, then four fn, at the 5.22 um pitch) the halves'
+  centroids sit 4 x 5.22 = 20.9 um apart: a gradient of 0.1 %/um in the sinks' current factor
+  gives 2.1 % between fp and fn, 4 x the random 0.5 % (vos_sigma above), a systematic offset of
+  2.1 % x 29.5 uA / 310 uS = 2.0 mV. Alternating, the centroids are one pitch apart at most. **Limit max 1** (a run of 2 is
+  the smallest grouping, and misses).
+
 ## 4. Coefficients pinned by simulation
 
 Decks in `analysis/` (placeholders @LIBS@ @TEMP@ @VDD@; `pinned.tsv` lists 129 figures with
@@ -284,17 +313,22 @@ their corners and tolerances, which a test re-runs). Run times 0.1..4.9 s.
 | swing | min 1.4 V | ~1.6 V | ~1.45..1.5 V (ss) | ~0.05..0.1 V |
 | vos_mean | -1.0..1.0 mV | 0 (symmetric) +- 0.27 mV (30 samples) | (tt only) | 0.7 mV (2.7 standard errors) |
 | vstress | max 3.3 V | 2.7 V + overshoot | (every corner alike) | ~0.6 V |
+| drc, lvs | max 0 | 0 | (one layout) | - |
+| ring | min 1 | 1 | (one layout) | - |
+| pair_centroid | max 0.005 um | 0 (ABBA / BAAB: by construction) | (one layout) | 0.005 um |
+| pair_sides | max 0 | 0 | (one layout) | - |
+| mirror_alt | max 1 | 1 (alternating) | (one layout) | - |
 
 Corners: tt, ss (125 C, cap_wcs), ssc (-40 C), ff (-40 C, cap_bcs), ffh (125 C), sf, fs; every
 deck ran at all seven (sf and fs sit within 0.5 % of tt).
 
 ## 6. Not analysed
 
-- Layout: the common-centroid pair, the interdigitated unit rows (the half units MNB1, MNB2,
-  MPB1, MPB2 as half-width fingers of the same rows), the folding-node wiring (it adds to the
-  0.155 pF behind the PM) and the output's wiring (C_L): the post-layout figures come with the
-  layout issue. The kit's dL mismatch is one draw per device instance whatever its fingers; a
-  multi-finger layout averages it, so vos_sigma post-layout may be lower.
+- Layout: the wiring of the folding nodes (it adds to the 0.155 pF behind the PM) and of the
+  outputs (C_L) was left to the extraction; section 11 gives what it added and what it cost.
+  The kit's dL mismatch is one draw per device instance whatever its fingers; the Monte Carlo
+  rows (vos_mean, vos_sigma) run on the schematic only (the grader draws its samples before
+  layout), so the layout's averaging over fingers is not credited.
 - The CMFB's charge injection in detail (the phi1 / phi2 difference of 15..35 mV, dummy
   switches, phi2d instead of phi2 for S3 and S4) and its start-up: from an arbitrary charge the
   SC CMFB converges over ~10 cycles (4 us); the cm_err bench starts from the charge balance's
@@ -383,9 +417,10 @@ measurement); it holds their tran lines to the benches'.
 
 ## 9. Measured: the reference through the grader (`zosdlab ref 2`)
 
-`zosdlab ref 2` (every corner, before layout): 85 of 85 lines pass, 13 of 13 rows (26 s wall,
-104 s of tool CPU on 8 cores: 65 runs). `datasheet.md` holds the table; each row at its worst
-corner, against the hand analysis (section 5):
+`zosdlab ref 2` (every corner, before and after layout): 175 of 175 lines pass, 19 of 19 rows
+(106 runs, ~900 s of tool CPU). `datasheet.md` holds each row at its worst line, most of them
+after layout (section 11 gives the post-layout lines and why they moved). Before layout, each
+row at its worst corner against the hand analysis (section 5):
 
 | row | limit | tt | worst (corner) | margin | hand, worst |
 |---|---|---|---|---|---|
@@ -445,6 +480,18 @@ by the rows of its family at tt:
 | `cascode_short` | a 10/0.5 um rsil strip (a few ohms) from drain to source of each of the four cascodes | gain 43.2 dB (min 75), gain_swing 0.8 dB, swing 0 with a NOTE; the loop, the step and the noise still pass, as a folded cascode without cascodes is still an amplifier |
 | `cmfb_open` | Ccn's output plate on a net of its own | cm_err 341 mV at tt (332..349 mV over the corners; max 100), with the NOTE that vocm moves 616 mV between vod = +1 and -1 V: the CMFB senses one output more than the other |
 
+Layout faults, each caught at its family after layout (tt): `pair_broken` (layout: row Q1
+drawn AABB AABB AABB, so M1's centroid sits 0.77 um left of the pair's centre and M2's 0.77 um
+right: pair_centroid 1.54 um, pair_sides 2; DRC and LVS pass), `cascode_bridge` (lvs: a Metal2
+bar across the first MNKp finger's drain and source strips, the layout form of cascode_short:
+13 LVS errors, both tools), `cmfb_tap_open` (lvs: Ccn's output-plate tap left out, the layout
+form of cmfb_open: LVS errors in both tools). Layout cases (`tests/cases/`, tests/layout.test,
+through the build and the match kind): `pair_side` (6 M1 fingers then 6 M2 in each row: offset
+9.24 um, sides 12: both pair rows miss), `mirror_grouped` (N1's four fp units, then its four fn:
+run 4), `mirror_run2` (N1's first two units swapped: one run of 2, just past max 1). The match
+kind's own fixtures, just inside and just past each limit (offset 0.0045 / 0.0052 um, sides 1,
+run 2), are in tests/cases/match/.
+
 Cases just inside and just past each limit, as real netlists (`tests/cases/sim`: edits of a
 frozen copy of the reference; `tests/cases.test` grades each through the grader at tt, on its
 bench's rows; the table with every sweep is in `tests/cases/sim/README.md`): 12 pairs, each
@@ -472,3 +519,95 @@ loop has no pole of its own near its crossover. No netlist case for **vstress** 
 supply only a node bootstrapped above VDD could pass 3.3 V; the reference's worst is 2.719 V) or
 for vos_sigma (a stretch row; a pair at W 28 / 26 um gives 1.975 / 2.034 mV through the grader,
 24 s more of CI): their bounds are held by the score cases of `tests/limits.tsv`, as every row's.
+
+## 11. Layout (`ref/ota.tcl`, issue 10)
+
+The floor plan is drawn in the script's header. Every device is a single finger of the kit's
+generator, its gate contact towards a channel; the rows stand in pairs around their channels,
+and each metal runs one way: Metal2 strips and gate stubs up and down, Metal3 buses across
+(each S/D net a bus over its row, each gate net a bus in the channel), Metal4 trunks up and
+down at the sides, Metal5 and TopMetal1 for the capacitors. A strip takes a Via2 where it
+crosses its own net's bus, so a row's wiring is its bus list: no router.
+
+- **The input pair** (rows Q1 and Q2 in their own n-well on cs, with an n+ ring tied to cs:
+  the pair's bulk on its common source, as in ota.spice): Q1 = D A B B A A B B A A B B A D,
+  Q2 = D B A A B B A A B B A A B D (A: M1, gate inp, drain fn; B: M2, gate inn, drain fp; D: a
+  dummy, every terminal on cs). The two rows stand back to back, each with its own gate channel:
+  rows facing one channel would put an inp stub over an inn stub in every column. Both
+  centroids lie at (0, -27.64) um, 12 fingers of each, 6 of each on every side of both axes.
+- **The mirrors**: P1 = D P T N T P T N B1 T P T N T P T D and P2 the same with P and N
+  swapped (T: the tail MPT, P/N: the top sources MPSp/MPSn, B1/B2: MPB1/MPB2 as half-width
+  units, all 8/2 um on vbp, facing one vbp channel); N1 = D P N P N P N P N D, N2 the same
+  mirrored, N3 = D MNB1 P N Cp B0 Cn P N D and N4 = D MNB2 N P Cn B0 Cp N P D (the folding
+  sinks on iref, the CMFB's sinks Cp/Cn on cmg and the reference's diode MNB0 in the middle;
+  units of one column share their gate net, so the stubs of a channel's two rows never cross).
+  The cascodes (PK: 16 pmos fingers of 7/1 and MPB3; NK: 8 nmos fingers of 7/1 and MNB3)
+  alternate p n p n | n p n p across one channel (vbpc above vbnc).
+- **Dummies** at each end of every matched row: 4 on the pair, 4 on the top sources, 8 on the
+  sinks. They are in ota.spice (XMDQ, XMDT, XMDN, every terminal on the row's rail), so that
+  both LVS tools pair them; the pre-layout figures moved by < 0.1 % with them.
+- **Twin nets alike**: the p nets' trunks on the left mirror the n nets' on the right, and where
+  a p net and its n twin share rows the second row takes their buses in the other order.
+  Extracted wiring capacitance of each twin pair (fF): outp/outn 66.9/67.4, fp/fn 134.7/135.9,
+  tp/tn 71.2/74.8, inp/inn 30.5/28.5, ap/an 11.6/12.2, bp/bn 7.8/8.1 (with both rows in one
+  order, fp/fn read 139.5/129.0 and tp/tn 76.5/68.8).
+- **Rings**: one hv p+ ring round every MOS, tied to vss where each vss bus crosses its sides,
+  with p+ tap strips across it between the back-to-back nmos rows (LU.b: no n+ Activ farther
+  than 20 um from a tie; without them 13 violations in the middle of N1..N4); an n+ ring round
+  each n-well (the top sources', the cascodes' and the CMFB switches' on vdd, the pair's on cs).
+  Ring centre lines 1.4 um from the nearest Activ inside, rows back to back 1.4 um (pmos) and
+  1.5 um (nmos, with the tap strip) apart: ThickGateOx 0.86 um apart or merged (TGO.e).
+- **The CMFB's capacitors** below the ring: top plates (TopMetal1) on the outputs and on ap, an;
+  bottom plates (Metal5) on cms, bp, bn, as ota.spice lists them (top plate first; LVS compares
+  the plates). The kit's model has a 55 mOhm series resistor at the top plate: put on cms and bp,
+  beside their gigaohm bias paths in check loop_break, it left that check's operating point
+  unsolved at ss. The Metal5 plate's capacitance to the substrate is under 1 fF here, so the
+  choice of side costs nothing.
+- **Size**: 77.6 x 144.8 um, 11 236 um2 (Magic's bounding box; KLayout's 11 257 um2, +0.19 %:
+  the ThickGateOx Magic writes above the top ring); 144 devices.
+
+**Sign-off** (`zosdlab ref 2`): **drc** 0 with the antenna rules, **lvs** 0 in KLayout and in
+netgen (pins by name), **ring** 1, **pair_centroid** 0 um (the hand count from the script's own
+numbers agrees: tests/layout.test), **pair_sides** 0, **mirror_alt** 1.
+
+**Extraction**: Magic with extresist (tolerance 10) gives 1018 wiring resistors and 197
+capacitors. 269 of the resistors are below 1 ohm (via arrays and wide buses cut into pieces, the
+smallest 1 milliohm); the grader shorts them (lib/zosdlab/checks/extract.tcl, `Short`), 749
+remain. With them the dc bench's sweep took 190..240 s a corner and, at tt, failed to converge at
+vod = -1.18 V (swing read 1.176 V); shorted, 18..20 s, and the sweep follows the schematic's
+within 2 mV. At the currents here 1 ohm drops under 0.1 mV.
+
+**Pre and post layout**, every corner (`zosdlab ref 2`, 175 of 175 lines pass; post - pre):
+
+| row | pre tt | post tt | worst post (corner) | post - pre | why |
+|---|---|---|---|---|---|
+| gain | 81.32 dB | 81.29 | 80.88 (ff) | -0.03 dB | by hand -0.034 dB (tests/post.test): the folding wiring's IR drop (0.55 mV) takes Vds from the sinks, the dc bench's rshunt on the ~29 extra nodes of each output, the 1.9 ohm between the pair's sources |
+| gain_swing | 78.33 dB | 78.30 | 75.22 (ss) | -0.03..-0.07 dB | the IR drop of the supply and folding wiring takes ~2 mV of headroom |
+| swing | 1.724 V | 1.722 | 1.531 (ss) | -2 mV | as gain_swing |
+| pm | 83.22 deg | 79.67 | 78.19 (ff) | -3.3..-3.8 deg | the folding nodes' 132 fF of wiring and 16 fF of unshared drain junction halve their pole (248 -> 127 MHz by hand) |
+| fc | 25.20 MHz | 22.64 | 16.75 (ss) | -9.5..-11 % | 81 fF of wiring and 10 fF of junction on each output (outp-outn counted twice, a third of it coupling to the other side's cascode sources), 35 fF on each input: by hand 22.66 MHz at tt (tests/post.test, within 1 %) |
+| i_total | 73.29 uA | 73.37 | 73.92 (ffh) | +0.1 % | the supply wiring's IR drop between the mirrors' diodes and their units (not isolated further) |
+| cm_err | 21.16 mV | 17.83 | 23.21 (ss) | -16..+13 mV | the switched nodes' wiring (8..12 fF beside Csc's ~40 fF) moves the CMFB's charge balance; ff 30.2 -> 14.5, ss 10.3 -> 23.2 |
+| cm_pm | 93.07 deg | 95.96 | 95.42 (ss) | +2.8..+3.1 deg | wiring on cms and cmg adds to the divider's C |
+| slew | 28.57 V/us | 25.49 | 23.19 (ss) | -10..-11.5 % | the outputs' and folding nodes' wiring C charged by the same currents |
+| noise | 7.193 uV | 7.191 | 8.873 (ss) | -0.02 % | flicker of the devices; the wiring's thermal noise is far below |
+| settle | 92.42 ns | 94.88 | 113.3 (ss) | +2.4..+2.9 % | the slower slew, partly made up in the linear tail |
+| vstress | 2.719 V | 2.739 | 2.751 (ss) | +15..+25 mV | the phi2b inverter's edge overshoot, with the wiring's R in its path |
+| vos_mean, vos_sigma | graded before layout only: the grader draws Monte Carlo samples on the schematic | | | | |
+
+**Independent checks of the layout**: tests/layout.test counts the pair's fingers by hand from
+the script's own numbers (patterns, pitch, row arithmetic: both centroids at (0, -27.64) um, 12
+fingers each) and holds match_check.py's offset, sides and centroid position to it, the mirrors'
+runs likewise, and KLayout's bounding box to Magic's (within 1 %). tests/post.test predicts the
+post-layout fc and gain at tt by hand from the extracted netlist: fc 22.66 MHz against 22.64
+measured (the change within 25 % of the hand's: k = 1.009; the extracted C doubled gives k =
+0.54 and misses), gain -0.034 dB against -0.028 dB (k = 0.83 within 0.5..2). A third of that gain
+change is the dc bench's rshunt (1e12 ohm on every node: on the schematic < 0.001 dB, on the ~29
+extra nodes of each extracted output 0.0096 dB), harmless against the 5.9 dB margin.
+
+The thinnest margins after layout: fc at ss (16.75 MHz, 1.75 MHz over 15: 11.7 %), swing at ss
+(0.131 V, 9.4 %), noise at ss (1.13 uV, 11 %), i_total at ffh (6.08 uA, 7.6 %). `zosdlab ref 2`
+takes 106 runs, 810..910 s of tool CPU (250..290 s wall on 4 and 3 cores); a post-layout cm run takes ~60 s
+against 10 s before layout. CI (tests/ref.test) checks tt before and after layout and ss after;
+the committed datasheet.md is every corner.
+

@@ -11,12 +11,16 @@ read the files, and a missing file is a tool failure).
 - `magic_extract.tcl` - Magic: `extract all`; `TOP_lvs.spice` (`ext2spice lvs`, for
   netgen) and `TOP_sim_raw.spice` (ngspice format, flat, wiring R from `extresist` and
   every coupling C; a C-only netlist when extresist fails); the grader writes it again in
-  a canonical order (lib/zosdlab/checks/extract.tcl) so two checks give the same bytes.
+  a canonical order (lib/zosdlab/checks/extract.tcl) so two checks give the same bytes, with
+  the wiring resistors below 1 ohm shorted (they only ill-condition the solver).
 - `lvs_pair.tcl` - tclsh: the kit's KLayout LVS (deep mode) and netgen, one after the other.
 - `lvsdb_status.py` - KLayout's verdict from the .lvsdb cross-reference, with pins taken
   by name and devices by size and terminal nets (the deck alone pairs top nets by topology).
 - `ring_check.py` - the project's guard-ring check (a closed p+ ring around every gate,
   tied through metal to the vss label).
+- `match_check.py` - the project's matching check: for the lab's matched groups
+  (match.tsv), the centroids of a pair's two sides and their finger counts about its
+  axes, and the longest run of one side's fingers in a mirror's row.
 - `gds_area.py` - the bounding-box area of the top cell.
 
 The Python scripts need only the klayout module ($PYTHON_EXE).
