@@ -94,6 +94,18 @@ test checks-2.4 {a row graded by a statistic of the samples runs in the samples 
     }]
 } -result {{pre-vos-tt-mc2 a} {pre-vos-ss-mc2 a} {pre-vos-tt-mc1-mc2 {s a}} {pre-vos-tt-mc2-mc2 {s a}} {pre-vos-tt-mc1-mc2 pre-vos-tt-mc2-mc2}}
 
+test checks-2.4.1 {after layout, --mc samples nothing; a row with its own mc condition is sampled at each of its stages} -body {
+    set s [row s ngspice vos pre,post mc=2]
+    dict set s result sigma(vos)
+    set lab [dict merge [::zosdlab::spec::lab 5] [dict create rows [list $s [row a ngspice dc]] post_corners {}]]
+    set ctx [dict create lab $lab corners [::zosdlab::spec::corners] src . root /R have {} \
+	opts {corners tt mc 1 post 1}]
+    lmap st [::zosdlab::check::Plan $ctx [dict get $lab rows]] {
+	if {[dict get $st kind] ne "ngspice"} continue
+	list [dict get $st id] [dict get $st needs]
+    }
+} -result {{pre-vos-tt-mc1-mc2 netlist} {pre-vos-tt-mc2-mc2 netlist} {pre-dc-tt netlist} {pre-dc-tt-mc1 netlist} {post-vos-tt-mc1-mc2 extracted} {post-vos-tt-mc2-mc2 extracted} {post-dc-tt extracted}}
+
 # The lines of a row from sample results made here (values in the row's unit: mV).
 proc mclines {result sense limit values} {
     set r [dict create row v result $result sense $sense limit $limit unit mV kind lab brief - hint h quantity q]

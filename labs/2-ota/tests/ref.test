@@ -4,8 +4,9 @@
 #	shell that names another kit), `zosdlab check 2 REF --corners tt --post`: every row
 #	at tt before layout, at tt and ss after it (lab.tsv's post_corners: ss is where fc,
 #	slew, settle, noise and swing are tightest), the offset's 30 Monte Carlo samples at tt,
-#	DRC, LVS, the ring and the matching rows must pass. Every corner at once, pre and
-#	post, is `zosdlab ref 2` (make datasheet LAB=2: 106 runs, ~900 s of tool CPU), too long
+#	DRC, LVS, the ring and the matching rows must pass; the offset's 30 samples
+#	are drawn again on the extracted netlist. Every corner at once, pre and
+#	post, is `zosdlab ref 2` (make datasheet LAB=2: 136 runs, 720..910 s of tool CPU), too long
 #	for CI on two cores; this run's lines are held to the committed datasheet that it
 #	wrote: a row whose worst line this run has must give the datasheet's figure, every
 #	other line must be no worse than the datasheet's worst. About 300 s of tool CPU. Then
@@ -27,12 +28,12 @@ test ref-1.0 {check 2 of the reference at tt, pre and post layout, exits 0 with 
     list $::rc [regexp {total: (\d+) of \1 lines pass, (\d+) of \2 rows met, score 100.0 %} $::out]
 } -result {0 1}
 
-test ref-1.1 {every simulated row at pre tt, post tt and post ss, each once; the Monte Carlo rows once, over 30 samples at tt; the layout rows once} -body {
+test ref-1.1 {every simulated row at pre tt, post tt and post ss, each once; the Monte Carlo rows over 30 samples at tt, pre and post; the layout rows once} -body {
     set got [lmap l $::lines {list [dict get $l row] [dict get $l stage] [dict get $l corner] [dict get $l status]}]
     set missing {}
     foreach r [::zosdlab::spec::rows $lab] {
 	if {[string match *(*) [dict get $r result]]} {
-	    set want {{pre tt-mc30}}
+	    set want {{pre tt-mc30} {post tt-mc30}}
 	} elseif {[dict get $r check] eq "ngspice"} {
 	    set want {{pre tt} {post tt} {post ss}}
 	} else {
@@ -45,7 +46,7 @@ test ref-1.1 {every simulated row at pre tt, post tt and post ss, each once; the
 	}
     }
     list $missing [llength $::lines]
-} -result {{} 44}
+} -result {{} 46}
 
 test ref-1.2 {lab 2 has no row in UNMET.md: none prints unmet; the table says it is no sign-off (one corner)} -body {
     list [lsearch -all -inline [::zosdlab::spec::unmet] 2/*] \
@@ -65,15 +66,17 @@ test ref-1.3 {the other kit in the shell is named once on stderr, never in the t
     list [llength [lsearch -all -exact [split $::err \n] \
 	{note: the shell names PDK=nokit; zosdlab runs every tool with PDK=ihp-sg13g2}]] [regexp {nokit} $::out] \
 	[expr {[regexp -all -line {^\[\s*\d+/\d+\] } $::err] == $runs}] $runs
-} -result {1 0 1 51}
+} -result {1 0 1 81}
 
-test ref-1.4 {the offset's lines: the mean and the sigma of the same 30 samples, each with its span} -body {
-    set m [regexp -inline {vos_mean\s+pre\s+tt-mc30\s+(\S+) mV.*?\n\s+mean of 30 samples; mean (\S+), sigma (\S+) mV; samples (\S+) \.\. (\S+)} $::out]
-    set s [regexp -inline {vos_sigma\s+pre\s+tt-mc30\s+(\S+) mV.*?\n\s+sigma of 30 samples; mean (\S+), sigma (\S+) mV; samples (\S+) \.\. (\S+)} $::out]
-    list [expr {[llength $m] == 6 && [llength $s] == 6}] [expr {[lrange $m 2 end] eq [lrange $s 2 end]}] \
-	[expr {abs([lindex $m 1] - [lindex $m 2]) < 1e-3 && abs([lindex $s 1] - [lindex $s 3]) < 1e-3}] \
-	[expr {[lindex $m 4] < 0 && [lindex $m 5] > 0}]
-} -result {1 1 1 1}
+test ref-1.4 {the offset's lines, before and after layout: the mean and the sigma of the same 30 samples, each with its span} -body {
+    lmap stage {pre post} {
+	set m [regexp -inline "vos_mean\\s+$stage\\s+tt-mc30\\s+(\\S+) mV\[^\n\]*\n\\s+mean of 30 samples; mean (\\S+), sigma (\\S+) mV; samples (\\S+) \\.\\. (\\S+)" $::out]
+	set s [regexp -inline "vos_sigma\\s+$stage\\s+tt-mc30\\s+(\\S+) mV\[^\n\]*\n\\s+sigma of 30 samples; mean (\\S+), sigma (\\S+) mV; samples (\\S+) \\.\\. (\\S+)" $::out]
+	list [expr {[llength $m] == 6 && [llength $s] == 6}] [expr {[lrange $m 2 end] eq [lrange $s 2 end]}] \
+	    [expr {abs([lindex $m 1] - [lindex $m 2]) < 1e-3 && abs([lindex $s 1] - [lindex $s 3]) < 1e-3}] \
+	    [expr {[lindex $m 4] < 0 && [lindex $m 5] > 0}]
+    }
+} -result {{1 1 1 1} {1 1 1 1}}
 
 # The committed datasheet (labs/2-ota/datasheet.md, `make datasheet LAB=2`: every corner, pre and
 # post layout) against this run: the same rows; a row whose worst line (stage, corner) this run
@@ -117,7 +120,7 @@ set ::sheet [datasheetRows [slurp [file join [dict get $lab dir] datasheet.md]]]
 test ref-2.0 {the committed datasheet holds every row, signed off pre and post at every corner, and this run agrees with it} -body {
     list [regexp {every corner, pre and post layout\.} [slurp [file join [dict get $lab dir] datasheet.md]]] \
 	[lsort -unique [lmap a $::sheet {lindex $a 6}]] [consistent $::sheet $::lines]
-} -result {1 {- 1/1 14/14} {}}
+} -result {1 {- 1/1 14/14 2/2} {}}
 
 test ref-2.1 {the comparison catches a figure 0.2 % off, a worst line better than this run's, a missing row} -body {
     set k [lsearch -index 0 $::sheet `settle`]

@@ -32,8 +32,9 @@ proc ::zosdlab::check::ngspice::needs {stage} {
 
 # Steps: for each bench and set of conditions its rows name, every requested corner at
 # each stage the rows hold at (post: with the lab's own post corners), and the Monte
-# Carlo samples at tt, pre (the check's --mc, or a row's `mc` condition). A row graded by
-# a statistic of the samples (spec::statistic) runs in the samples only.
+# Carlo samples at tt: before layout the check's --mc, and at each of its stages a row's
+# own `mc` condition. A row graded by a statistic of the samples (spec::statistic) runs
+# in the samples only.
 proc ::zosdlab::check::ngspice::steps {ctx rows} {
     set o [dict get $ctx opts]
     set pre [dict get $o corners]
@@ -62,8 +63,9 @@ proc ::zosdlab::check::ngspice::steps {ctx rows} {
 		    lappend out [Step $ctx $stage $bench $c "" $cell $lined]
 		}
 	    }
-	    if {$stage ne "pre"} continue
-	    set mc [dict get $o mc]
+	    # --mc samples the benches before layout; a row that sets its own count (a statistic
+	    # of the samples: an offset's mean and sigma) is sampled at each of its stages
+	    set mc [expr {$stage eq "pre" ? [dict get $o mc] : 0}]
 	    if {[dict exists $conds mc]} {set mc [expr {max($mc, int([dict get $conds mc]))}]}
 	    for {set k 1} {$k <= $mc} {incr k} {
 		lappend out [Step $ctx $stage $bench tt $k $cell $names]

@@ -35,7 +35,7 @@ Pass the tests (what CI runs, through `.ci/run`):
 line passes, 1 on a miss, 2 on an error (a refused netlist, a broken layout script, no
 kit, a tool). `--mc N` runs N mismatch samples at tt with fixed seeds (the table shows the
 worst, with mean and sigma; a row that grades a statistic of the samples, as lab 2's offset
-mean and sigma, sets its own count and prints that statistic). `--post` runs the student's Magic script, KLayout DRC with
+mean and sigma, sets its own count and prints that statistic, before and after layout). `--post` runs the student's Magic script, KLayout DRC with
 the kit's antenna rules, KLayout and netgen LVS (pins by name, devices by size and
 terminals), the guard-ring check (a closed p+ ring tied to vss around every MOS), the
 matching check where the lab names matched groups (lab 2: the input pair's common centroid, the

@@ -66,8 +66,8 @@ Stretch rows: measured and printed, gating nothing; their limits set here, once:
 | 2 | `slew` | lab | >= 20 V/us | pre,post | - | built | differential output slew rate, 30 % to 70 % of a 1.0 V differential step in the phi2 network (2 V differential on the bottom plates) |
 | 2 | `noise` | lab | <= 10 uV | pre,post | - | built | input-referred differential noise integrated over 150 Hz .. 10 kHz (lab 6's band) |
 | 2 | `settle` | lab | <= 130 ns | pre,post | - | built | closed-loop step in the phi2 network (capacitors hard-wired, no switches), 0.1 % of a 1.0 V differential step, the slower sign, from the source edge |
-| 2 | `vos_mean` | lab | in -1.0..1.0 mV | pre | mc=30 | built | OTA input offset, mean over the Monte Carlo samples (unity-gain null of vod by the differential input) |
-| 2 | `vos_sigma` | stretch | <= 2.0 mV | pre | mc=30 | built | OTA input offset sigma from Monte Carlo (unity-gain buffer, differential output) |
+| 2 | `vos_mean` | lab | in -1.0..1.0 mV | pre,post | mc=30 | built | OTA input offset, mean over the Monte Carlo samples (unity-gain null of vod by the differential input) |
+| 2 | `vos_sigma` | stretch | <= 2.0 mV | pre,post | mc=30 | built | OTA input offset sigma from Monte Carlo (unity-gain buffer, differential output) |
 | 2 | `vstress` | lab | <= 3.3 V | pre,post | - | built | largest |Vgs|, |Vgd| or |Vds| of any device over the clocked bench (cm_err's) |
 | 2 | `drc` | lab | <= 0 count | post | - | built | KLayout DRC violations, full deck with antenna rules |
 | 2 | `lvs` | lab | <= 0 count | post | - | built | LVS errors, KLayout and netgen |

@@ -326,9 +326,9 @@ deck ran at all seven (sf and fs sit within 0.5 % of tt).
 
 - Layout: the wiring of the folding nodes (it adds to the 0.155 pF behind the PM) and of the
   outputs (C_L) was left to the extraction; section 11 gives what it added and what it cost.
-  The kit's dL mismatch is one draw per device instance whatever its fingers; the Monte Carlo
-  rows (vos_mean, vos_sigma) run on the schematic only (the grader draws its samples before
-  layout), so the layout's averaging over fingers is not credited.
+  The Monte Carlo rows (vos_mean, vos_sigma) are sampled before and after layout (their own
+  mc condition); after layout each finger is an instance of its own and draws its own
+  mismatch.
 - The CMFB's charge injection in detail (the phi1 / phi2 difference of 15..35 mV, dummy
   switches, phi2d instead of phi2 for S3 and S4) and its start-up: from an arbitrary charge the
   SC CMFB converges over ~10 cycles (4 us); the cm_err bench starts from the charge balance's
@@ -417,8 +417,8 @@ measurement); it holds their tran lines to the benches'.
 
 ## 9. Measured: the reference through the grader (`zosdlab ref 2`)
 
-`zosdlab ref 2` (every corner, before and after layout): 175 of 175 lines pass, 19 of 19 rows
-(106 runs, ~900 s of tool CPU). `datasheet.md` holds each row at its worst line, most of them
+`zosdlab ref 2` (every corner, before and after layout): 176 of 176 lines pass, 19 of 19 rows
+(136 runs, 720..910 s of tool CPU). `datasheet.md` holds each row at its worst line, most of them
 after layout (section 11 gives the post-layout lines and why they moved). Before layout, each
 row at its worst corner against the hand analysis (section 5):
 
@@ -577,7 +577,7 @@ remain. With them the dc bench's sweep took 190..240 s a corner and, at tt, fail
 vod = -1.18 V (swing read 1.176 V); shorted, 18..20 s, and the sweep follows the schematic's
 within 2 mV. At the currents here 1 ohm drops under 0.1 mV.
 
-**Pre and post layout**, every corner (`zosdlab ref 2`, 175 of 175 lines pass; post - pre):
+**Pre and post layout**, every corner (`zosdlab ref 2`, 176 of 176 lines pass; post - pre):
 
 | row | pre tt | post tt | worst post (corner) | post - pre | why |
 |---|---|---|---|---|---|
@@ -593,7 +593,8 @@ within 2 mV. At the currents here 1 ohm drops under 0.1 mV.
 | noise | 7.193 uV | 7.191 | 8.873 (ss) | -0.02 % | flicker of the devices; the wiring's thermal noise is far below |
 | settle | 92.42 ns | 94.88 | 113.3 (ss) | +2.4..+2.9 % | the slower slew, partly made up in the linear tail |
 | vstress | 2.719 V | 2.739 | 2.751 (ss) | +15..+25 mV | the phi2b inverter's edge overshoot, with the wiring's R in its path |
-| vos_mean, vos_sigma | graded before layout only: the grader draws Monte Carlo samples on the schematic | | | | |
+| vos_mean | -0.087 mV | 0.261 | 0.261 (tt, 30 samples) | +0.35 mV | sampling: the samples' standard error is 0.23 mV, and the layout's own offset (bench vos at tt without mismatch) is 1.4 uV |
+| vos_sigma (stretch) | 1.223 mV | 1.239 | 1.239 (tt, 30 samples) | +1.3 % | the same seeds drawn over 144 finger instances instead of 88 devices; a 30-sample sigma spreads +-13 % |
 
 **Independent checks of the layout**: tests/layout.test counts the pair's fingers by hand from
 the script's own numbers (patterns, pitch, row arithmetic: both centroids at (0, -27.64) um, 12
@@ -607,7 +608,7 @@ extra nodes of each extracted output 0.0096 dB), harmless against the 5.9 dB mar
 
 The thinnest margins after layout: fc at ss (16.75 MHz, 1.75 MHz over 15: 11.7 %), swing at ss
 (0.131 V, 9.4 %), noise at ss (1.13 uV, 11 %), i_total at ffh (6.08 uA, 7.6 %). `zosdlab ref 2`
-takes 106 runs, 810..910 s of tool CPU (250..290 s wall on 4 and 3 cores); a post-layout cm run takes ~60 s
+takes 136 runs, 720..910 s of tool CPU (140 s wall on 6 cores); a post-layout cm run takes ~60 s
 against 10 s before layout. CI (tests/ref.test) checks tt before and after layout and ss after;
 the committed datasheet.md is every corner.
 

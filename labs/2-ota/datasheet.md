@@ -15,8 +15,8 @@ The reference through the grader (`zosdlab ref 2 --datasheet`): corners tt, ss, 
 | `slew` | lab | post ss | 23.19 V/us | >= 20 V/us | 3.189 | 14/14 | 1.000 |
 | `noise` | lab | pre ss | 8.874 uV | <= 10 uV | 1.126 | 14/14 | 1.000 |
 | `settle` | lab | post ss | 113.3 ns | <= 130 ns | 16.73 | 14/14 | 1.000 |
-| `vos_mean` | lab | pre tt-mc30 | -0.08697 mV | in -1..1 mV | 0.913 | 1/1 | 1.000 |
-| `vos_sigma` | stretch | pre tt-mc30 | 1.223 mV | <= 2 mV | 0.7767 | - | - |
+| `vos_mean` | lab | post tt-mc30 | 0.2609 mV | in -1..1 mV | 0.7391 | 2/2 | 1.000 |
+| `vos_sigma` | stretch | post tt-mc30 | 1.239 mV | <= 2 mV | 0.7608 | - | - |
 | `vstress` | lab | post ss | 2.751 V | <= 3.300 V | 0.5489 | 14/14 | 1.000 |
 | `drc` | lab | post - | 0 count | <= 0 count | 0 | 1/1 | 1.000 |
 | `lvs` | lab | post - | 0 count | <= 0 count | 0 | 1/1 | 1.000 |
@@ -25,6 +25,6 @@ The reference through the grader (`zosdlab ref 2 --datasheet`): corners tt, ss, 
 | `pair_sides` | lab | post - | 0 count | <= 0 count | 0 | 1/1 | 1.000 |
 | `mirror_alt` | lab | post - | 1 count | <= 1 count | 0 | 1/1 | 1.000 |
 
-Total: 175 of 175 lines pass, 19 of 19 rows met, score 100.0 %.
+Total: 176 of 176 lines pass, 19 of 19 rows met, score 100.0 %.
 
 Plots (gnuplot, in the reference's tt run folders): `pre-loop-tt/loop.svg`, `post-loop-tt/loop.svg`, `pre-noise-tt/noise.svg`, `post-noise-tt/noise.svg`, `pre-step-tt/step.svg`, `post-step-tt/step.svg`.
