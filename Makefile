@@ -33,10 +33,15 @@ bench:
 	bin/zosdlab ref $(LAB) --mc 30
 	tclsh tests/tool/bench-class.tcl
 
-# the lab's datasheet, from its reference through the grader, into the lab's folder
+# the lab's datasheet, from its reference through the grader, into the lab's folder (MC=30 adds
+# the Monte Carlo samples); a lab with an export.tcl also writes what another lab reads from its
+# run (lab 5: extracted.tsv, for lab 6's loop)
 datasheet:
-	mkdir -p runs && bin/zosdlab ref $(LAB) --datasheet | tee runs/datasheet-$(LAB).out
-	cp "$$(sed -n 's/^datasheet: //p' runs/datasheet-$(LAB).out)" "$$(ls -d labs/$(LAB)-*)/datasheet.md"
+	mkdir -p runs && bin/zosdlab ref $(LAB) --datasheet $(if $(MC),--mc $(MC)) 2>&1 | tee runs/datasheet-$(LAB).out
+	d="$$(ls -d labs/$(LAB)-*)"; \
+	cp "$$(sed -n 's/^datasheet: //p' runs/datasheet-$(LAB).out)" "$$d/datasheet.md"; \
+	if [ -f "$$d/export.tcl" ]; then \
+	  tclsh "$$d/export.tcl" "$$(sed -n 's/^results: .*, //p' runs/datasheet-$(LAB).out)" > "$$d/extracted.tsv"; fi
 
 setup:
 	bash .ci/setup

@@ -7,22 +7,26 @@
 #	  tests/unit/*.test        the grader alone: no EDA tool runs
 #	  tests/tool/*.test        the grader with the tools
 #	  labs/*/tests/*.test      each lab's own tests, found by name
+#	  tests/labs/*/tests/*.test  the test vehicle's own (lab 9: tests/labs/9-branch), in
+#	                           the labs' order by number
 #	Arguments: test files, or `unit`, `tool` or a lab number for that group.
 
 set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
+# the folders that hold labs with tests: the project's, then the tests' own (the vehicle)
+set labdirs [list [file join $root labs] [file join $here labs]]
 proc group {g} {
-    global here root
+    global here labdirs
     switch -regexp -- $g {
 	^(unit|tool)$ {lsort [glob -nocomplain -directory [file join $here $g] *.test]}
-	{^[0-9]+$} {lsort [glob -nocomplain [file join $root labs $g-* tests *.test]]}
+	{^[0-9]+$} {lsort [concat {*}[lmap d $labdirs {glob -nocomplain [file join $d $g-* tests *.test]}]]}
 	default {list [file normalize $g]}
     }
 }
 set files {}
-foreach g [expr {[llength $argv] ? $argv : [list unit tool {*}[lmap d [lsort -dictionary \
-	[glob -nocomplain -tails -directory [file join $root labs] -types d {[0-9]*-*}]] {
-	    regsub -- {-.*} $d {}}]]}] {
+set labs [lsort -unique -integer [lmap d [concat {*}[lmap b $labdirs {
+    glob -nocomplain -tails -directory $b -types d {[0-9]*-*}}]] {regsub -- {-.*} $d {}}]]
+foreach g [expr {[llength $argv] ? $argv : [list unit tool {*}$labs]}] {
     lappend files {*}[group $g]
 }
 if {![llength $files]} {

@@ -1,8 +1,8 @@
 # helpers.tcl --
 #
-#	Sourced by every test file (tests/unit, tests/tool, labs/*/tests): tcltest, the
-#	grader's package, and a way to run the zosdlab command as a teacher would (a
-#	subprocess, with its exit code and output).
+#	Sourced by every test file (tests/unit, tests/tool, labs/*/tests, tests/labs/*/tests):
+#	tcltest, the grader's package, the test vehicle (lab 9) in ZOSDLAB_LABS, and a way to
+#	run the zosdlab command as a teacher would (a subprocess, with its exit code and output).
 
 package require tcltest 2.5
 namespace import ::tcltest::*
@@ -10,6 +10,29 @@ set ::T(root) [file dirname [file dirname [file normalize [info script]]]]
 lappend auto_path [file join $::T(root) lib]
 package require zosdlab
 set ::env(PDK) ihp-sg13g2
+
+# The grader's test vehicle, lab 9 (tests/labs/9-branch: lab 5's former spine, a branch of
+# three devices that checks in seconds), is a lab only the tests see: tests/labs joins
+# ZOSDLAB_LABS here, in this process and every zosdlab it runs, never in a teacher's shell.
+# A test of what a teacher sees runs zosdlab with -env {ZOSDLAB_LABS {}} and reads
+# projectLabs.
+set ::T(labs) [file join $::T(root) tests labs]
+set ::T(vehicle) [file join $::T(labs) 9-branch]
+if {![info exists ::env(ZOSDLAB_LABS)]} {set ::env(ZOSDLAB_LABS) ""}
+if {$::T(labs) ni [split $::env(ZOSDLAB_LABS) :]} {
+    set ::env(ZOSDLAB_LABS) [string trimright $::T(labs):$::env(ZOSDLAB_LABS) :]
+}
+
+# projectLabs --
+#	Results: the project's own labs (those in labs/), as ::zosdlab::spec::labs gives
+#	them: without the test vehicle or another folder of ZOSDLAB_LABS.
+proc projectLabs {} {
+    set base [file join $::T(root) labs]
+    lmap l [::zosdlab::spec::labs] {
+	if {[file dirname [dict get $l path]] ne $base} continue
+	set l
+    }
+}
 
 # zosdlab --
 #	Runs bin/zosdlab with the arguments; extra environment as -env {K V ...}; -typed runs
@@ -69,17 +92,17 @@ proc tablelines {stdout} {
 }
 
 # classFolder --
-#	Fills DIR with a class of five student folders of lab 5 (tests/cases/class/README.md):
-#	the reference, the stub, a refused netlist, a hostile layout script, and the reference
-#	again in a folder whose name holds a space and a quote.
+#	Fills DIR with a class of five student folders of lab 9, the test vehicle
+#	(tests/cases/class/README.md): the reference, the stub, a refused netlist, a hostile
+#	layout script, and the reference again in a folder whose name holds a space and a quote.
 proc classFolder {dir} {
-    set lab5 [file join $::T(root) labs 5-integrator]
+    set v $::T(vehicle)
     foreach {name files} [list \
-	    ref [list [file join $lab5 ref branch.spice] [file join $lab5 ref branch.tcl]] \
-	    stub [list [file join $lab5 stub branch.spice] [file join $lab5 stub branch.tcl]] \
-	    broken [list [file join $::T(root) tests cases netlist control.spice] [file join $lab5 ref branch.tcl]] \
-	    hostile [list [file join $lab5 ref branch.spice] [file join $::T(root) tests cases hostile exec.tcl]] \
-	    "it's mine" [list [file join $lab5 ref branch.spice] [file join $lab5 ref branch.tcl]]] {
+	    ref [list [file join $v ref branch.spice] [file join $v ref branch.tcl]] \
+	    stub [list [file join $v stub branch.spice] [file join $v stub branch.tcl]] \
+	    broken [list [file join $::T(root) tests cases netlist control.spice] [file join $v ref branch.tcl]] \
+	    hostile [list [file join $v ref branch.spice] [file join $::T(root) tests cases hostile exec.tcl]] \
+	    "it's mine" [list [file join $v ref branch.spice] [file join $v ref branch.tcl]]] {
 	set d [file join $dir $name]
 	file mkdir $d
 	lassign $files net lay
@@ -93,8 +116,9 @@ proc classFolder {dir} {
 #	A case folder holds the student's files itself, or edits.tsv: edits of its lab's
 #	reference, applied as the planted faults are (::zosdlab::faults::edit).
 #	Results: a folder in this test's scratch space with the case's files: the lab's
-#	reference, with the case's own files over it and its edits applied.
-proc caseFolder {case {lab 5}} {
+#	reference (lab 9's, the test vehicle's, unless named), with the case's own files over
+#	it and its edits applied.
+proc caseFolder {case {lab 9}} {
     set dst [file join [tmpdir] cases [file tail $case]]
     if {[file isdirectory $dst]} {return $dst}
     file mkdir $dst

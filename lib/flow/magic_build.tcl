@@ -5,6 +5,11 @@
 # environment, because Magic gives a script no argv of its own:
 #   ZOSDLAB_TOP     cell to create (the lab's top name)
 #   ZOSDLAB_SCRIPT  the student's Tcl file, inside the run folder
+#   ZOSDLAB_USES    blocks of other labs that the script may place: a list of
+#                   {cell script lab-top} triples; each script (a built lab's
+#                   reference, copied into the run folder) is run first, in a
+#                   child of its own, into its lab's top cell, and must leave
+#                   the cell named (its top or a subcell it drew)
 #   ZOSDLAB_GENERATORS  the kit generators the script may call through
 #                   magic::gencell_makecell (kit/ihp-sg13g2/devices.tsv)
 #   ZOSDLAB_LIMIT_N how many Tcl commands the script may run, and how many loop
@@ -61,6 +66,11 @@
 # simple bound to charge by count, as glob's (n+1)^k is; and a layout script
 # needs none of them (string match, string first, split and scan do). The bodies of switch run in the caller's frame, keep their lines, and
 # pass break, continue and return through, as the loops' do.
+#
+# Cells of its own: `subcell NAME BODY` makes a new, empty cell NAME (letters,
+# digits and _, no cell of that name yet), runs BODY in the caller's frame
+# with NAME as the cell being drawn, and comes back to the cell drawn before;
+# `getcell NAME ...` then places it. A name is never read from disk.
 #
 # Output in the run folder: TOP.mag (+ the generated device cells) and TOP.gds.
 # The last line on stdout is the marker the grader reads, because Magic exits
@@ -165,6 +175,7 @@ namespace eval ::zosdlab::build {
     variable child {}
     variable scriptName {}
     variable top {}
+    variable editing {}         ;# the cell being drawn (top, or a subcell)
 
     # Limits (counts) and what the script has used of them.
     variable limits [dict create commands 200000 shapes 20000 instances 2000 cells 500 \
@@ -730,8 +741,8 @@ proc ::zosdlab::build::CheckGetcell {words} {
     variable top
     set name [lindex $words 0]
     if {$name eq $top || $name ni [cellname list allcells]} {
-        Fail "getcell \"$name\": place only cells returned by\
-            magic::gencell_makecell"
+        Fail "getcell \"$name\": place only cells made in this run (by\
+            magic::gencell_makecell or subcell) or the blocks the lab uses"
     }
     Place 1
 }
@@ -817,6 +828,45 @@ proc ::zosdlab::build::Makecell {args} {
         }
     }
     return $res
+}
+
+# subcell NAME BODY: BODY draws into the new cell NAME (see the head of this file).
+# The cell counts against the limit of cells made; `cellname create` first, so
+# that `load` finds it in memory and never reads a file of that name.
+proc ::zosdlab::build::Subcell {args} {
+    variable child
+    variable top
+    variable editing
+    variable madeCells
+    variable limits
+    if {[llength $args] != 2} {
+        Fail "subcell: wrong # args: should be \"subcell NAME BODY\""
+    }
+    lassign $args name body
+    if {![regexp {^[A-Za-z][A-Za-z0-9_]{0,63}$} $name]} {
+        Fail "subcell \"$name\": a cell name is a letter, then letters, digits and _"
+    }
+    if {$name eq $top || $name in [cellname list allcells]} {
+        Fail "subcell $name: a cell of that name exists already"
+    }
+    dict set madeCells $name 1
+    if {[dict size $madeCells] > [dict get $limits cells]} {
+        Stop "the script made more than [dict get $limits cells] cells: a loop\
+            that makes cells without end?"
+    }
+    cellname create $name
+    set outer $editing
+    set editing $name
+    load $name
+    box 0 0 0 0
+    # the real foreach (hidden) runs the body once in the caller's frame and keeps its
+    # lines the file's, as the loops do
+    set code [catch {$child invokehidden foreach ::zosdlab::subcell_once 1 $body} res opts]
+    set editing $outer
+    load $outer
+    box 0 0 0 0
+    if {$code == 1} {return -options $opts $res}
+    return $name
 }
 
 # puts, to stdout or stderr. Nothing the script prints may hold the start of
@@ -907,6 +957,7 @@ proc ::zosdlab::build::MakeChild {} {
     }
     interp alias $child ::magic::gencell_makecell {} ::zosdlab::build::Makecell
     interp alias $child puts {} ::zosdlab::build::Puts
+    interp alias $child subcell {} ::zosdlab::build::Subcell
     interp alias $child unknown {} ::zosdlab::build::Unknown
     interp recursionlimit $child 200
     return $child
@@ -965,26 +1016,33 @@ proc ::zosdlab::build::Marker {args} {
     flush stdout
 }
 
-proc ::zosdlab::build::main {} {
+# Runs one layout script in a fresh child, drawing into cell (made empty first).
+# Every count starts again: each script has the limits whole.
+proc ::zosdlab::build::RunScript {cell script} {
     variable scriptName
     variable child
     variable limits
     variable cmdLimit
     variable stopMsg
     variable top
-    set top $::env(ZOSDLAB_TOP)
-    set script $::env(ZOSDLAB_SCRIPT)
+    variable editing
+    foreach {v value} {shapes 0 shapeKeys {} instances 0 madeCells {} iterations 0
+            matchSteps 0 exported 0 outTail ""} {
+        variable $v
+        set $v $value
+    }
     set limit [dict get $limits commands]
     set scriptName [file tail $script]
-    if {![regexp {^\w+$} $top]} {error "bad top cell name \"$top\""}
     set path [file normalize $script]
     set here [file normalize [pwd]]
     if {[string first $here/ $path] != 0 || ![file isfile $path]} {
         error "script $script is not a file inside the run folder"
     }
-    # A stale TOP.mag would come back on load. (Magic renames `clock`.)
-    file delete -force $top.mag $top.gds
-    load $top
+    # A stale CELL.mag would come back on load. (Magic renames `clock`.)
+    file delete -force $cell.mag $cell.gds
+    set top $cell
+    set editing $cell
+    load $cell
     units microns
     box 0 0 0 0
     MakeChild
@@ -1005,6 +1063,26 @@ proc ::zosdlab::build::main {} {
         error $msg
     }
     interp delete $child
+}
+
+proc ::zosdlab::build::main {} {
+    set top $::env(ZOSDLAB_TOP)
+    if {![regexp {^\w+$} $top]} {error "bad top cell name \"$top\""}
+    # The blocks of other labs first, each lab's reference once.
+    set uses [expr {[info exists ::env(ZOSDLAB_USES)] ? $::env(ZOSDLAB_USES) : {}}]
+    foreach u $uses {
+        lassign $u cell script ltop
+        if {![regexp {^\w+$} $ltop] || $ltop eq $top} {error "bad used block \"$u\""}
+        if {$ltop ni [cellname list allcells]} {
+            if {[catch {RunScript $ltop $script} msg]} {
+                error "the reference layout of the used block $cell ($script): $msg"
+            }
+        }
+        if {$cell ni [cellname list allcells]} {
+            error "the reference layout $script drew no cell $cell"
+        }
+    }
+    RunScript $top $::env(ZOSDLAB_SCRIPT)
     # Back to a known state whatever the script did to units or the edit cell.
     load $top
     units microns

@@ -50,9 +50,9 @@
 #     TOP.res.ext) is set to 0 for every net whose named node it keeps: this Magic
 #     adds that share on top of the node's own capacitance (a net's ground C came
 #     out 1.4-1.8 x the C-only value). So each net keeps its C-only ground and
-#     coupling C, at its named node (the pin). A net whose node extresist removes
-#     (killnode: a net with no label) keeps Magic's distributed capacitance, the
-#     only one it then has.
+#     coupling C, at its named node. A net with no label would lose its node
+#     (killnode) and its capacitance with it, so every net gets a label first
+#     (::zosdlab_name_nets).
 
 # Rewrites TOP.res.ext: the capacitance of the rnodes of every net that keeps its
 # original node (no killnode line) is set to 0. A net's lines are one block:
@@ -87,6 +87,30 @@ proc ::zosdlab_res_caps {path} {
     set f [open $path w]
     puts -nonewline $f [join $out \n]
     close $f
+}
+
+# Gives every net of the flattened top that has no label one of its own (zosdlab_nN), at
+# the lower-left corner of one of its tiles, from a first extraction. extresist removes the
+# node of a net without a label (killnode), and then its capacitance comes out wrong: the
+# ground C dropped and each coupling C turned into C to vss on both sides (lab 1's switch
+# cells, their labels dropped by the flattening: comp_y 21.7 -> 14.6 fF, boot_b 19.6 ->
+# 11.2 fF). Labelled, each keeps its C-only ground and coupling C as a pin does.
+proc ::zosdlab_name_nets {top} {
+    select top cell
+    extract all
+    set f [open $top.ext r]
+    set lines [split [read $f] \n]
+    close $f
+    units internal
+    set i 0
+    foreach l $lines {
+        if {![regexp {^node "([^"]*)" \S+ \S+ (-?\d+) (-?\d+) (\S+)} $l -> name x y type]} continue
+        if {[string index $name end] ne "#"} continue
+        box $x $y [expr {$x + 1}] [expr {$y + 1}]
+        label zosdlab_n[incr i] c $type
+    }
+    units microns
+    return $i
 }
 
 # The options every simulation netlist is written with (`ext2spice lvs` changes them).
@@ -142,6 +166,7 @@ proc ::zosdlab_stage_r {} {
         select clear
     }
     if {[llength [cellname list childinst $top]]} {error "cannot flatten $top"}
+    ::zosdlab_name_nets $top
     select top cell
     extract all
     ext2sim labels on

@@ -1,45 +1,79 @@
-"""match_check.py -- zosdlab's own layout check: matched groups of MOS fingers.
+"""match_check.py -- zosdlab's own layout check: matched groups of MOS fingers
+and of capacitor units.
 
 Usage: python match_check.py LAYOUT.gds TOP OUT.txt MATCH.tsv
 
 MATCH.tsv (tab-separated, '#' comments) names the lab's matched groups, one a
 line, with the header `group kind gate a b note`:
 
-  kind  centroid (the two sides share one centroid) or alternate (the sides'
-        fingers alternate along each row)
-  gate  the net every finger of the group has as its gate, or "-" for any
-  a, b  the nets of the two sides: a finger is of side a when its gate or one
-        of its source/drain terminals is on net a, of side b likewise; a finger
-        on both nets, or on neither, is not in the group
+  kind  centroid (the two sides share one centroid), alternate (the sides'
+        fingers alternate along each row), ratio (the two sides share one
+        centroid but may hold different counts, e.g. Cs : Ci = 1 : 2) or array
+        (the units of the group's nets sit in an array with a dummy ring)
+  gate  the net every finger of the group has as its gate, "-" for any MOS
+        finger, or cap_cmim: the group is the layout's MIM capacitor units
+        instead of MOS fingers (kinds centroid, ratio and array; array takes
+        cap_cmim only, alternate MOS fingers only)
+  a, b  the nets of the two sides, each one net or several joined by commas
+        (cbp,cbn): a member is of side a when one of its terminals (a finger's
+        gate, source or drain; a unit's top or bottom plate) is on a net of a,
+        of side b likewise; a member on both sides, or on neither, is not in
+        the group. Every net named must reach a member.
 
 A finger is one polygon of GatPoly AND Activ (a MOS gate, thick-oxide or not).
 Its centre is the polygon's centroid, its weight its gate area; its gate net is
 the GatPoly under it, its source/drain nets the Activ just beyond the two gate
-edges the channel runs across (either orientation). Nets come from KLayout's
-extraction over Activ, GatPoly, Cont, Metal1..TopMetal2 and their vias, and are
-named by the text labels of the top cell on the metals' text layers (datatype
-25; `label NAME c metalN` in Magic, no port needed). The kit devices' own port
-labels (D, G, S in the generated cells) name nothing.
+edges the channel runs across (either orientation).
+
+A unit is one polygon of the MIM layer (36/0; a cap_cmim as the kit's generator
+draws it, or any MIM shape). Its centre is the polygon's centroid, its weight
+its area, its size its bounding box (w x h, to the nm); its top plate net is the
+TopMetal1 over it that a Vmim (or TopVia1) inside it reaches, its bottom plate
+net the Metal5 under it. A unit no plate of which is on the group's nets is a
+dummy (tied anywhere, or floating).
+
+Nets come from KLayout's extraction over Activ, GatPoly, Cont, Metal1..TopMetal2
+and their vias (a TopVia1 over MIM is a plate contact, not a via to Metal5), and
+are named by the text labels of the top cell on the metals' text layers
+(datatype 25; `label NAME c metalN` in Magic, metal5 for Metal5, metal6 for
+TopMetal1, no port needed). The kit devices' own port labels (D, G, S; C1, C2)
+name nothing.
 
 OUT.txt, "key value" lines:
 
-  offset  over the centroid groups, the largest distance (um) between the
-          gate-area weighted centroids of side a and side b
-  sides   over the centroid groups, the largest |a - b| finger count on one side
-          of the vertical or the horizontal line through the group's common
-          centroid (a finger within 1 nm of a line is on neither side of it)
-  run     over the alternate groups, the longest run of one side's fingers in a
-          row: the group's fingers side by side along their channel (a row by
-          centre y within 0.1 um, sorted by x; for gates drawn across, a column
-          by x, sorted by y); other fingers between (a diode, a tail unit) skipped
-  note    the worst group of each figure, where (um) and its counts; first, any
-          group that cannot be measured, and what to draw or label for it
+  offset   over the centroid and ratio groups, the largest distance (um) between
+           the area weighted centroids of side a and side b (gate area for
+           fingers, MIM area for units)
+  sides    over the centroid groups, the largest |a - b| member count on one
+           side of the vertical or the horizontal line through the group's
+           common centroid (a member within 1 nm of a line is on neither side)
+  run      over the alternate groups, the longest run of one side's fingers in a
+           row: the group's fingers side by side along their channel (a row by
+           centre y within 0.1 um, sorted by x; for gates drawn across, a column
+           by x, sorted by y); other fingers between (a diode, a tail unit) skipped
+  dummies  over the array groups, the largest count of the group's active units
+           (a unit with a plate on one of the group's nets, either side) that
+           lack, on any of their four sides, a unit of their own size (active
+           or dummy) one pitch away: centre within 10 nm of (x +- px, y) or
+           (x, y +- py). px is the smallest distance along x from an active unit
+           of that size to another unit of that size in its row (centres within
+           10 nm in y); py likewise along y in its column; an axis with no such
+           pair takes the other's pitch, and with neither (a lone unit) every
+           side lacks. 0: every active unit sees the same surroundings;
+           corners are not looked at
+  A capacitor group's members are the units of its unit size: the size most
+  of the units on its nets have (a capacitor of another size on those nets,
+  such as a placed OTA's own CMFB capacitors on the outputs, is left out).
+  note     the worst group of each figure, where (um) and its counts; first, any
+           group that cannot be measured, and what to draw or label for it
 
 A figure is left out when one of the groups it is taken over cannot be measured
-(a label not found, a side with no finger): the row then misses with the note.
-A malformed MATCH.tsv or GDS is the grader's own failure: exit 1, no OUT.txt.
+(a label not found, a side with no member, a net named that reaches none): the
+row then misses with the note. A malformed MATCH.tsv or GDS is the grader's own
+failure: exit 1, no OUT.txt.
 """
 import math
+import collections
 import sys
 
 import klayout.db as db
@@ -48,10 +82,20 @@ import klayout.db as db
 # check reads them (this folder is the script's, so it is on the path)
 from ring_check import ACTIV, CONT, GATPOLY, METALS
 
+LD = {name: ld for name, ld, _ in METALS}
+
+# the MIM capacitor's own layers (the kit's LVS deck, layers_definitions.lvs)
+MIM, VMIM = (36, 0), (129, 0)
+CAP = "cap_cmim"     # the gate column's word for a group of MIM units
+
 COLUMNS = ["group", "kind", "gate", "a", "b", "note"]
-KINDS = ("centroid", "alternate")
-ON_AXIS_UM = 0.001   # a finger this close to an axis is on neither side
+KINDS = ("centroid", "alternate", "ratio", "array")
+# each figure and the kinds it is taken over, in OUT.txt's order
+FIGURES = (("offset", ("centroid", "ratio")), ("sides", ("centroid",)),
+           ("run", ("alternate",)), ("dummies", ("array",)))
+ON_AXIS_UM = 0.001   # a member this close to an axis is on neither side
 ROW_UM = 0.1         # fingers whose centres differ less than this share a row
+PITCH_UM = 0.01 + 1e-6   # a unit this close to a pitch's place is there (two 5 nm grid steps)
 PROBE_DBU = 5        # how far beyond a gate edge its source/drain is probed
 
 
@@ -74,9 +118,21 @@ def read_groups(path):
                 header = cells
                 continue
             if len(cells) < 5 or cells[1] not in KINDS or "" in cells[:5]:
-                raise Refused("%s:%d: need group, kind (%s), gate, a, b: %r"
-                              % (path, n, " or ".join(KINDS), line))
-            rows.append(dict(zip(COLUMNS, cells + [""] * (len(COLUMNS) - len(cells)))))
+                raise Refused("%s:%d: need group, kind (%s or %s), gate, a, b: %r"
+                              % (path, n, ", ".join(KINDS[:-1]), KINDS[-1], line))
+            g = dict(zip(COLUMNS, cells + [""] * (len(COLUMNS) - len(cells))))
+            g["nets"] = {s: g[s].split(",") for s in ("a", "b")}
+            nets = g["nets"]["a"] + g["nets"]["b"]
+            if "" in nets or len(set(nets)) < len(nets):
+                raise Refused("%s:%d: a and b are nets joined by commas, each named once: %r"
+                              % (path, n, line))
+            if g["kind"] == "array" and g["gate"] != CAP:
+                raise Refused("%s:%d: kind array measures capacitor units: its gate must be %s: %r"
+                              % (path, n, CAP, line))
+            if g["kind"] == "alternate" and g["gate"] == CAP:
+                raise Refused("%s:%d: kind alternate measures MOS fingers, not %s: %r"
+                              % (path, n, CAP, line))
+            rows.append(g)
     if header is None:
         raise Refused("%s has no header line" % path)
     return rows
@@ -88,7 +144,7 @@ def um(x, y):
 
 
 class Layout:
-    """The top cell's fingers and its labelled nets."""
+    """The top cell's fingers, capacitor units and labelled nets."""
 
     def __init__(self, gds, top):
         self.ly = db.Layout()
@@ -107,6 +163,7 @@ class Layout:
             self.labels.setdefault(name, []).append(
                 (self.net(self.metal[metal], p.x, p.y), metal, p.x * self.dbu, p.y * self.dbu))
         self.fingers = self._fingers()
+        self.units = self._units()
 
     def _index(self, ld):
         return self.ly.find_layer(*ld)
@@ -124,10 +181,15 @@ class Layout:
         self.sd = act - poly
         l2n.register(self.sd, "sd")
         self.poly = poly
+        mim = layer(MIM)
         self.metal = {}
         chain = [layer(CONT)]
         for name, ld, _ in METALS:
             chain.append(layer(ld))
+            if name == "TopVia1":
+                # a TopVia1 on the MIM contacts the top plate (as Vmim), not Metal5 below
+                chain[-1] = chain[-1] - mim
+                l2n.register(chain[-1], "topvia1_off_mim")
             self.metal[name] = chain[-1]
         for r in [self.sd, poly] + chain:
             l2n.connect(r)
@@ -144,7 +206,7 @@ class Layout:
 
     def _texts(self):
         """(name, metal, point) of the top cell's own texts on the metals' text layers:
-        the generated devices' port labels (D, G, S) name nothing."""
+        the generated devices' port labels (D, G, S; C1, C2) name nothing."""
         out = []
         for name, _, txt in METALS:
             if txt is not None and self._index(txt) is not None:
@@ -156,16 +218,16 @@ class Layout:
         """The labels on a net."""
         return {n for n, ls in self.labels.items() for l in ls if net is not None and l[0] == net}
 
-    def _fingers(self):
-        def merged(ld):
-            i = self._index(ld)
-            r = db.Region() if i is None else db.Region(self.cell.begin_shapes_rec(i))
-            r.merge()
-            return r
+    def _merged(self, ld):
+        i = self._index(ld)
+        r = db.Region() if i is None else db.Region(self.cell.begin_shapes_rec(i))
+        r.merge()
+        return r
 
-        act = merged(ACTIV)
+    def _fingers(self):
+        act = self._merged(ACTIV)
         out = []
-        for g in (merged(GATPOLY) & act).each():
+        for g in (self._merged(GATPOLY) & act).each():
             cx, cy, area = centroid(g)
             # a point inside the gate for its poly net (a convex piece's centre)
             inner = g.decompose_convex()[0].bbox().center()
@@ -180,8 +242,38 @@ class Layout:
                 f["sd"] = lr
             elif None not in bt:
                 f["sd"], f["along"] = bt, "y"
+            f["terms"] = (f["gate"],) + f["sd"]
             out.append(f)
         return out
+
+    def _units(self):
+        """The MIM units: centre, area, size (dbu) and plate nets (top, bottom)."""
+        mim = self._merged(MIM)
+        tm1 = self._merged(LD["TopMetal1"])
+        m5 = self._merged(LD["Metal5"])
+        # the plate contacts: Vmim or TopVia1 inside the MIM, under TopMetal1
+        contacts = (self._merged(VMIM) + self._merged(LD["TopVia1"])) & mim & tm1
+        out = []
+        for p in mim.each():
+            cx, cy, area = centroid(p)
+            b = p.bbox()
+            one = db.Region(p)
+            top = bottom = None
+            for c in contacts.interacting(one).each():
+                top = self.net(self.metal["TopMetal1"], *inside(c))
+                break
+            for c in (m5 & one).each():
+                bottom = self.net(self.metal["Metal5"], *inside(c))
+                break
+            out.append(dict(x=cx * self.dbu, y=cy * self.dbu, area=area * self.dbu ** 2,
+                            size=(b.width(), b.height()), terms=(top, bottom)))
+        return out
+
+
+def inside(poly):
+    """A point (dbu) inside a Manhattan polygon: its first convex piece's centre."""
+    c = poly.decompose_convex()[0].bbox().center()
+    return c.x, c.y
 
 
 def centroid(poly):
@@ -210,7 +302,7 @@ HOW = "(label NAME c metalN on a wire of the net, no port needed)"
 
 
 def label_state(lay, net):
-    """Where the label of a net no finger reaches stands: a clause."""
+    """Where the label of a net no member reaches stands: a clause."""
     found = lay.labels.get(net, [])
     if not found:
         return "there is no text label %s in the top cell" % net
@@ -223,35 +315,61 @@ def label_state(lay, net):
 
 
 def members(lay, g):
-    """The group's fingers by side, or a problem sentence saying what to draw."""
+    """The group's members by side, or a problem sentence saying what to draw."""
     pre = "group %s (%s)" % (g["group"], g["note"] or g["kind"])
-    fingers = lay.fingers
-    if g["gate"] != "-":
-        fingers = [f for f in fingers if g["gate"] in lay.names(f["gate"])]
-        if not fingers:
-            return None, None, ("%s: no MOS finger has its gate on a net labelled %s (%s):"
-                                " label the gate net %s %s"
-                                % (pre, g["gate"], label_state(lay, g["gate"]), g["gate"], HOW))
-    sides = {g["a"]: [], g["b"]: []}
-    for f in fingers:
+    nets = g["nets"]
+    if g["gate"] == CAP:
+        pool, what = lay.units, "no %s unit has a plate" % CAP
+        if not pool:
+            return None, None, ("%s: there is no MIM (capacitor) shape in the layout:"
+                                " draw the units with sg13g2::cap_cmim" % pre)
+    else:
+        pool = lay.fingers
+        if g["gate"] != "-":
+            pool = [f for f in pool if g["gate"] in lay.names(f["gate"])]
+            if not pool:
+                return None, None, ("%s: no MOS finger has its gate on a net labelled %s (%s):"
+                                    " label the gate net %s %s"
+                                    % (pre, g["gate"], label_state(lay, g["gate"]), g["gate"], HOW))
+        gated = "" if g["gate"] == "-" else " with its gate on %s" % g["gate"]
+        what = "no finger%s has a terminal" % gated
+    sides = {"a": [], "b": []}
+    reached = set()
+    for f in pool:
         on = set()
-        for t in (f["gate"],) + f["sd"]:
+        for t in f["terms"]:
             on |= lay.names(t)
-        hit = [s for s in sides if s in on]
-        if len(hit) == 1:
+        reached |= on
+        hit = [s for s in sides if on & set(nets[s])]
+        if g["kind"] == "array" and hit:
+            sides[hit[0]].append(f)   # any unit on the group's nets is active
+        elif len(hit) == 1:
             sides[hit[0]].append(f)
-    gated = "" if g["gate"] == "-" else " with its gate on %s" % g["gate"]
-    for s in (g["a"], g["b"]):
-        if not sides[s]:
-            return None, None, ("%s: no finger%s has a terminal on a net labelled %s (%s):"
-                                " label the nets %s and %s %s"
-                                % (pre, gated, s, label_state(lay, s), g["a"], g["b"], HOW))
-    return sides[g["a"]], sides[g["b"]], None
+    if g["gate"] == CAP:
+        # the array's unit: the size most of the group's units have; a capacitor of another
+        # size on the same nets (an OTA's own CMFB capacitors on the outputs) is not the array's
+        sizes = collections.Counter(u["size"] for s in sides for u in sides[s])
+        if sizes:
+            unit = max(sorted(sizes), key=lambda k: sizes[k])
+            sides = {s: [u for u in sides[s] if u["size"] == unit] for s in sides}
+    for s in ("a", "b"):
+        missing = [n for n in nets[s] if n not in reached] if len(nets[s]) > 1 else []
+        if not sides[s] or missing:
+            n = missing[0] if missing else nets[s][0]
+            every = nets["a"] + nets["b"]
+            return None, None, ("%s: %s on a net labelled %s (%s): label the nets %s and %s %s"
+                                % (pre, what, n, label_state(lay, n), ", ".join(every[:-1]),
+                                   every[-1], HOW))
+    return sides["a"], sides["b"], None
 
 
 def weighted(fs):
     w = sum(f["area"] for f in fs)
     return sum(f["x"] * f["area"] for f in fs) / w, sum(f["y"] * f["area"] for f in fs) / w
+
+
+def word(g):
+    return "units" if g["gate"] == CAP else "fingers"
 
 
 def centroid_figures(g, fa, fb):
@@ -270,10 +388,72 @@ def centroid_figures(g, fa, fb):
                          % (half, axis, c, na, g["a"], nb, g["b"]))
     if worst[0] == 0:
         worst = (0, "as many of each on every side of x = %.3f and of y = %.3f" % (cx, cy))
-    note = ("%s: %d %s fingers centred at %s, %d %s at %s, %.6f um apart; %s"
-            % (g["group"], len(fa), g["a"], um(ax, ay), len(fb), g["b"], um(bx, by), offset,
-               worst[1]))
+    note = ("%s: %d %s %s centred at %s, %d %s at %s, %.6f um apart; %s"
+            % (g["group"], len(fa), g["a"], word(g), um(ax, ay), len(fb), g["b"], um(bx, by),
+               offset, worst[1]))
     return offset, worst[0], note
+
+
+def ratio_figure(g, fa, fb):
+    """offset and a note for one ratio group."""
+    ax, ay = weighted(fa)
+    bx, by = weighted(fb)
+    offset = math.hypot(ax - bx, ay - by)
+    wa, wb = sum(f["area"] for f in fa), sum(f["area"] for f in fb)
+    note = ("%s: %d %s %s (%.2f um2) centred at %s, %d %s (%.2f um2) at %s, %.6f um apart"
+            % (g["group"], len(fa), g["a"], word(g), wa, um(ax, ay), len(fb), g["b"], wb,
+               um(bx, by), offset))
+    return offset, note
+
+
+def pitches(units, active):
+    """{size: (px, py)}: each active size's pitch along x and y (um), None where none."""
+    out = {}
+    for size in {u["size"] for u in active}:
+        same = [u for u in units if u["size"] == size]
+        p = []
+        for along, across in (("x", "y"), ("y", "x")):
+            ds = [abs(v[along] - u[along]) for u in active if u["size"] == size for v in same
+                  if v is not u and abs(v[across] - u[across]) <= PITCH_UM
+                  and abs(v[along] - u[along]) > PITCH_UM]
+            p.append(min(ds) if ds else None)
+        px, py = p
+        out[size] = (px if px is not None else py, py if py is not None else px)
+    return out
+
+
+def array_figure(lay, g, fa, fb):
+    """dummies and a note for one array group."""
+    active = fa + fb
+    pitch = pitches(lay.units, active)
+    mine = set(g["nets"]["a"] + g["nets"]["b"])
+    lacking = []
+    for u in active:
+        px, py = pitch[u["size"]]
+        same = [v for v in lay.units if v["size"] == u["size"] and v is not u]
+        gone = []
+        for where, d, p in (("left", (-1, 0), px), ("right", (1, 0), px),
+                            ("below", (0, -1), py), ("above", (0, 1), py)):
+            if p is None or not any(abs(v["x"] - u["x"] - d[0] * p) <= PITCH_UM
+                                    and abs(v["y"] - u["y"] - d[1] * p) <= PITCH_UM for v in same):
+                gone.append(where)
+        if gone:
+            lacking.append((u, gone))
+    sizes = ", ".join("%.3f x %.3f um at a pitch of %s" % (
+        s[0] * lay.dbu, s[1] * lay.dbu,
+        "none" if p[0] is None else "%.3f x %.3f um" % p) for s, p in sorted(pitch.items()))
+    note = "%s: %d active units (%s); " % (g["group"], len(active), sizes)
+    if not lacking:
+        note += "each has a unit of its size one pitch away on all four sides"
+    else:
+        where = ["the %s unit at %s (%s)" % (
+            ",".join(sorted(mine & (lay.names(u["terms"][0]) | lay.names(u["terms"][1])))),
+            um(u["x"], u["y"]), " ".join(gone))
+                 for u, gone in sorted(lacking, key=lambda l: (l[0]["y"], l[0]["x"]))]
+        more = "" if len(where) <= 4 else " and %d more" % (len(where) - 4)
+        note += "%d with a side lacking a unit of its size one pitch away: %s%s" % (
+            len(lacking), ", ".join(where[:4]), more)
+    return len(lacking), note
 
 
 def lines_of(fs, across, along):
@@ -317,33 +497,36 @@ def check(gds, top, match):
     groups = read_groups(match)
     lay = Layout(gds, top)
     problems, figures, notes = [], {}, []
-    worst = {}  # figure -> (value, note)
-    for kind, keys in (("centroid", ("offset", "sides")), ("alternate", ("run",))):
-        mine = [g for g in groups if g["kind"] == kind]
-        if not mine:
-            continue
-        measured = True
-        for g in mine:
+    worst = {}              # figure -> (value, note)
+    unmeasured = set()      # kinds with a group that could not be measured
+    for kind in KINDS:
+        for g in [g for g in groups if g["kind"] == kind]:
             fa, fb, problem = members(lay, g)
             if problem:
                 problems.append(problem)
-                measured = False
+                unmeasured.add(kind)
                 continue
             if kind == "centroid":
                 offset, sides, note = centroid_figures(g, fa, fb)
-                for k, v in (("offset", offset), ("sides", sides)):
-                    if k not in worst or v > worst[k][0]:
-                        worst[k] = (v, note)
+                got = (("offset", offset, note), ("sides", sides, note))
+            elif kind == "ratio":
+                offset, note = ratio_figure(g, fa, fb)
+                got = (("offset", offset, note),)
+            elif kind == "array":
+                dummies, note = array_figure(lay, g, fa, fb)
+                got = (("dummies", dummies, note),)
             else:
                 run, note = alternate_figure(g, fa, fb)
-                if "run" not in worst or run > worst["run"][0]:
-                    worst["run"] = (run, note)
-        # a figure over the groups is only a figure when every group was measured
-        if measured:
-            for k in keys:
-                figures[k] = worst[k][0]
-                if worst[k][1] not in notes:
-                    notes.append(worst[k][1])
+                got = (("run", run, note),)
+            for k, v, n in got:
+                if k not in worst or v > worst[k][0]:
+                    worst[k] = (v, n)
+    # a figure over the groups is only a figure when every group was measured
+    for k, kinds in FIGURES:
+        if k in worst and not unmeasured & set(kinds):
+            figures[k] = worst[k][0]
+            if worst[k][1] not in notes:
+                notes.append(worst[k][1])
     return figures, "; ".join(problems + notes)
 
 
@@ -359,7 +542,7 @@ def main(argv):
     with open(argv[3], "w") as f:
         if "offset" in figures:
             f.write("offset %.6f\n" % figures["offset"])
-        for k in ("sides", "run"):
+        for k in ("sides", "run", "dummies"):
             if k in figures:
                 f.write("%s %d\n" % (k, figures[k]))
         f.write("note %s\n" % note.replace("\n", " "))

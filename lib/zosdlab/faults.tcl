@@ -11,12 +11,24 @@ namespace eval ::zosdlab::faults {}
 
 # ::zosdlab::faults::plant --
 #	Arguments: the reference folder, a fault dict (faults.tsv), the target folder.
-#	Copies the reference into the target and applies the edit. Errors when the find
-#	string does not occur exactly once (the reference changed under the fault).
+#	Copies the reference into the target and applies the edit. A file named N/FILE is
+#	lab N's reference file, a block this lab uses: lab N's reference is copied into
+#	TARGET-refN and edited there. Results: the check's `refs` option ({N folder} or
+#	none). Errors when the find string does not occur exactly once (the reference
+#	changed under the fault).
 proc ::zosdlab::faults::plant {ref fault dst} {
     file mkdir $dst
     foreach f [glob -nocomplain -directory $ref *] {file copy $f $dst}
-    edit $dst $fault
+    if {![regexp {^(\d+)/([^/]+)$} [dict get $fault file] -> n name]} {
+	edit $dst $fault
+	return {}
+    }
+    set other [::zosdlab::spec::lab $n]
+    set copy $dst-ref$n
+    file mkdir $copy
+    foreach f [glob -nocomplain -directory [file join [dict get $other dir] ref] *] {file copy $f $copy}
+    edit $copy [dict replace $fault file $name]
+    dict create $n $copy
 }
 
 # ::zosdlab::faults::edit --
@@ -57,14 +69,14 @@ proc ::zosdlab::faults::run {runroot} {
 	    dict set planted $id 1
 	    ::zosdlab::note "fault $id (lab [dict get $l n]): planting, expecting a miss at $want"
 	    set src [file join $runroot $id src]
-	    if {[catch {plant [file join $dir ref] $fault $src} err]} {
-		lappend results [list $id [dict get $l n] $want - "error: $err"]
+	    if {[catch {plant [file join $dir ref] $fault $src} refs]} {
+		lappend results [list $id [dict get $l n] $want - "error: $refs"]
 		continue
 	    }
 	    # a fault that a layout check must catch needs the layout
 	    set post [expr {$want ne "sim"}]
 	    set r [::zosdlab::check::run [dict get $l n] $src [file join $runroot $id run] \
-		[dict create corners tt post $post only [list $want]]]
+		[dict create corners tt post $post only [list $want] refs $refs]]
 	    set got [::zosdlab::checks::caught $rows [dict get $r lines]]
 	    lappend results [list $id [dict get $l n] $want [expr {[llength $got] ? [join $got ,] : "none"}] \
 		[expr {$want in $got ? "caught" : "escaped"}]]

@@ -137,8 +137,11 @@ proc ::zosdlab::results::class {students} {
 #	ring, the plots.
 proc ::zosdlab::results::datasheet {lab t plots facts} {
     set md "# Lab [dict get $lab n] datasheet: [dict get $lab title]\n\n"
-    append md "The reference through the grader (`zosdlab ref [dict get $lab n] --datasheet`): corners\
-	[join [dict get $facts corners] {, }]; [dict get $facts signoff].\
+    set mc [expr {[dict exists $facts mc] ? [dict get $facts mc] : 0}]
+    set cmd "zosdlab ref [dict get $lab n] --datasheet[expr {$mc ? " --mc $mc" : ""}]"
+    append md "The reference through the grader (`$cmd`): corners\
+	[join [dict get $facts corners] {, }]; [dict get $facts signoff][expr {$mc ?
+	"; $mc Monte Carlo samples at tt before layout (fixed seeds)" : ""}].\
 	Each row at its worst line, with the margin to its limit in the row's unit.\n\n"
     append md "| row | kind | worst (stage, corner) | measured | limit | margin | lines met | score |\n"
     append md "|---|---|---|---|---|---|---|---|\n"

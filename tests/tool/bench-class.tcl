@@ -3,6 +3,6 @@
 # against its tool CPU time over the cores. A report, not a test: nothing is timed.
 source [file join [file dirname [file normalize [info script]]] .. helpers.tcl]
 set dir [classFolder [file join [tmpdir] class]]
-lassign [zosdlab check 5 --class $dir --post] rc out err
+lassign [zosdlab check 9 --class $dir --post] rc out err
 puts [join [lrange [split [string trim $out] \n] [lsearch -regexp [split [string trim $out] \n] {^class: \d+ folders}] end] \n]
 puts [lindex [regexp -inline -line {^runs: .*$} $err] 0]

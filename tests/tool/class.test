@@ -22,7 +22,7 @@ set before [lmap d [lsort [glob -directory $class -types d *]] {fingerprint $d}]
 set joblog [file join [tmpdir] joblog]
 set out [file join [tmpdir] class-results]
 lassign [zosdlab -env [list ZOSDLAB_LAUNCH "parallel --will-cite -q -N0 --joblog +$joblog {} ::: 1"] \
-    check 5 --class $class --post --corners tt --out $out.csv] ::rc ::stdout ::stderr
+    check 9 --class $class --post --corners tt --out $out.csv] ::rc ::stdout ::stderr
 set expected [::zosdlab::spec::tsv [file join $::T(root) tests cases class expected.tsv]]
 
 # The class table's lines: student, score, rows met, worst row, errors.
@@ -42,7 +42,7 @@ proc texts {text} {
     set who ""
     set buf {}
     foreach l [split $text \n] {
-	if {[regexp {^lab 5: .* -- (.*)$} $l -> dir]} {
+	if {[regexp {^lab 9: .* -- (.*)$} $l -> dir]} {
 	    if {$who ne ""} {dict set out $who [join $buf \n]}
 	    set who [file tail $dir]
 	    set buf {}
@@ -153,8 +153,8 @@ test class-2.3 {the JSON's totals are the printed ones} -body {
 # (after the results' tests: these checks prune the stub's older run folders, --keep 3)
 test class-3.0 {folders named one by one: a missing one is an error of the class, the others are graded; a miss alone exits 0} -body {
     set stub [file join $class stub]
-    lassign [zosdlab check 5 $stub [file join [tmpdir] nowhere] --corners tt] rc1 o1 e1
-    lassign [zosdlab check 5 $stub $stub --corners tt] rc2 o2 e2
+    lassign [zosdlab check 9 $stub [file join [tmpdir] nowhere] --corners tt] rc1 o1 e1
+    lassign [zosdlab check 9 $stub $stub --corners tt] rc2 o2 e2
     list $rc1 [lmap c [classLines $o1] {list [dict get $c student] [dict get $c errors]}] $rc2 \
 	[llength [lsort -unique [regexp -all -inline -line {^results: \S+} $o2]]]
 } -match glob -result {2 {{stub -} {nowhere {no folder */nowhere}}} 0 2}

@@ -3,20 +3,22 @@
 #	Adding a lab is adding a folder. A throw-away lab is written here into a temp folder
 #	(lab.tsv, spec.tsv with one row, one ngspice bench, a stub, a reference, a plot) and
 #	graded by `zosdlab` as typed, with ZOSDLAB_LABS naming the folder and nothing in lib/
-#	changed. The lab uses lab 5's reference block by name (`uses branch`), sets a condition
+#	changed. The lab uses the test vehicle's reference block by name (`uses branch`: lab 9,
+#	tests/labs/9-branch, a lab of ZOSDLAB_LABS's too), sets a condition
 #	for all its rows (vin) and one for its row (temp), and its row is a range: the min
 #	and the max of one quantity. Its figure is checked against Ohm's law by hand.
 
 source [file join [file dirname [file normalize [info script]]] .. helpers.tcl]
 
 set labs [file join [tmpdir] labs]
-set lab [file join $labs 9-divider]
+# lab 8: a number no lab of labs/ or tests/labs has
+set lab [file join $labs 8-divider]
 file mkdir [file join $lab benches] [file join $lab stub] [file join $lab ref] [file join $lab plots]
 proc put {path text} {::zosdlab::writefile $path [string trimleft $text \n]}
 
 put [file join $lab lab.tsv] {
 key	value
-title	A resistor and lab 5's branch
+title	A resistor and the test vehicle's branch
 state	built
 top	divider
 pins	a b vss
@@ -53,7 +55,7 @@ put [file join $lab stub divider.spice] {
 .subckt divider a b vss
 .ends divider
 }
-# lab 5's branch hangs on a with its switches open (gates at vss): no DC current
+# the vehicle's branch hangs on a with its switches open (gates at vss): no DC current
 put [file join $lab ref divider.spice] {
 .subckt divider a b vss
 XR1 a b vss rppd w=1u l=5u m=1
@@ -69,19 +71,19 @@ set xrange [0:2]
 plot '+' using (1):(exists("r") ? r : 0) with points title caption
 }
 
-set labenv [list ZOSDLAB_LABS $labs]
+set labenv [list ZOSDLAB_LABS $labs:$::env(ZOSDLAB_LABS)]
 set lib0 [exec sh -c "cd [file join $::T(root) lib] && find . -type f | sort | xargs cksum"]
 lassign [zosdlab -env $labenv list] lrc lout lerr
 set ref [file join [tmpdir] ref]
 file mkdir $ref
 file copy [file join $lab ref divider.spice] $ref
-lassign [zosdlab -env $labenv check 9 $ref --corners tt,ss] rc out err
+lassign [zosdlab -env $labenv check 8 $ref --corners tt,ss] rc out err
 set stub [file join [tmpdir] stub]
-lassign [zosdlab -env $labenv fetch 9 $stub] frc fout ferr
-lassign [zosdlab -env $labenv check 9 $stub] src sout serr
+lassign [zosdlab -env $labenv fetch 8 $stub] frc fout ferr
+lassign [zosdlab -env $labenv check 8 $stub] src sout serr
 
 test newlab-1.0 {list shows the new lab from its folder} -body {
-    list $lrc [regexp -line {^9\s+9-divider\s+built\s+1 of 1\s+A resistor} $lout]
+    list $lrc [regexp -line {^8\s+8-divider\s+built\s+1 of 1\s+A resistor} $lout]
 } -result {0 1}
 
 test newlab-1.1 {its reference passes its one row at both corners; the plot is drawn} -body {
@@ -121,7 +123,7 @@ test newlab-1.4.1 {a resistor past the range: the line misses with its figure an
     set d [file join [tmpdir] long]
     file mkdir $d
     ::zosdlab::writefile [file join $d divider.spice] ".subckt divider a b vss\nXR1 a b vss rppd w=1u l=20u m=1\n.ends divider\n"
-    lassign [zosdlab -env $labenv check 9 $d --corners tt] rc o e
+    lassign [zosdlab -env $labenv check 8 $d --corners tt] rc o e
     set l [lindex [tablelines $o] 0]
     list $rc [dict get $l status] [expr {[dict get $l measured] > 1.8}] [regexp {\n\s+Needs: XR1 from a to b: rppd w=1u l=5u\n} $o]
 } -result {1 miss 1 1}
@@ -133,8 +135,8 @@ test newlab-1.5 {nothing in lib/ changed} -body {
 test newlab-1.6 {a lab that uses a block no built lab has: a clear error for the netlist, not a crash} -body {
     set f [file join $lab lab.tsv]
     put $f [string map {"uses\tbranch" "uses\tnoblock"} [slurp $f]]
-    lassign [zosdlab -env $labenv check 9 $ref] rc2 out2 err2
-    list $rc2 [regexp {error: lab 9 uses 'noblock', which no built lab's reference is} $out2]
+    lassign [zosdlab -env $labenv check 8 $ref] rc2 out2 err2
+    list $rc2 [regexp {error: lab 8 uses 'noblock', which no built lab's reference defines} $out2]
 } -result {2 1}
 
 if {![info exists ::env(ZOSDLAB_KEEP)]} {file delete -force [tmpdir]}

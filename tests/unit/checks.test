@@ -47,13 +47,13 @@ test checks-1.2 {each product has one producer; every product a kind needs is gi
 	[catch {::zosdlab::checks::producer nothing} msg] $msg
 } -result {{extracted layout netlist} 1 {} 1 {no kind of check gives 'nothing'}}
 
-# A context for planning: lab 5's settings with rows made here.
+# A context for planning: the test vehicle's (lab 9) settings with rows made here.
 proc row {name check bench {stages pre,post} {conditions -}} {
     dict create row $name check $check bench $bench stages $stages conditions $conditions result x \
 	sense max limit 1 unit V kind lab brief - hint h quantity q
 }
 proc plan {rows opts} {
-    set lab [dict merge [::zosdlab::spec::lab 5] [dict create rows $rows]]
+    set lab [dict merge [::zosdlab::spec::lab 9] [dict create rows $rows]]
     set ctx [dict create lab $lab corners [::zosdlab::spec::corners] src . root /R have {} \
 	opts [dict merge {corners tt mc 0 post 0 long 0} $opts]]
     lmap s [::zosdlab::check::Plan $ctx $rows] {list [dict get $s id] [dict get $s needs]}
@@ -79,7 +79,7 @@ test checks-2.4 {a row graded by a statistic of the samples runs in the samples 
     set s [row s ngspice vos pre mc=2]
     dict set s result sigma(vos)
     set a [row a ngspice vos pre mc=2]
-    set lab [dict merge [::zosdlab::spec::lab 5] [dict create rows [list $s $a]]]
+    set lab [dict merge [::zosdlab::spec::lab 9] [dict create rows [list $s $a]]]
     set ctx [dict create lab $lab corners [::zosdlab::spec::corners] src . root /R have {} \
 	opts {corners {tt ss} mc 0 post 0}]
     set out [lmap st [::zosdlab::check::Plan $ctx [list $s $a]] {
@@ -97,7 +97,7 @@ test checks-2.4 {a row graded by a statistic of the samples runs in the samples 
 test checks-2.4.1 {after layout, --mc samples nothing; a row with its own mc condition is sampled at each of its stages} -body {
     set s [row s ngspice vos pre,post mc=2]
     dict set s result sigma(vos)
-    set lab [dict merge [::zosdlab::spec::lab 5] [dict create rows [list $s [row a ngspice dc]] post_corners {}]]
+    set lab [dict merge [::zosdlab::spec::lab 9] [dict create rows [list $s [row a ngspice dc]] post_corners {}]]
     set ctx [dict create lab $lab corners [::zosdlab::spec::corners] src . root /R have {} \
 	opts {corners tt mc 1 post 1}]
     lmap st [::zosdlab::check::Plan $ctx [dict get $lab rows]] {
@@ -177,7 +177,9 @@ file mkdir [file join $labs 42-toy]
     [join {fig {the toy figure} range 1..2 V toy - toyfig pre lab - - {toy.txt holds a number}} \t] \
     [join {fig2 {the toy figure, at most} max 1.5 V toy - toyfig pre lab - - {toy.txt holds a number}} \t] \
     [join {later {not built} min 1 V - - - pre lab - - {later}} \t]] \n]\n
-set ::env(ZOSDLAB_LABS) $labs
+# the toy's folder beside the ones the tests already name (the test vehicle's)
+set labs0 $::env(ZOSDLAB_LABS)
+set ::env(ZOSDLAB_LABS) $labs0:$labs
 set lib0 [exec sh -c "cd [file join $::T(root) lib] && find . -type f | sort | xargs cksum"]
 
 proc toycheck {value corners} {
@@ -232,7 +234,7 @@ test checks-3.5 {nothing in lib/ changed: the toy lab and its kinds plugged in f
     expr {[exec sh -c "cd [file join $::T(root) lib] && find . -type f | sort | xargs cksum"] eq $lib0}
 } -result 1
 
-unset ::env(ZOSDLAB_LABS)
+set ::env(ZOSDLAB_LABS) $labs0
 namespace delete ::zosdlab::check::toy ::zosdlab::check::toymake
 
 test checks-3.6 {an ngspice run's figures and its first error line; a figure named like an error is no error} -body {
@@ -292,7 +294,7 @@ end
 echo "NOTE vstress: worst $vworst"}
 
 test checks-4.0 {the faults' families: read from the kinds of the rows that missed} -body {
-    set rows [::zosdlab::spec::rows [::zosdlab::spec::lab 5]]
+    set rows [::zosdlab::spec::rows [::zosdlab::spec::lab 9]]
     set l {row ron kind lab status miss}
     set d {row drc kind lab status miss}
     set g {row ring kind lab status error}

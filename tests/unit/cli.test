@@ -2,7 +2,9 @@
 #
 #	The commands as a teacher types them, where no EDA tool runs: list, fetch, usage, a
 #	lab not built, the kit missing (nokit) or named otherwise by the shell, the launcher
-#	on the PATH. The checks that run tools are in tests/tool/check.test.
+#	on the PATH. The checks that run tools are in tests/tool/check.test. What a teacher
+#	sees (list, the labs an error names) runs with ZOSDLAB_LABS empty, as in a teacher's
+#	shell; the rest uses the test vehicle, lab 9 (tests/helpers.tcl).
 
 source [file join [file dirname [file normalize [info script]]] .. helpers.tcl]
 
@@ -27,20 +29,26 @@ test cli-1.0.1 {--help, -h and help print the usage and what check does, on stdo
     }
 } -result {{0 1 {}} {0 1 {}} {0 1 {}}}
 
-test cli-1.1 {list shows the seven labs, each with its state and how many of its rows hold} -body {
-    lassign [zosdlab list] rc out err
+test cli-1.1 {list shows the seven labs, each with its state and how many of its rows hold, and not the test vehicle} -body {
+    lassign [zosdlab -env {ZOSDLAB_LABS {}} list] rc out err
     set got {}
-    foreach l [::zosdlab::spec::labs] {
+    foreach l [projectLabs] {
 	set rows [::zosdlab::spec::rows [::zosdlab::spec::lab [dict get $l n]]]
 	set unmet [llength [lsearch -all [::zosdlab::spec::unmet] [dict get $l n]/*]]
 	lappend got [regexp -line "^[dict get $l n]\\s+[dict get $l dir]\\s+[dict get $l state]\\s+[expr {[llength $rows] - $unmet}] of [llength $rows]\\s" $out]
     }
-    list $rc $got [regexp -line {^5\s+5-integrator\s+spine\s+12 of 19} $out] [regexp -line {^3\s+3-comparator\s+not built yet\s+0 of} $out]
-} -result {0 {1 1 1 1 1 1 1} 1 1}
+    list $rc $got [regexp -line {^5\s+5-integrator\s+built\s+16 of 17} $out] [regexp -line {^3\s+3-comparator\s+not built yet\s+0 of} $out] \
+	[regexp -line {^9\s} $out]
+} -result {0 {1 1 1 1 1 1 1} 1 1 0}
+
+test cli-1.1.1 {with tests/labs in ZOSDLAB_LABS (the tests' shell), list shows the test vehicle too} -body {
+    lassign [zosdlab list] rc out err
+    list $rc [regexp -line {^9\s+9-branch\s+built\s+12 of 12\s+Test vehicle} $out] [regexp -line {^5\s+5-integrator\s} $out]
+} -result {0 1 1}
 
 test cli-1.2 {fetch copies the stub's netlist and Magic script} -body {
     set d [file join [tmpdir] fetch1]
-    lassign [zosdlab fetch 5 $d] rc out err
+    lassign [zosdlab fetch 9 $d] rc out err
     list $rc [lsort [glob -directory $d -tails *]]
 } -result {0 {branch.spice branch.tcl}}
 
@@ -48,7 +56,7 @@ test cli-1.3 {fetch refuses to overwrite and copies nothing} -body {
     set d [file join [tmpdir] fetch2]
     file mkdir $d
     set f [open [file join $d branch.tcl] w]; puts $f "my work"; close $f
-    lassign [zosdlab fetch 5 $d] rc out err
+    lassign [zosdlab fetch 9 $d] rc out err
     list $rc [string match "*branch.tcl is already there*" $err] [fingerprint $d]
 } -result [list 2 1 [list branch.tcl "my work\n"]]
 
@@ -56,14 +64,15 @@ test cli-1.4 {fetch refuses a dangling link in the way} -body {
     set d [file join [tmpdir] fetch3]
     file mkdir $d
     exec ln -s /nonexistent/target [file join $d branch.spice]
-    lassign [zosdlab fetch 5 $d] rc out err
+    lassign [zosdlab fetch 9 $d] rc out err
     list $rc [file exists [file join $d branch.tcl]]
 } -result {2 0}
 
-test cli-1.5 {an unknown lab, corner or option is a clear error} -body {
+test cli-1.5 {an unknown lab (the test vehicle, in a teacher's shell), corner or option is a clear error} -body {
     set d [file join [tmpdir] fetch1]
-    lmap a [list {fetch 9 x} [list check 5 $d --corners tt,xx] [list check 5 $d --mc -3] [list check 5 $d --fast]] {
-	lassign [zosdlab {*}$a] rc out err
+    lmap {e a} [list {ZOSDLAB_LABS {}} {fetch 9 x} {} [list check 9 $d --corners tt,xx] {} [list check 9 $d --mc -3] \
+	    {} [list check 9 $d --fast]] {
+	lassign [zosdlab -env $e {*}$a] rc out err
 	list $rc [lindex [split [string trim $err] \n] 0]
     }
 } -result {{2 {zosdlab fetch: no lab 9: the labs are 1, 2, 3, 4, 5, 6, 7}} {2 {zosdlab check: unknown corner 'xx': the corners are tt, ss, ff, sf, fs, ssc, ffh}} {2 {zosdlab check: --mc needs a sample count from 0 to 1000, not '-3'}} {2 {zosdlab check: unknown option '--fast'}}}
@@ -79,13 +88,13 @@ test cli-1.6 {a lab not built yet says so: fetch and check refuse, ref prints it
 } -result [list 2 1 0 2 1 2 [llength [::zosdlab::spec::rows [::zosdlab::spec::lab 3]]] unmet 1]
 
 test cli-1.6.1 {ref takes no folder; check takes --datasheet from no one but ref} -body {
-    lassign [zosdlab ref 5 somewhere] rc1 o1 e1
-    lassign [zosdlab check 5 somewhere --datasheet] rc2 o2 e2
+    lassign [zosdlab ref 9 somewhere] rc1 o1 e1
+    lassign [zosdlab check 9 somewhere --datasheet] rc2 o2 e2
     list $rc1 [string match "*ref takes no folder*somewhere*" $e1] $rc2 [string match "*--datasheet is for ref N*" $e2]
 } -result {2 1 2 1}
 
 test cli-1.7 {too few or too many arguments: the usage, exit 2} -body {
-    lmap a {{fetch 5} {check} {list extra} {ref}} {
+    lmap a {{fetch 9} {check} {list extra} {ref}} {
 	lassign [zosdlab {*}$a] rc out err
 	list $rc [string match "zosdlab * wrong number of arguments\nusage: zosdlab list*" $err]
     }
@@ -93,7 +102,7 @@ test cli-1.7 {too few or too many arguments: the usage, exit 2} -body {
 
 # nokit: the tool pointed at a kit that is not there
 test cli-2.0 {PDK_ROOT without the kit: nokit, exit 2} -body {
-    lassign [zosdlab -env {PDK_ROOT /nonexistent} check 5 [file join [tmpdir] fetch1]] rc out err
+    lassign [zosdlab -env {PDK_ROOT /nonexistent} check 9 [file join [tmpdir] fetch1]] rc out err
     list $rc [string match "*nokit: no ihp-sg13g2 in PDK_ROOT=/nonexistent*" $err]
 } -result {2 1}
 

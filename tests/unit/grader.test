@@ -96,11 +96,11 @@ test grader-2.0.1 {a case just past on the passing side, or too far past, is cau
 } -result {0 pass 0}
 
 test grader-2.1 {a row with no check prints unmet only when UNMET.md lists it, else it misses} -body {
-    set r {row ota_gain quantity q sense min limit 65 unit dB kind binding brief 65 hint h check - bench - result -}
+    set r {row sndr_peak quantity q sense min limit 80 unit dB kind binding brief 80 hint h check - bench - result -}
     lmap l [::zosdlab::check::unbuilt 5 [list $r [dict replace $r row not_listed]]] {
 	list [dict get $l row] [dict get $l status] [dict get $l message]
     }
-} -result {{ota_gain unmet {q: h}} {not_listed miss {q: h}}}
+} -result {{sndr_peak unmet {q: h}} {not_listed miss {q: h}}}
 
 # the table: every gating row weighs the same, its score shared among its lines
 proc line {row sense limit measured {kind lab} {status ""} {corner tt}} {
@@ -109,9 +109,9 @@ proc line {row sense limit measured {kind lab} {status ""} {corner tt}} {
 	kind $kind status $status message ""
 }
 
-proc printed {lines} {
+proc printed {lines {caveat ""}} {
     set ::zosdlab::out [open [file join [tmpdir] table.txt] w]
-    set t [::zosdlab::table::print heading {} $lines]
+    set t [::zosdlab::table::print heading {} $lines $caveat]
     close $::zosdlab::out
     set ::zosdlab::out stdout
     list $t [slurp [file join [tmpdir] table.txt]]
@@ -157,6 +157,11 @@ test grader-3.11 {stretch and unmet lines gate nothing; an unmet binding row say
     list [dict get $t rows] [dict get $t missed] [dict get $t unmet] \
 	[regexp {total: 1 of 1 lines pass, 1 of 1 rows met, score 100.0 %; 1 rows not built yet \(UNMET.md\); not a sign-off: 1 binding rows unmet} $txt]
 } -result {1 0 1 1}
+
+test grader-3.11.1 {the caller's caveat (fewer corners, no layout) and unmet binding rows: one "not a sign-off" with both} -body {
+    lassign [printed [list [line b min 1 - binding unmet] [line c max 2 1]] "not a sign-off: 2 of the spec's 7 corners, no layout (--post)"] t txt
+    regexp -line {^total: 1 of 1 lines pass, 1 of 1 rows met, score 100.0 %; 1 rows not built yet \(UNMET.md\); not a sign-off: 2 of the spec's 7 corners, no layout \(--post\), 1 binding rows unmet$} $txt
+} -result 1
 
 test grader-3.12 {an error line is counted as an error and scores nothing} -body {
     lassign [printed [list [line a max 2 - lab error]]] t txt

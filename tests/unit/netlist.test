@@ -1,7 +1,8 @@
 # netlist.test --
 #
-#	The student netlist reader: the reference and the stub read cleanly, and every
-#	hostile or broken deck of tests/cases/netlist is refused with its message.
+#	The student netlist reader: the test vehicle's (lab 9) reference and stub read
+#	cleanly, and every hostile or broken deck of tests/cases/netlist is refused with its
+#	message.
 
 source [file join [file dirname [file normalize [info script]]] .. helpers.tcl]
 
@@ -13,12 +14,12 @@ test netlist-1.0 {clean needs four arguments} -body {
 } -returnCodes error -match glob -result {wrong # args*}
 
 test netlist-1.1 {the reference reads cleanly and keeps its three devices} -body {
-    set t [::zosdlab::netlist::clean [slurp [file join $::T(root) labs 5-integrator ref branch.spice]] branch.spice branch $pins]
+    set t [::zosdlab::netlist::clean [slurp [file join $::T(vehicle) ref branch.spice]] branch.spice branch $pins]
     lmap d [::zosdlab::netlist::instances $t branch] {dict get $d model}
 } -result {sg13_hv_nmos cap_cmim sg13_hv_nmos}
 
 test netlist-1.2 {the stub reads cleanly and holds no device} -body {
-    set t [::zosdlab::netlist::clean [slurp [file join $::T(root) labs 5-integrator stub branch.spice]] branch.spice branch $pins]
+    set t [::zosdlab::netlist::clean [slurp [file join $::T(vehicle) stub branch.spice]] branch.spice branch $pins]
     llength [::zosdlab::netlist::instances $t branch]
 } -result 0
 

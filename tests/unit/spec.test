@@ -2,7 +2,9 @@
 #
 #	The project's spec data against the written specification in ../shared/spec:
 #	corners and their RC pairs, planted faults, binding limits (a limit may differ by a
-#	factor of 2 at most, with the brief's figure kept beside it), and UNMET.md.
+#	factor of 2 at most, with the brief's figure kept beside it), and UNMET.md. The labs
+#	are the project's (labs/, projectLabs): the test vehicle under tests/labs is no lab of
+#	the course, and neither the written spec nor docs/spec.md knows it.
 
 source [file join [file dirname [file normalize [info script]]] .. helpers.tcl]
 
@@ -60,7 +62,7 @@ test spec-1.4 {a lab fault that shares an id with the written spec keeps its lab
     set theirs [dict create]
     foreach f [::zosdlab::spec::tsv [file join $shared faults.tsv]] {dict set theirs [dict get $f id] [written $f]}
     set bad {}
-    foreach l [::zosdlab::spec::labs] {
+    foreach l [projectLabs] {
 	set p [file join [dict get $l path] faults.tsv]
 	if {![file exists $p]} continue
 	foreach f [::zosdlab::spec::tsv $p] {
@@ -117,7 +119,7 @@ proc against {r s} {
 # Every lab's rows, as {lab-number row-dict} pairs.
 proc allrows {} {
     set out {}
-    foreach l [::zosdlab::spec::labs] {
+    foreach l [projectLabs] {
 	foreach r [::zosdlab::spec::rows [::zosdlab::spec::lab [dict get $l n]]] {
 	    lappend out [dict get $l n] $r
 	}
@@ -208,7 +210,7 @@ test spec-1.8 {a row name is unique in its lab} -body {
 
 test spec-2.0 {every lab folder has lab.tsv, spec.tsv and a README whose hand analysis names every row} -body {
     set bad {}
-    foreach l [::zosdlab::spec::labs] {
+    foreach l [projectLabs] {
 	set dir [dict get $l path]
 	foreach f {lab.tsv spec.tsv README.md} {
 	    if {![file exists [file join $dir $f]]} {lappend bad "[dict get $l dir]/$f"}
@@ -223,27 +225,29 @@ test spec-2.0 {every lab folder has lab.tsv, spec.tsv and a README whose hand an
 } -result {}
 
 test spec-2.1 {a built lab has its reference, stub and benches; a lab not built has no stub to fetch} -body {
-    lmap l [::zosdlab::spec::labs] {
+    lmap l [projectLabs] {
 	set dir [dict get $l path]
 	list [dict get $l n] [expr {[dict get $l state] ne $::zosdlab::spec::notbuilt}] \
 	    [file isdirectory [file join $dir ref]] [file isdirectory [file join $dir stub]]
     }
 } -result {{1 1 1 1} {2 1 1 1} {3 0 0 0} {4 0 0 0} {5 1 1 1} {6 0 0 0} {7 0 0 0}}
 
-test spec-2.1.1 {every lab.tsv names title, state, top, pins, netlist; a built lab uses only built labs' tops} -body {
+test spec-2.1.1 {every lab.tsv names title, state, top, pins, netlist; a built lab uses only blocks of other built labs' references} -body {
     set bad {}
-    set built {}
-    foreach l [::zosdlab::spec::labs] {
-	if {[dict get $l state] ne $::zosdlab::spec::notbuilt} {lappend built [dict get [::zosdlab::spec::lab [dict get $l n]] top]}
-    }
-    foreach l [::zosdlab::spec::labs] {
+    foreach l [projectLabs] {
 	set lab [::zosdlab::spec::lab [dict get $l n]]
 	foreach k {title state top pins netlist layout post_corners uses conditions} {
 	    if {![dict exists $lab $k]} {lappend bad "[dict get $l n]: no $k"}
 	}
 	if {[dict get $lab state] ni [list $::zosdlab::spec::notbuilt spine built]} {lappend bad "[dict get $l n]: state [dict get $lab state]"}
 	if {[dict get $lab state] eq $::zosdlab::spec::notbuilt || [dict get $lab uses] eq "-"} continue
-	foreach u [dict get $lab uses] {if {$u ni $built} {lappend bad "[dict get $l n]: uses $u, no built lab's top"}}
+	foreach u [dict get $lab uses] {
+	    if {[catch {::zosdlab::check::netlist::provider $u [dict get $l n]} other]} {
+		lappend bad "[dict get $l n]: uses $u: $other"
+	    } elseif {[dict get $other n] ni [lmap p [projectLabs] {dict get $p n}]} {
+		lappend bad "[dict get $l n]: uses $u of lab [dict get $other n], not a lab of labs/"
+	    }
+	}
     }
     set bad
 } -result {}

@@ -1,11 +1,15 @@
-# Lab 1 reference layout: the three switch cells sw_plain, sw_boot and sw_comp of
-# switches.spice, drawn flat into the one cell "switches".
+# Lab 1 reference layout: the three switches of switches.spice, each drawn as a cell of
+# its own name (sw_plain, sw_boot, sw_comp, by `subcell`), placed side by side in the top
+# cell "switches", which joins them to its pins and buses. Lab 5 places sw_comp twice:
+# the grader runs this script first there, so the cells must stand on their own.
 #
-# The grader has created the cell and set `units microns`; this script only draws
-# into it (lib/flow/magic_build.tcl runs it in a safe interpreter).
+# The grader has created the top cell and set `units microns`; this script only draws
+# (lib/flow/magic_build.tcl runs it in a safe interpreter).
 #
-# Floor plan (x to the right, y up, um; each cell inside its own hv p+ guard ring,
-# the capacitors outside the rings):
+# Floor plan (x to the right, y up, um). Each switch cell holds everything of its
+# .subckt: its devices inside its own hv p+ guard ring (tied to vss), its capacitors
+# right of the ring, its wiring, and its ports; its (0, 0) is the lower left corner of
+# the ring's centre line.
 #
 #                  +--------------------+             +------------------------+ Cb1
 #                  | clock pair: pmos   |             | clock pair: pmos       |
@@ -15,10 +19,27 @@
 #      |plain|     |   MPT, M5 .. TGp   |             |  MP, MC1, MC2, MPT, M5 |
 #      | SW  |     |   SW, M9.. TG, MBd |             |  PN.., TG, MD, M9b, SW |
 #      +-----+     +--------------------+             +------------------------+
-#      ================== vss, phi buses (Metal4) =====================
-#      in, out, vdd pins (Metal3) at the bottom edge
-#      sw_plain 4.4 x 10.2, sw_boot 29.0 x 36.3 (+ Cb 19.2), sw_comp 45.8 x 41.3
-#      (+ caps 30.4 wide), the whole 140.8 x 52.2 um
+#      ports of each cell (Metal3) along its bottom edge, y -1.35 .. -0.85
+#      ---------------------------- (cell edges) ---------------------------------
+#      ================== vss, phi buses (Metal4), the top's ==========
+#      in, out, vdd pins (Metal3) of the top at its bottom edge
+#      rings: sw_plain 4.4 x 10.2, sw_boot 29.0 x 36.3, sw_comp 45.8 x 41.3; cells
+#      (bounding boxes): sw_plain 5.3 x 11.9, sw_boot 51.1 x 38.1 (with Cb), sw_comp
+#      79.2 x 49.6 (with Cb1, Cb2, Ck); the whole 140.8 x 52.1 um
+#
+# A cell's ports are Metal3 rectangles on its bottom edge, named and ordered as the
+# .subckt's pins (sw_comp, sw_boot: in out phi vdd vss; sw_plain: in out phi vss): in
+# and out are SW's 0.4 um straps, phi, vdd and vss the 0.2 um spines at 1.0 um pitch
+# (sw_plain's vss: a stub from its ring tie). A user runs Metal3 down from them and
+# turns onto Metal4 below the cell, as the top does here; the cell's own lowest Metal4
+# is in's bar at y -0.6, which joins in's spine (TG, TQ) to SW's strap, so that every
+# port is one net inside the cell. Where the ports of sw_comp sit (cell coordinates):
+# in x 18.37, out 19.35, phi 34.04, vdd 35.04, vss 36.04; its bounding box (-0.42,
+# -1.35) .. (78.74, 48.2) in the GDS (Magic's, without ThickGateOx, starts at x -0.15).
+# The switches were drawn flat into "switches" before; the cells stand at the same
+# places, to 5 nm. Only the vss tie moved (from the ring's left end onto the vss spine,
+# which ties the ring inside the cell) and in's join (from the top's pin line into the
+# cell): no row after layout moved by more than 0.4 % (README.md, section 9).
 #
 # The switch pairs are ordered for the parasitics that matter (issue of the first layout:
 # gmin15_comp 1.4 uS, idd_boot 2.04 uA after extraction). In sw_comp the devices on the gate g
@@ -278,10 +299,10 @@ proc draw_direct {item x yb ybot} {
 }
 
 # ---- one cell: pairs of rows around a channel, spines, exits ----------------------
-# name:   the cell's name; its internal nets are labelled name_net
+# name:   the cell's name (for errors); its internal nets are labelled as in switches.spice
 # pairs:  {bottom-row top-row} of each pair, bottom pair first; a row is a list of items
-# leave:  {net y ...}: nets that leave the cell downwards (spine order), each to its
-#         bus or pin line y
+# leave:  {net y ...}: nets that leave the cell downwards (spine order), each down to y;
+#         a direct switch's straps run down to the lowest of them
 # exits:  {net pair slot ...}: nets that leave to the right on Metal5 (capacitor
 #         plates), at a slot in the bottom row's band of a pair; their spines come last
 # x0 y0:  lower left corner of the ring's centre line
@@ -471,7 +492,7 @@ proc cell {name pairs leave exits x0 y0} {
                     }
                 }
                 if {[direct $item]} {
-                    set direct [dict merge $direct [draw_direct $item $x $ya [dict get $leave [lindex $item 5]]]]
+                    set direct [dict merge $direct [draw_direct $item $x $ya [tcl::mathfunc::min {*}[dict values $leave]]]]
                 }
             }
         }
@@ -493,7 +514,7 @@ proc cell {name pairs leave exits x0 y0} {
             if {![dict exists $leave $net] && ![info exists named($net)]} {
                 set named($net) 1
                 box [q $a] [q $yk] [q $a] [q $yk]
-                label ${name}_$net c metal4
+                label $net c metal4
             }
         }
     }
@@ -603,58 +624,149 @@ set comp_pairs [list {
     }
 } [clock_pair]]
 
-# ---- top level: three cells on one baseline, buses and pins below ------------------
-set bus {vss -1.6 phi -2.4}   ;# Metal4 bus centre lines
-set ypin -3.8                 ;# in, out, vdd pins: Metal3 ends at the bottom edge
+# ---- the switch cells: each a cell of its own ---------------------------------------
+# Each switch is drawn into a cell of its own name (subcell), its ring's lower left
+# centre line corner at the cell's (0, 0): devices, ring, vss tie, capacitors and ports.
+# The ports are Metal3 rectangles at the cell's bottom edge (centre line yport), named
+# and ordered as the .subckt's pins: SW's straps (in, out) 0.4 um wide, the spines (phi,
+# vdd, vss) 0.2 um; a user runs Metal3 down from them (or abuts) and turns onto Metal4
+# below the cell. Inside the cell, in's spine (the TG and TQ devices) joins SW's strap on
+# a Metal4 bar at ybar, and the ring is tied to the vss spine there (Via1, Via2), so each
+# port is one net in the cell itself.
+set yport -1.2                ;# ports: Metal3 rectangles yport-0.145 .. yport+0.355
+set ybar  -0.6                ;# in's Metal4 bar; the vss tie's vias
+set PORTS [dict create]       ;# cell -> net -> {x half-width}, cell coordinates
 
-# A cell's nets that leave downwards: each to its bus, the others to the pin line.
+# A cell's nets that leave downwards: in to the bar (it goes on through SW's strap),
+# the others to the port line.
 proc leaving {nets} {
-    global bus ypin
+    global yport ybar
     set l {}
-    foreach n $nets {lappend l $n [expr {[dict exists $bus $n] ? [dict get $bus $n] : $ypin}]}
+    foreach n $nets {lappend l $n [expr {$n eq "in" ? $ybar : $yport}]}
     return $l
 }
 
-# vss tie: a p+ tap hanging below the ring, Metal1 -> Metal4 onto the vss bus,
-# so that the ring is tied through metal and vss stays the substrate's net even
-# without the ring.
-proc vss_tie {x y0} {
-    global bus
-    set yv [dict get $bus vss]
-    box [q [expr {$x - 0.15}]] [q [expr {$yv - 0.25}]] [q [expr {$x + 0.15}]] [q $y0]
-    sg13g2::hvsubconn_draw
-    pad metal2 $x $yv
-    pad metal3 $x $yv
-    via via1 $x $yv
-    via via2 $x $yv
-    via via3 $x $yv
-    flush_vias
+# A port: a Metal3 rectangle label at the bottom edge, remembered for the top.
+proc port_label {cell net x h} {
+    global yport PORTS
+    box [q [expr {$x - $h}]] [q [expr {$yport - 0.145}]] [q [expr {$x + $h}]] [q [expr {$yport + 0.355}]]
+    label $net c metal3
+    port make
+    dict set PORTS $cell $net [list $x $h]
 }
 
-# Vias from each leaving spine onto its bus; a pin (Metal3 rectangle label) at the
-# end of each in, out and vdd spine or switch strap; where a net has both, a Metal4
-# bar on the pin line joins them.
-proc hook_up {geo suffix} {
-    global bus ypin
+# The ports of a cell, in the .subckt's order: a strap where the switch has one (in
+# and out), else the spine; in's spine joins the strap on a Metal4 bar.
+proc ports {cell geo nets} {
+    global ybar
     set sp [dict get $geo spine]
     set st [dict get $geo direct]
-    foreach net [lsort -unique [concat [dict keys $sp] [dict keys $st]]] {
-        if {[dict exists $bus $net]} {
-            via via3 [dict get $sp $net] [dict get $bus $net]
-            continue
-        }
-        if {$net ni {in out vdd}} continue
+    foreach net $nets {
         if {[dict exists $st $net]} {
             set x [dict get $st $net] ; set h 0.2
             if {[dict exists $sp $net]} {
                 set xs [dict get $sp $net]
-                hwire metal4 $ypin [expr {$x - 0.2}] [expr {$xs + 0.15}]
-                via via3 $x $ypin
-                via via3 $xs $ypin
+                hwire metal4 $ybar [expr {$x - 0.2}] [expr {$xs + 0.15}]
+                via via3 $x $ybar
+                via via3 $xs $ybar
             }
-        } else {
+        } elseif {[dict exists $sp $net]} {
             set x [dict get $sp $net] ; set h 0.1
+        } else {
+            error "cell $cell: no spine or strap for port $net"
         }
+        port_label $cell $net $x $h
+    }
+    flush_vias
+}
+
+# vss tie: a p+ tap hanging below the ring, Via1 and Via2 at ybar onto the vss spine
+# (sw_boot, sw_comp), so that the ring is tied through metal and vss stays the
+# substrate's net even without the ring. sw_plain has no vss spine: its tie gets a
+# Metal3 stub down to the port line, the cell's vss port.
+proc vss_tie {cell x {port 0}} {
+    global ybar yport
+    box [q [expr {$x - 0.15}]] [q [expr {$ybar - 0.25}]] [q [expr {$x + 0.15}]] 0
+    sg13g2::hvsubconn_draw
+    pad metal2 $x $ybar
+    via via1 $x $ybar
+    via via2 $x $ybar
+    if {$port} {
+        pad metal3 $x $ybar
+        vwire metal3 $x [expr {$yport - 0.145}] $ybar
+        port_label $cell vss $x 0.1
+    }
+    flush_vias
+}
+
+# -- sw_plain
+subcell sw_plain {
+    set plain [cell plain $plain_pairs [leaving {in out phi}] {} 0 0]
+    lassign [dict get $plain ring] x1 y1 x2 y2
+    guard_ring $x1 $y1 $x2 $y2 ;# sw_plain's ring
+    ports sw_plain $plain {in out phi}
+    vss_tie sw_plain [expr {$x1 + 0.8}] 1
+}
+set bx [expr {[lindex [dict get $plain ring] 2] + 3}]      ;# sw_boot's x in the top
+
+# -- sw_boot: Cb right of the ring
+subcell sw_boot {
+    set boot [cell boot $boot_pairs [leaving {in out phi vdd vss}] {b 0 0 t 0 2} 0 0]
+    lassign [dict get $boot ring] x1 y1 x2 y2
+    guard_ring $x1 $y1 $x2 $y2 ;# sw_boot's ring
+    ports sw_boot $boot {in out phi vdd vss}
+    vss_tie sw_boot [dict get $boot spine vss]
+    set X [expr {$x2 + 2.5}]                        ;# left edge of Cb's plate
+    capacitor 18 [expr {$X + 9.6}] 9.6              ;# Cb: plate y 0 .. 19.2
+    set ex [dict get $boot exit]
+    to_bottom {*}[dict get $ex b] $X
+    to_top {*}[dict get $ex t] [expr {$x2 + 1.0}] [expr {$X + 0.8}]
+}
+set cx [expr {$bx + $X + 19.2 + 3}]                 ;# sw_comp's x in the top
+
+# -- sw_comp: Cb2 below, Cb1 above, right of the ring; Ck under Cb1's right end,
+#    its bottom plate joined to Cb1's (both b1), its top plate fed from Cb2's
+#    bottom plate (both y) by a Metal5 tab, TopVia1 and a TopMetal1 strap
+subcell sw_comp {
+    set comp [cell comp $comp_pairs [leaving {in out phi vdd vss}] {y 0 0 t2 0 2 b1 1 0 t1 1 2} 0 0]
+    lassign [dict get $comp ring] x1 y1 x2 y2
+    guard_ring $x1 $y1 $x2 $y2 ;# sw_comp's ring
+    ports sw_comp $comp {in out phi vdd vss}
+    vss_tie sw_comp [dict get $comp spine vss]
+    set X [expr {$x2 + 2.5}]                        ;# left edge of Cb2's and Cb1's plates
+    capacitor 18 [expr {$X + 9.6}] 9.6              ;# Cb2: plate y 0 .. 19.2
+    capacitor 25.8 [expr {$X + 13.5}] 34.7          ;# Cb1: plate y 21.2 .. 48.2
+    capacitor 7 [expr {$X + 26.3}] 17.0             ;# Ck: plate y 12.9 .. 21.1, x X+22.2 ..
+    # b1: Ck's plate to Cb1's (touching plates would put their top plates 1.6 apart, TM1.b 1.64)
+    rect metal5 [expr {$X + 22.2}] 21.0 [expr {$X + 27.0}] 21.3
+    set ex [dict get $comp exit]
+    to_bottom {*}[dict get $ex y] $X
+    to_top {*}[dict get $ex t2] [expr {$x2 + 1.0}] [expr {$X + 0.8}]
+    to_bottom {*}[dict get $ex b1] $X
+    to_top {*}[dict get $ex t1] [expr {$x2 + 1.0}] [expr {$X + 0.8}]
+    hwire metal5 16.0 [expr {$X + 18.7}] [expr {$X + 21.2}] 0.4   ;# y: a tab on Cb2's plate
+    to_top [expr {$X + 21.2}] 16.0 [expr {$X + 21.2}] [expr {$X + 23.0}]
+}
+
+# ---- top level: the three cells on one baseline, buses and pins below ----------------
+set bus {vss -1.6 phi -2.4}   ;# Metal4 bus centre lines
+set ypin -3.8                 ;# in, out, vdd pins: Metal3 ends at the bottom edge
+
+# A placed cell's ports, on at its x: Metal3 down from the port, onto its bus (Via3) or
+# to the pin line, where it is the top's pin NET_suffix.
+proc hook_up {cell xo suffix} {
+    global bus ypin yport PORTS
+    getcell $cell child 0 0 parent [q $xo] 0
+    dict for {net p} [dict get $PORTS $cell] {
+        lassign $p x h
+        set x [expr {$xo + $x}]
+        if {[dict exists $bus $net]} {
+            set yb [dict get $bus $net]
+            vwire metal3 $x [expr {$yb - 0.145}] $yport [expr {2 * $h}]
+            via via3 $x $yb
+            continue
+        }
+        vwire metal3 $x [expr {$ypin - 0.145}] $yport [expr {2 * $h}]
         box [q [expr {$x - $h}]] [q [expr {$ypin - 0.145}]] [q [expr {$x + $h}]] [q [expr {$ypin + 0.355}]]
         label ${net}_$suffix c metal3
         port make
@@ -662,52 +774,14 @@ proc hook_up {geo suffix} {
     flush_vias
 }
 
-# -- sw_plain
-set plain [cell plain $plain_pairs [leaving {in out phi}] {} 0 0]
-lassign [dict get $plain ring] x1 y1 x2 y2
-guard_ring $x1 $y1 $x2 $y2 ;# sw_plain's ring
-vss_tie [expr {$x1 + 0.8}] $y1
-hook_up $plain plain
-
-# -- sw_boot: Cb right of the ring
-set bx [expr {$x2 + 3}]
-set boot [cell boot $boot_pairs [leaving {in out phi vdd vss}] {b 0 0 t 0 2} $bx 0]
-lassign [dict get $boot ring] x1 y1 x2 y2
-guard_ring $x1 $y1 $x2 $y2 ;# sw_boot's ring
-vss_tie [expr {$x1 + 0.8}] $y1
-hook_up $boot boot
-set X [expr {$x2 + 2.5}]                        ;# left edge of Cb's plate
-capacitor 18 [expr {$X + 9.6}] 9.6              ;# Cb: plate y 0 .. 19.2
-set ex [dict get $boot exit]
-to_bottom {*}[dict get $ex b] $X
-to_top {*}[dict get $ex t] [expr {$x2 + 1.0}] [expr {$X + 0.8}]
-
-# -- sw_comp: Cb2 below, Cb1 above, right of the ring; Ck under Cb1's right end,
-#    its bottom plate joined to Cb1's (both b1), its top plate fed from Cb2's
-#    bottom plate (both y) by a Metal5 tab, TopVia1 and a TopMetal1 strap
-set cx [expr {$X + 19.2 + 3}]
-set comp [cell comp $comp_pairs [leaving {in out phi vdd vss}] {y 0 0 t2 0 2 b1 1 0 t1 1 2} $cx 0]
-lassign [dict get $comp ring] x1 y1 x2 y2
-guard_ring $x1 $y1 $x2 $y2 ;# sw_comp's ring
-vss_tie [expr {$x1 + 0.8}] $y1
-hook_up $comp comp
-set X [expr {$x2 + 2.5}]                        ;# left edge of Cb2's and Cb1's plates
-capacitor 18 [expr {$X + 9.6}] 9.6              ;# Cb2: plate y 0 .. 19.2
-capacitor 25.8 [expr {$X + 13.5}] 34.7          ;# Cb1: plate y 21.2 .. 48.2
-capacitor 7 [expr {$X + 26.3}] 17.0             ;# Ck: plate y 12.9 .. 21.1, x X+22.2 ..
-# b1: Ck's plate to Cb1's (touching plates would put their top plates 1.6 apart, TM1.b 1.64)
-rect metal5 [expr {$X + 22.2}] 21.0 [expr {$X + 27.0}] 21.3
-set ex [dict get $comp exit]
-to_bottom {*}[dict get $ex y] $X
-to_top {*}[dict get $ex t2] [expr {$x2 + 1.0}] [expr {$X + 0.8}]
-to_bottom {*}[dict get $ex b1] $X
-to_top {*}[dict get $ex t1] [expr {$x2 + 1.0}] [expr {$X + 0.8}]
-hwire metal5 16.0 [expr {$X + 18.7}] [expr {$X + 21.2}] 0.4   ;# y: a tab on Cb2's plate
-to_top [expr {$X + 21.2}] 16.0 [expr {$X + 21.2}] [expr {$X + 23.0}]
+hook_up sw_plain 0 plain
+hook_up sw_boot $bx boot
+hook_up sw_comp $cx comp
 
 # ---- buses and their pins ------------------------------------------------------------
+set xe [expr {$cx + [lindex [dict get $comp ring] 2] + 1.0}]
 dict for {net y} $bus {
-    hwire metal4 $y -1.0 [expr {$x2 + 1.0}] 0.4
+    hwire metal4 $y -1.0 $xe 0.4
     box -1.0 [q [expr {$y - 0.2}]] -0.5 [q [expr {$y + 0.2}]]
     label $net c metal4
     port make

@@ -2,7 +2,7 @@
 #
 #	Lab 2's post-layout figures at tt against a hand estimate made from the extraction
 #	(issue 10): the reference's layout (ref/ota.tcl) built and extracted through the
-#	registry's procedures, as labs/5-integrator/tests/extract.test does, and benches loop
+#	registry's procedures, as tests/labs/9-branch/tests/extract.test (the test vehicle) does, and benches loop
 #	and dc run at tt on the schematic (pre) and on the extracted netlist (post) through
 #	::zosdlab::check::ngspice::benchJob and the pool.
 #
@@ -53,7 +53,7 @@
 #	  - the bench's rshunt (1e12 on every node): the extraction splits each output (with
 #	    ap or an) into ~30 nodes, each with its shunt across Rout (37.5 Mohm: A_pre / gm1).
 #	The check: the measured post - pre within a factor 2 of the hand's, k in 0.5..2 (as
-#	lab 5's extract-2.4), and the gain must fall. Measured while writing it: the folding
+#	the test vehicle's extract-2.4), and the gain must fall. Measured while writing it: the folding
 #	nodes' R move the gain by 0.0155 dB against the bound's 0.022, cs's 0.0027 (hand
 #	0.0026), the shunts 0.0096 (hand 0.0095; with rshunt 1e15 the whole change is 0.0186
 #	dB), the output and vss wiring +-0.001 each. A factor 2 catches a 6 dB error many times

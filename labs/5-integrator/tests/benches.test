@@ -1,107 +1,224 @@
 # benches.test --
 #
-#   Lab 5 (spine form): each figure of the table against an independent simulation or
-#   method, at tt and ss of labs/corners.tsv, short form. Then the reference against
-#   labs/5-integrator/spec.tsv at those corners, and the planted fault s1_quarter of
-#   faults.tsv against the same rows at tt.
+#   Lab 5: the grader's figures against independent methods before layout, at tt and, where the
+#   corner matters to the comparison, at ss of labs/corners.tsv (the OTA's gain: its ends fall
+#   steeply at ss; the loop), and one case after layout (tt: the reference's layout built and
+#   extracted here). Each comparison as tight as its method allows, and each fed the errors it is
+#   there for.
 #
-#   Everything runs through the grader's own code: ::zosdlab::check::ngspice::benchJob fills the
-#   templates (benches/, and checks/ with -from checks), ::zosdlab::pool::run runs all
-#   benches and checks of a corner in one call, ::zosdlab::check::ngspice::figures reads the RESULT
-#   lines, ::zosdlab::spec::toUnit and ::zosdlab::spec::verdict judge the rows, and
-#   ::zosdlab::faults::plant plants the fault. checks/settle.tcl is run by tclsh on bench
-#   step's step.txt, its output kept in a run folder of its own.
+#   Everything runs through the grader's own code: ::zosdlab::check::netlist::Used and
+#   ::zosdlab::netlist::clean write the DUT as the grader does (ref/integ.spice, then the
+#   references of the blocks lab.tsv's `uses` names), ::zosdlab::check::build and ::extract build
+#   and extract ref/integ.tcl, ::zosdlab::check::ngspice::benchJob fills the templates (benches/,
+#   and checks/ with -from checks), ::zosdlab::pool::run runs them all in one call (the longest
+#   first), ::zosdlab::check::ngspice::figures reads the RESULT lines. checks/settle.tcl (on bench
+#   int's int.txt) and checks/caps.tcl (on a DUT netlist) run under tclsh in run folders of their
+#   own.
 #
-#   Tolerances (README.md, "Independent checks"; measured agreement in brackets, tt/ss):
-#     ron    vs ron_tau      3 %    [0.5 % / 0.5 %]
-#     cs     vs cs_q         1 %    [1e-5 / 2e-5]
-#     settle vs settle_wave  0.5 ns [0.005 ns / 0.015 ns]; a swapped edge is 4 ns
-#     onset (phi1d edge to 1 % motion) in 0 .. 1.5 ns [0.44 / 0.49 ns]; from phi1: ~4.4 ns
-#     gain   vs fund_gain    0.001  [2e-5 / 4e-5]
-#     thd    vs thd_fourier  0.5 dB [0.05 / 0.04 dB]
+#   What is compared, the bound, and in brackets what was measured (checks/* give each method in
+#   their headers):
+#     int_settle (tt): int vs settle.tcl (phi2d's edge, phi2's end and the 1 mV band found in Tcl
+#       from int.txt)       abs 0.1 ns     [0.004 ns; ss 0.010 ns]: the two read the same time
+#       points; 0.1 ns misses phi2's edge for phi2d's (4 ns) and the faster sign (2.8 ns)
+#     i_ota (tt): int (the mean over two clocked cycles) vs supply (the operating point, clocks
+#       static, phi2 high)  rel 0.5 %      [0.013 %; ss 0.006 %, post 0.20 %]: the OTA's currents
+#       are set by mirrors; 0.5 % misses the bench's 5 uA reference counted (6.8 %)
+#     ota_gain (tt, ss): gain (the lowest secant of vx, read at the summing nodes) vs droop (the
+#       leak of two integrators held at 1.25 and 1.4 V: the chord's gain from charge alone)
+#                           droop - ota_gain in -0.7 .. +3.5 dB   [+0.55 / +2.14 dB]
+#       The chord 1.25..1.4 V is a mean of 1 / A up to the swing's end, where the bench's lowest
+#       segment lies, and the gain falls toward the end: the chord reads at or above the lowest
+#       secant (by vx itself +0.36 / +1.23 dB), and S4's turn-off charge takes a little off the
+#       leak (+0.19 / +0.90 dB, droop.spice). The window holds these with 1.25 / 1.36 dB to spare,
+#       and misses a factor 2 (6 dB) either way and the highest secant for the lowest (gain_mid:
+#       -2.0 / -3.5 dB).
+#     ratio (tt): ratio (charge transfer) vs caps.tcl (Cs / Ci from the netlist's cap_cmim units)
+#                           rel 1e-3       [3.2e-4; ss 2.7e-4: the finite gain ~1.3e-4, S1's
+#                           turn-off feed-through]: misses one unit more or less, Ci / Cs, a factor 2
+#     cs (tt): ratio's cs vs caps.tcl's cs_mim (Cs's units at the corner's MIM): cs / cs_mim in
+#       1.0 .. 1.1 (cs is Cs and what rides on its bottom plate: junctions)  [1.056; ss 1.047]
+#     ratio after layout (tt): the change ratio_post / ratio_pre - 1 against caps.tcl's from the
+#       extraction's capacitors (the plates' and wiring's couplings from the summing nodes and
+#       top plates to the bottom plates, inputs and outputs): their quotient k in 0.7 .. 1.3  [1.10:
+#       -8.2e-4 against -7.5e-4]. What caps.tcl cannot see (S1's feed-through as its extraction
+#       moves it, the OTA's inner nodes) is ~0.7e-4 of ratio; k misses the extraction's wiring C
+#       doubled (0.55) or halved, the outputs' wiring left out (k < 0), and no change at all.
+#     pm, fc (ota_pm; tt, ss): loop vs H1b's checks/loop_tian.spice (Tian's injection at the OTA's
+#       gates, its own DC)  abs 0.15 deg, rel 1e-3   [0.058 / 0.030 deg; 2.5e-4 / 7e-5]
+#   Each comparison also fails, as a case of its own, fed a value just past either edge of its
+#   bound (1 % of the bound's width past it), and passes just inside (1 % inside).
+#   Not run here (tt proves the method; each costs 8 s a corner): int and ratio at ss.
 #
-#   Needs ngspice, python3 with numpy, the kit under $PDK_ROOT. Nothing is skipped: a
-#   missing tool or kit fails the tests. Run folders go to runs/tests/benches-<pid>/ and
-#   are removed at the end unless ZOSDLAB_KEEP is set; the pool's progress goes to
-#   progress.txt there. About 5 s on two cores (ZOSDLAB_JOBS=2).
+#   Needs ngspice (with the kit's OSDI models), Magic, the kit under $PDK_ROOT. Nothing is
+#   skipped: a missing tool or kit fails the tests. Run folders go to runs/tests/benches-<pid>/ and
+#   are removed at the end unless ZOSDLAB_KEEP is set; the pool's progress goes to progress.txt
+#   there. About 70 s on two workers (ZOSDLAB_JOBS=2): 140 s of tool CPU, the runs 135 s (post ratio
+#   29 s; gain 23.5 + 22 s; droop 18.4 + 17 s; ratio 9 s, int 8 s; loop_tian, loop, supply 8 s
+#   together), Magic's build and extraction 5 s, then < 1 s of Tcl. The bulk is the gain and its
+#   check at two corners (81 s) and the post-layout ratio (34 s with the layout).
 
 source [file join [file dirname [file normalize [info script]]] .. .. .. tests helpers.tcl]
 
 namespace eval ::bt {
     variable lab [::zosdlab::spec::lab 5]
-    variable ref [file join [dict get $lab dir] ref branch.spice]
-    # the DUT line the grader writes from the lab's pins
-    variable dutline "XDUT [dict get $lab pins] [dict get $lab top]"
-    variable memo	;# array: corner -> dict of RESULT name -> value, plus -errors
+    variable dir [dict get $lab dir]
+    variable top [dict get $lab top]
+    variable pins [dict get $lab pins]
+    # the runs: folder, template, conditions, corners, stage (post: on the extraction)
+    variable runs {
+	{benches ratio	-		{tt}	post}
+	{benches gain	-		{tt ss}	pre}
+	{checks  droop	-		{tt ss}	pre}
+	{benches int	cload=0.25	{tt}	pre}
+	{benches ratio	-		{tt}	pre}
+	{benches loop	cload=0.25	{tt ss}	pre}
+	{checks  loop_tian cload=0.25	{tt ss}	pre}
+	{checks  supply	-		{tt}	pre}
+    }
+    # the Tcl checks: script, and what it reads: a run's folder (int) or the DUT netlist (dut)
+    variable tclchecks {
+	{settle.tcl int	{tt}	pre}
+	{caps.tcl   dut	{tt}	pre}
+	{caps.tcl   dut	{tt}	post}
+    }
+    # name, bench figure, check figure, mode, bound, stage, corners. Modes (m: what is bounded):
+    #   abs: m = bench - check in -bound..bound    rel: m = bench / check - 1 in -bound..bound
+    #   diff: m = check - bench in lo..hi         quot: m = bench / check in lo..hi
+    #   change: m = (bench_post / bench_pre - 1) / (check_post / check_pre - 1) in lo..hi
+    variable pairs {
+	int_settle	int_settle@cload=0.25	settle_wave	abs	0.1e-9		pre	{tt}
+	i_ota		i_ota@cload=0.25	i_ota_op	rel	0.005		pre	{tt}
+	ota_gain	ota_gain		gain_droop	diff	{-0.7 3.5}	pre	{tt ss}
+	ratio		ratio			ratio_caps	rel	1e-3		pre	{tt}
+	cs		cs			cs_mim		quot	{1.0 1.1}	pre	{tt}
+	ratio_post	ratio			ratio_caps	change	{0.7 1.3}	post	{tt}
+	ota_pm		pm@cload=0.25		pm_tian@cload=0.25 abs	0.15	pre	{tt ss}
+	ota_fc		fc@cload=0.25		fc_tian@cload=0.25 rel	1e-3	pre	{tt ss}
+    }
+    variable dirs	;# array: stage-corner -> dict of run key -> run folder
+    array set dirs {}
+    variable memo	;# array: stage-corner -> dict of figure -> value, plus -errors
     array set memo {}
+    variable nets	;# dict: stage -> the DUT netlist there
 }
 set ::zosdlab::err [open [file join [tmpdir] progress.txt] w]
 
 # ---------------------------------------------------------------------------------
-# ::bt::Run --
-#   Arguments: a list of {folder name} pairs (benches/ or checks/ of lab 5), a corner
-#   name, the DUT netlist, a run root. Runs them all in one pool call.
-#   Results: a dict name -> run folder. ngspice's exit code is not trusted either way:
-#   the RESULT lines are the verdict.
-proc ::bt::Run {templates cname dut root} {
+# ::bt::Dut --
+#   Writes the DUT as the grader's netlist step does: ref/integ.spice cleaned, then the
+#   references of the blocks the lab uses. Results: its path.
+proc ::bt::Dut {} {
     variable lab
-    set corner [dict get [::zosdlab::spec::corners $cname] $cname]
-    set jobs {}
-    set dirs {}
-    foreach t $templates {
-        lassign $t from name cond
-        # a run with a row's own conditions (fft=256) over the lab's, in its own folder
-        set key [expr {$cond eq "" ? $name : "$name@$cond"}]
-        set d [file join $root $cname-[string map {@ - = ""} $key]]
-        set conds [dict merge [::zosdlab::spec::conditions [dict get $lab conditions]] \
-            [::zosdlab::spec::conditions [expr {$cond eq "" ? "-" : $cond}]]]
-        lappend jobs [dict merge [::zosdlab::check::ngspice::benchJob $lab $name $corner $dut $d -from $from \
-            -conditions $conds] [dict create id $d label "$cname $key"]]
-        dict set dirs $key $d
-    }
-    ::zosdlab::pool::run $jobs
-    return $dirs
+    set used [::zosdlab::check::netlist::Used $lab [dict get $lab uses]]
+    set clean [::zosdlab::netlist::clean [slurp [file join $::bt::dir ref [dict get $lab netlist]]] \
+	[dict get $lab netlist] $::bt::top $::bt::pins [dict get $used names]]
+    set path [file join [tmpdir] dut.spice]
+    ::zosdlab::writefile $path [join [list $clean {*}[dict get $used texts]] ""]
+    return $path
 }
 
 # ---------------------------------------------------------------------------------
-# ::bt::Results --
-#   Arguments: run folders. Results: their RESULT lines merged into one dict; ngspice's
-#   error lines under -errors (named in the message of a missing figure).
-proc ::bt::Results {dirs} {
-    set all [dict create -errors {}]
-    dict for {key d} $dirs {
-        set r [::zosdlab::check::ngspice::figures $d]
-        if {[dict exists $r -error]} {
-            dict lappend all -errors "[file tail $d]: [dict get $r -error]"
-            dict unset r -error
-        }
-        # the figures of a run with its own conditions are named figure@conditions
-        set at [expr {[regexp {@(.*)$} $key -> c] ? "@$c" : ""}]
-        dict for {k v} $r {dict set all $k$at $v}
+# ::bt::Extract --
+#   Builds ref/integ.tcl (the blocks it uses drawn first, as the grader does) and extracts it,
+#   wiring R on. Results: the simulation netlist's path.
+proc ::bt::Extract {} {
+    variable lab
+    variable top
+    set d [file join [tmpdir] build]
+    file mkdir $d
+    file copy -force [file join $::bt::dir ref [dict get $lab layout]] [file join $d [dict get $lab layout]]
+    set uses [::zosdlab::check::build::Uses $lab $d]
+    set job [::zosdlab::check::build::scriptJob [dict get $lab layout] $top $d $uses]
+    ::zosdlab::pool::run [list [dict merge $job [dict create id $d label "build $top"]]]
+    set built [::zosdlab::check::build::built $d $top]
+    set e [file join [tmpdir] extract]
+    set ctx [dict create lab [dict create top $top pins $::bt::pins] have [dict create layout $built]]
+    set job [::zosdlab::check::extract::job $ctx [dict create dir $e]]
+    ::zosdlab::pool::run [list [dict merge $job [dict create id $e label "extract $top"]]]
+    dict get [::zosdlab::check::extract::netlists $e $top $::bt::pins] sim_netlist
+}
+
+# ---------------------------------------------------------------------------------
+# ::bt::Job --
+#   Arguments: folder, template, conditions ("-" or a row's), corner, stage.
+#   Results: {key job}; key: the template's name, name@conditions with conditions.
+proc ::bt::Job {from name cond cname stage} {
+    variable lab
+    variable nets
+    set corner [dict get [::zosdlab::spec::corners $cname] $cname]
+    set key [expr {$cond eq "-" ? $name : "$name@$cond"}]
+    set d [file join [tmpdir] $stage-$cname-$from-[string map {@ - = "" , _} $key]]
+    set conds [dict merge [::zosdlab::spec::conditions [dict get $lab conditions]] \
+	[::zosdlab::spec::conditions $cond]]
+    set j [::zosdlab::check::ngspice::benchJob $lab $name $corner [dict get $nets $stage] $d \
+	-from $from -conditions $conds]
+    list $key [dict merge $j [dict create id $d label "$stage $cname $from/$key"]]
+}
+
+# ---------------------------------------------------------------------------------
+# ::bt::RunAll --
+#   The DUT, the layout and its extraction, then every run at its corners in one pool call (the
+#   longest first: the order of ::bt::runs), then the Tcl checks. Fills ::bt::dirs. Once.
+proc ::bt::RunAll {} {
+    variable dirs
+    variable nets
+    if {[info exists dirs(done)]} return
+    set dirs(done) 1
+    set nets [dict create pre [Dut] post [Extract]]
+    set jobs {}
+    foreach r $::bt::runs {
+	lassign $r from name cond cs stage
+	foreach c $cs {
+	    if {![info exists dirs($stage-$c)]} {set dirs($stage-$c) [dict create]}
+	    lassign [Job $from $name $cond $c $stage] key job
+	    dict set dirs($stage-$c) $key [dict get $job dir]
+	    lappend jobs $job
+	}
     }
-    return $all
+    ::zosdlab::pool::run $jobs
+    set models [::zosdlab::kit::path models]
+    foreach t $::bt::tclchecks {
+	lassign $t script from cs stage
+	foreach c $cs {
+	    set d [file join [tmpdir] $stage-$c-tcl-[file rootname $script]]
+	    file mkdir $d
+	    if {$from eq "dut"} {
+		set args [list [dict get $nets $stage] $models \
+		    [dict get [::zosdlab::spec::corners $c] $c cap]]
+	    } else {
+		set args [list [lindex [dict filter $dirs($stage-$c) key $from@*] 1]]
+	    }
+	    catch {exec [info nameofexecutable] [file join $::bt::dir checks $script] {*}$args \
+		>[file join $d stdout.txt] 2>[file join $d stderr.txt]}
+	    dict set dirs($stage-$c) $script $d
+	}
+    }
 }
 
 # ---------------------------------------------------------------------------------
 # ::bt::Figures --
-#   Arguments: corner name. Results: dict of every bench and check figure at that
-#   corner (benches dc step thd order, thd again at fft=256 (row thd_band), checks
-#   ron_tau cs_charge thd_fourier (both sample counts) order_ac, and checks/settle.tcl
-#   on bench step's waveform). Computed once per corner.
-proc ::bt::Figures {cname} {
+#   Arguments: stage, corner. Results: every RESULT of the runs there in one dict, a run's with
+#   conditions named figure@conditions; the runs' error lines under -errors.
+proc ::bt::Figures {stage cname} {
     variable memo
-    variable lab
-    if {[info exists memo($cname)]} {return $memo($cname)}
-    set root [file join [tmpdir] $cname]
-    set dirs [Run {{benches dc} {benches step} {benches thd} {benches thd fft=256} {benches order}
-        {checks ron_tau} {checks cs_charge} {checks thd_fourier} {checks thd_fourier fft=256}
-        {checks order_ac}} $cname $::bt::ref $root]
-    # settle.tcl is Tcl, not a deck: its output goes to a folder of its own
-    set sd [file join $root $cname-settle]
-    file mkdir $sd
-    exec [info nameofexecutable] [file join [dict get $lab dir] checks settle.tcl] \
-        [file join [dict get $dirs step] step.txt] >[file join $sd stdout.txt] 2>[file join $sd stderr.txt]
-    set memo($cname) [Results [dict merge $dirs [dict create settle_wave $sd]]]
+    set k $stage-$cname
+    if {[info exists memo($k)]} {return $memo($k)}
+    RunAll
+    set all [dict create -errors {}]
+    dict for {key d} $::bt::dirs($k) {
+	set r [::zosdlab::check::ngspice::figures $d]
+	if {[dict exists $r -error]} {
+	    dict lappend all -errors "[file tail $d]: [dict get $r -error]"
+	    dict unset r -error
+	}
+	if {[dict exists $r -notes]} {
+	    dict set all -notes,$key [dict get $r -notes]
+	    dict unset r -notes
+	}
+	set at [expr {[regexp {@(.*)$} $key -> c] ? "@$c" : ""}]
+	dict for {f v} $r {dict set all $f$at $v}
+    }
+    set memo($k) $all
 }
 
 # ---------------------------------------------------------------------------------
@@ -109,166 +226,238 @@ proc ::bt::Figures {cname} {
 #   Arguments: figures dict, name. Results: the value; an error naming it if absent.
 proc ::bt::Fig {figs name} {
     if {![dict exists $figs $name]} {
-        error "no result for $name[expr {[llength [dict get $figs -errors]] ? " ([join [dict get $figs -errors] {; }])" : ""}]"
+	error "no result for $name[expr {[llength [dict get $figs -errors]] ? " ([join [dict get $figs -errors] {; }])" : ""}]"
     }
     return [dict get $figs $name]
 }
 
 # ---------------------------------------------------------------------------------
-# ::bt::Agree --
-#   Arguments: a, b, mode (rel|abs), tolerance.
-#   Results: "ok", or a line that says how far apart a and b are.
-proc ::bt::Agree {a b mode tol} {
-    set d [expr {$mode eq "rel" ? abs($a / double($b) - 1.0) : abs($a - $b)}]
-    if {$d <= $tol} {return ok}
-    return "$a vs $b: $mode difference $d > $tol"
-}
-
-# ---------------------------------------------------------------------------------
-# ::bt::Misses --
-#   Arguments: spec row dict, figures dict.
-#   Results: "" when the grader's verdict on the row's result is pass, else a reason.
-proc ::bt::Misses {row figs} {
-    set res [dict get $row result][expr {[dict get $row conditions] eq "-" ? "" : "@[dict get $row conditions]"}]
-    if {![dict exists $figs $res]} {return "[dict get $row row]: no result"}
-    set v [::zosdlab::spec::toUnit [dict get $figs $res] [dict get $row unit]]
-    if {[::zosdlab::spec::verdict [dict get $row sense] [dict get $row limit] $v] eq "pass"} {return ""}
-    return "[dict get $row row]: $v [dict get $row unit] vs [dict get $row sense] [dict get $row limit]"
-}
-
-# ---------------------------------------------------------------------------------
-# ::bt::SimRows --
-#   Results: the spec.tsv rows simulated before layout (bench given, stage pre).
-proc ::bt::SimRows {} {
-    lmap r [::zosdlab::spec::rows $::bt::lab] {
-        if {[dict get $r check] ne "ngspice" || "pre" ni [split [dict get $r stages] ,]} continue
-        set r
+# ::bt::Pair --
+#   Arguments: a comparison's name. Results: {bench check mode bound stage corners}.
+proc ::bt::Pair {name} {
+    foreach {n b c m t s cs} $::bt::pairs {
+	if {$n eq $name} {return [list $b $c $m $t $s $cs]}
     }
+    error "no comparison $name"
+}
+
+# ---------------------------------------------------------------------------------
+# ::bt::Range --
+#   Arguments: mode, bound. Results: {lo hi} of what the mode bounds.
+proc ::bt::Range {mode bound} {
+    expr {$mode in {abs rel} ? [list [expr {-$bound}] $bound] : $bound}
+}
+
+# ---------------------------------------------------------------------------------
+# ::bt::Measure --
+#   Arguments: mode, bench value, check value (change: {pre post} pairs of each).
+#   Results: the bounded quantity m.
+proc ::bt::Measure {mode b c} {
+    switch -- $mode {
+	abs {expr {$b - $c}}
+	rel {expr {$b / double($c) - 1.0}}
+	diff {expr {$c - $b}}
+	quot {expr {$b / double($c)}}
+	change {
+	    lassign $b b0 b1
+	    lassign $c c0 c1
+	    expr {($b1 / double($b0) - 1.0) / ($c1 / double($c0) - 1.0)}
+	}
+    }
+}
+
+# ---------------------------------------------------------------------------------
+# ::bt::Bench --
+#   Arguments: mode, the check's value, a wanted m (the inverse of Measure; change: the bench's
+#   pre value first). Results: the bench value that gives m.
+proc ::bt::Bench {mode c m {b0 ""}} {
+    switch -- $mode {
+	abs {expr {$c + $m}}
+	rel {expr {$c * (1.0 + $m)}}
+	diff {expr {$c - $m}}
+	quot {expr {$c * $m}}
+	change {
+	    lassign $c c0 c1
+	    list $b0 [expr {$b0 * (1.0 + $m * ($c1 / double($c0) - 1.0))}]
+	}
+    }
+}
+
+# ---------------------------------------------------------------------------------
+# ::bt::Judge --
+#   Arguments: mode, bound, bench value, check value. Results: "ok", or a line that says how far
+#   apart they are.
+proc ::bt::Judge {mode bound b c} {
+    lassign [Range $mode $bound] lo hi
+    set m [Measure $mode $b $c]
+    if {$m >= $lo && $m <= $hi} {return ok}
+    return "$b vs $c: $mode $m outside $lo .. $hi"
+}
+
+# ---------------------------------------------------------------------------------
+# ::bt::Values --
+#   Arguments: a comparison's name, its corner. Results: {bench check}: for mode change, each a
+#   {pre post} pair.
+proc ::bt::Values {name cname} {
+    lassign [Pair $name] b c mode bound stage
+    if {$mode eq "change"} {
+	set f0 [Figures pre $cname]
+	set f1 [Figures post $cname]
+	return [list [list [Fig $f0 $b] [Fig $f1 $b]] [list [Fig $f0 $c] [Fig $f1 $c]]]
+    }
+    set f [Figures $stage $cname]
+    list [Fig $f $b] [Fig $f $c]
 }
 
 # === tools ========================================================================
 
-test tools-1 {ngspice is on PATH} -body {
-    expr {[auto_execok ngspice] ne ""}
-} -result 1
+test tools-1 {ngspice and magic are on PATH} -body {
+    list [expr {[auto_execok ngspice] ne ""}] [expr {[auto_execok magic] ne ""}]
+} -result {1 1}
 
 test tools-2 {the kit is there (PDK_ROOT, the .spiceinit and the corner libs)} -body {
     file exists [::zosdlab::kit::path spiceinit]
 } -result 1
 
-test tools-3 {python3 with numpy runs} -body {
-    exec [::zosdlab::kit::python] -c {import numpy; print("ok")}
-} -result ok
-
-test tools-4 {the grader's deck leaves no placeholder unfilled in any bench or check, and keeps the DUT line} -body {
+test tools-3 {the grader's deck leaves no placeholder unfilled in any run of this file, in its conditions} -body {
     set corner [dict get [::zosdlab::spec::corners ss] ss]
     set left {}
-    foreach t [glob -directory [dict get $::bt::lab dir] benches/*.spice checks/*.spice] {
-        if {[catch {::zosdlab::check::ngspice::deck [slurp $t] $corner dut.spice -dutline $::bt::dutline \
-                -conditions [::zosdlab::spec::conditions [dict get $::bt::lab conditions]]} deck]} {
-            lappend left "[file tail $t]: $deck"
-        }
+    foreach r $::bt::runs {
+	lassign $r from name cond
+	set conds [dict merge [::zosdlab::spec::conditions [dict get $::bt::lab conditions]] \
+	    [::zosdlab::spec::conditions $cond]]
+	set text [slurp [file join $::bt::dir $from $name.spice]]
+	if {[catch {::zosdlab::check::ngspice::deck $text $corner dut.spice -conditions $conds \
+		-dutline "XDUT $::bt::pins $::bt::top" -stress "* stress"} msg]} {
+	    lappend left "$from/$name: $msg"
+	}
     }
-    set deck [::zosdlab::check::ngspice::deck [slurp [file join [dict get $::bt::lab dir] benches dc.spice]] $corner dut.spice \
-        -dutline $::bt::dutline]
-    list $left [regexp {\.lib cornerMOShv\.lib mos_ss\n} $deck] [regexp {\.temp 125\n} $deck] \
-        [regexp {\.include dut\.spice\n} $deck] \
-        [regexp {\nXDUT in phi1 phi1d vcm vss cbot ctop branch\n} $deck]
-} -result {{} 1 1 1 1}
+    set left
+} -result {}
 
-test tools-4.1 {a placeholder neither the row nor the lab fills is an error naming it} -body {
-    set corner [dict get [::zosdlab::spec::corners tt] tt]
-    list [catch {::zosdlab::check::ngspice::deck "V1 a 0 @VIN@\n@DUTLINE@" $corner dut.spice} msg] \
-        [string match "*@DUTLINE@, @VIN@*labs/conditions.tsv*" $msg] \
-        [::zosdlab::check::ngspice::deck "V1 a 0 @VIN@ @VDD@ @TEMP@ @LEVEL@" $corner dut.spice \
-            -conditions {vin 1 vdd 1.5 level {-100 0 1}}]
-} -result {1 1 {V1 a 0 1 1.5 27 -100 0 1}}
+test tools-4 {every check of checks/ is run by this file} -body {
+    set run [concat [lmap r $::bt::runs {if {[lindex $r 0] ne "checks"} continue; lindex $r 1}] \
+	[lmap t $::bt::tclchecks {file rootname [lindex $t 0]}]]
+    set missing {}
+    foreach f [glob -directory [file join $::bt::dir checks] *.spice *.tcl] {
+	set n [file rootname [file tail $f]]
+	if {$n ni $run} {lappend missing [file tail $f]}
+    }
+    set missing
+} -result {}
 
-test tools-5 {benchJob -from checks takes the template from checks/} -body {
-    set d [file join [tmpdir] from]
-    set j [::zosdlab::check::ngspice::benchJob $::bt::lab cs_charge [dict get [::zosdlab::spec::corners tt] tt] \
-        $::bt::ref $d -from checks]
-    list [regexp {RESULT cs_q} [slurp [file join $d cs_charge.spice]]] [file exists [file join $d dut.spice]] \
-        [lindex [dict get $j cmd] end]
-} -result {1 1 {ngspice -b cs_charge.spice}}
+test tools-5 {check droop's second integrator is the grader's DUT line on nodes of its own: the lab's pins
+	in lab.tsv's order, each either shared with XDUT (clocks, supplies, references) or its own} -body {
+    set text [slurp [file join $::bt::dir checks droop.spice]]
+    regexp -line {^XDUTB\s+(.*)$} $text -> line
+    set w [regexp -all -inline {\S+} $line]
+    set shared {vcm vrefp vrefn phi1 phi1d phi2 phi2d vdd vdd_sw vss}
+    set bad {}
+    foreach p $::bt::pins n [lrange $w 0 end-1] {
+	if {$n ne ($p in $shared ? $p : "${p}b")} {lappend bad "$p: $n"}
+    }
+    list [llength $w] [lindex $w end] $bad
+} -result [list [expr {[llength $::bt::pins] + 1}] $::bt::top {}]
+
+test tools-6 {the extraction carries wiring R, and caps.tcl finds Cs and Ci there as in the schematic:
+	2 and 4 units a side} -body {
+    set f0 [::bt::Figures pre tt]
+    set f1 [::bt::Figures post tt]
+    set sim [slurp [dict get $::bt::nets post]]
+    list [regexp -line {^R\S*\s} $sim] \
+	[expr {abs([::bt::Fig $f1 cs_mim] / [::bt::Fig $f0 cs_mim] - 1) < 1e-9}] \
+	[expr {abs([::bt::Fig $f1 ci_mim] / [::bt::Fig $f0 ci_mim] - 1) < 1e-9}] \
+	[expr {round([::bt::Fig $f0 ci_mim] / [::bt::Fig $f0 cs_mim])}]
+} -result {1 1 1 2}
 
 # === each figure against its independent check =====================================
 
-foreach corner {tt ss} {
-    test ron-$corner "ron (1 kHz AC at the op point) vs tau/C of the track transient, $corner, 3 %" -body {
-        set f [::bt::Figures $corner]
-        ::bt::Agree [::bt::Fig $f ron] [::bt::Fig $f ron_tau] rel 0.03
-    } -result ok
-
-    test cs-$corner "cs (1 MHz AC) vs charge over a 0.5 V ramp, $corner, 1 %" -body {
-        set f [::bt::Figures $corner]
-        ::bt::Agree [::bt::Fig $f cs] [::bt::Fig $f cs_q] rel 0.01
-    } -result ok
-
-    test settle-$corner "settle (ngspice meas) vs Tcl from the waveform, $corner, 0.5 ns" -body {
-        set f [::bt::Figures $corner]
-        ::bt::Agree [::bt::Fig $f settle] [::bt::Fig $f settle_wave] abs 0.5e-9
-    } -result ok
-
-    test settle-edge-$corner "the phi1d edge starts tracking (onset 0..1.5 ns), two steps, $corner" -body {
-        set f [::bt::Figures $corner]
-        set on [::bt::Fig $f onset]
-        list [expr {$on >= 0 && $on <= 1.5e-9 ? "ok" : "onset $on s"}] [::bt::Fig $f steps]
-    } -result {ok 2}
-
-    test gain-$corner "gain (two-level step) vs fundamental ratio of the THD bench, $corner, 0.001" -body {
-        set f [::bt::Figures $corner]
-        ::bt::Agree [::bt::Fig $f gain] [::bt::Fig $f fund_gain] abs 1e-3
-    } -result ok
-
-    test thd-$corner "thd (numpy FFT of held samples) vs ngspice fourier of the staircase, $corner, 0.5 dB" -body {
-        set f [::bt::Figures $corner]
-        ::bt::Agree [::bt::Fig $f thd] [::bt::Fig $f thd_fourier] abs 0.5
-    } -result ok
-
-    test thd_band-$corner "thd_band (256 held samples, numpy FFT) vs ngspice fourier of the staircase, $corner, 0.5 dB" -body {
-        set f [::bt::Figures $corner]
-        ::bt::Agree [::bt::Fig $f thd@fft=256] [::bt::Fig $f thd_fourier@fft=256] abs 0.5
-    } -result ok
-
-    test order-$corner "order (a step in the phi1-phi1d gap, transient) vs the AC divider in the gap's switch state, $corner, 1 %" -body {
-        set f [::bt::Figures $corner]
-        ::bt::Agree [::bt::Fig $f order] [::bt::Fig $f order_ac] rel 0.01
-    } -result ok
-
-    test spec-$corner "the reference meets every simulated row of spec.tsv at $corner" -body {
-        set f [::bt::Figures $corner]
-        set rows [::bt::SimRows]
-        set miss {}
-        foreach r $rows {
-            set m [::bt::Misses $r $f]
-            if {$m ne ""} {lappend miss $m}
-        }
-        list [llength $rows] $miss
-    } -result {8 {}}
+foreach {name bench check mode bound stage cs} $::bt::pairs {
+    foreach corner $cs {
+	test $name-$corner "$bench vs $check, $stage $corner, $mode [::bt::Range $mode $bound]" -body {
+	    lassign [::bt::Values $name $corner] b c
+	    ::bt::Judge $mode $bound $b $c
+	} -result ok
+    }
 }
 
-# === the planted fault ==============================================================
+test settle-steps {settle.tcl found both phases of bench int, their steps within 3 % of the ideal -1, +1 V
+	(so the band was searched, not the whole phase taken), and phi2d 4 ns after phi2 (tt)} -body {
+    set f [::bt::Figures pre tt]
+    list [::bt::Fig $f steps] \
+	[expr {abs([::bt::Fig $f step_1] + 1) < 0.03 && abs([::bt::Fig $f step_2] - 1) < 0.03}] \
+	[expr {abs([::bt::Fig $f lead_1] - 4e-9) < 0.1e-9}]
+} -result {2 1 1}
 
-test fault-s1_quarter {S1 cut to a quarter misses ron and settle at tt} -body {
-    set fault [lsearch -inline -index 1 -exact \
-        [lmap f [::zosdlab::spec::tsv [file join [dict get $::bt::lab dir] faults.tsv]] {list $f [dict get $f id]}] \
-        s1_quarter]
-    set src [file join [tmpdir] fault src]
-    ::zosdlab::faults::plant [file join [dict get $::bt::lab dir] ref] [lindex $fault 0] $src
-    set dirs [::bt::Run {{benches dc} {benches step}} tt [file join $src branch.spice] [file join [tmpdir] fault]]
-    set figs [::bt::Results [dict values $dirs]]
-    set missed {}
-    foreach r [::bt::SimRows] {
-        if {[dict get $r row] in {ron settle} && [::bt::Misses $r $figs] ne ""} {
-            lappend missed [dict get $r row]
-        }
+# === each comparison can fail ======================================================
+# fed a bench value that puts the bounded quantity 1 % of the bound's width past either edge,
+# the comparison fails; 1 % inside either edge, it passes (tt's figures).
+
+foreach {name bench check mode bound stage cs} $::bt::pairs {
+    test past-$name "$name: a bench figure just past either edge of the bound fails, just inside passes" -body {
+	lassign [::bt::Values $name tt] b c
+	lassign [::bt::Range $mode $bound] lo hi
+	set w [expr {$hi - $lo}]
+	lmap m [list [expr {$lo - 0.01 * $w}] [expr {$hi + 0.01 * $w}] [expr {$lo + 0.01 * $w}] [expr {$hi - 0.01 * $w}]] {
+	    set v [::bt::Bench $mode $c $m [lindex $b 0]]
+	    expr {[::bt::Judge $mode $bound $v $c] eq "ok" ? "ok" : "miss"}
+	}
+    } -result {miss miss ok ok}
+}
+
+test past-errors {the errors the bounds are there for, each caught at each corner its comparison runs at:
+	int_settle from phi2's edge
+	(4 ns), as the faster sign, doubled; i_ota doubled, halved, with the bench's 5 uA reference counted;
+	ota_gain as +-6 dB (a factor 2), as the highest secant (gain_mid); ratio doubled, inverted (Ci / Cs),
+	of the wrong sign; cs doubled (both sides summed), halved; pm as the phase lag, fc doubled} -body {
+    set out {}
+    foreach corner {tt ss} {
+	set f [::bt::Figures pre $corner]
+	foreach {name wrong} {
+	    int_settle {$x + [dict get $f lead_1]}
+	    int_settle {min([dict get $f settle_wave_1], [dict get $f settle_wave_2])}
+	    int_settle {2.0 * $x}
+	    i_ota {2.0 * $x}	i_ota {0.5 * $x}	i_ota {$x + 5e-6}
+	    ota_gain {$x + 6.02}	ota_gain {$x - 6.02}	ota_gain {[dict get $f gain_mid]}
+	    ratio {2.0 * $x}	ratio {1.0 / $x}	ratio {-$x}
+	    cs {2.0 * $x}	cs {0.5 * $x}
+	    ota_pm {180.0 - $x}	ota_fc {2.0 * $x}
+	} {
+	    lassign [::bt::Pair $name] bench check mode bound stage cs
+	    if {$corner ni $cs} continue
+	    set x [::bt::Fig $f $bench]
+	    if {[::bt::Judge $mode $bound [expr $wrong] [::bt::Fig $f $check]] eq "ok"} {
+		lappend out "$corner $name: $wrong"
+	    }
+	}
     }
-    set missed
-} -result {ron settle}
+    set out
+} -result {}
+
+test past-errors-post {ratio after layout: the bench's figure unchanged by the layout (k = 0), or its change
+	doubled; the hand with the extraction's wiring C doubled or halved, with the outputs' wiring left out,
+	each misses} -body {
+    lassign [::bt::Values ratio_post tt] b c
+    lassign $b b0 b1
+    lassign $c c0 c1
+    set f [::bt::Figures post tt]
+    set cs [::bt::Fig $f cs_mim]; set ci [::bt::Fig $f ci_mim]
+    set sw [::bt::Fig $f s_wire]; set cw [::bt::Fig $f co_wire]
+    set out {}
+    foreach {what bw cw1} [list \
+	"no change" [list $b0 $b0] $c1 \
+	"change doubled" [list $b0 [expr {$b0 + 2 * ($b1 - $b0)}]] $c1 \
+	"wiring doubled" $b [expr {(2 * $cs + 2 * $sw) / (2 * $ci + 2 * $cw)}] \
+	"wiring halved" $b [expr {(2 * $cs + $sw / 2) / (2 * $ci + $cw / 2)}] \
+	"outputs' wiring left out" $b [expr {(2 * $cs + $sw) / (2 * $ci)}]] {
+	if {[::bt::Judge change {0.7 1.3} $bw [list $c0 $cw1]] eq "ok"} {lappend out $what}
+    }
+    set out
+} -result {}
 
 # === cleanup ========================================================================
 
+puts $::zosdlab::err "benches: tool CPU [format %.1f [dict get $::zosdlab::pool::stats cpu]] s in [dict get $::zosdlab::pool::stats runs] runs"
 close $::zosdlab::err
 set ::zosdlab::err stderr
 if {![info exists ::env(ZOSDLAB_KEEP)]} {

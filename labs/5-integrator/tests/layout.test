@@ -1,394 +1,239 @@
 # layout.test --
 #
-#	The layout kinds of check (lib/zosdlab/checks/: build, drc, lvs, ring, area,
-#	extract; their drivers in lib/flow/) on lab 5, called through the registry's
-#	procedures: the reference passes every layout gate; each case of this lab's
-#	tests/cases (its `expected` file says what) fails its gate just past the limit; the three planted layout faults each fail their
-#	own stage and only it; hostile Magic scripts end with a clear error and touch
-#	nothing outside their run folder; KLayout and Magic agree on the area, and
-#	KLayout and netgen on LVS. The tools run first, in waves through the project's
-#	pool (at most 3 at a time), and the tests then read the run folders.
+#	Lab 5's layout (ref/integ.tcl: lab 2's OTA and two of lab 1's compensated switches placed
+#	as cells, the capacitor array, the strip of S2, S4 and the DAC) through the registry's
+#	procedures, without DRC, LVS or a post-layout simulation (ref.test runs those): the
+#	reference builds with the devices of integ.spice and of the used blocks; KLayout's
+#	bounding box of its GDS agrees with Magic's; the capacitor array's check (the match
+#	kind, lib/flow/match_check.py, on match.tsv's groups) agrees with a hand count of the
+#	units' centres made here from integ.tcl's own numbers (its pitch, its corner and its
+#	pattern PAT), for the reference and for an edit of it just past cap_dummies' limit: one
+#	dummy left out (cap_dummies 1). The offset and sides figures' cases just past their
+#	limits are the match kind's fixtures (tests/tool/match.test: cap_offset_out, cap_heavy):
+#	an edit of PAT here would also move the script's fixed bottom-plate drops and short nets. Magic builds, then the match and area checks, run in two waves
+#	through the project's pool (ZOSDLAB_JOBS, 2 unless set).
 
 source [file join [file dirname [file normalize [info script]]] .. .. .. tests helpers.tcl]
 
-if {![info exists ::env(ZOSDLAB_JOBS)]} {set ::env(ZOSDLAB_JOBS) 3}
-set lab5 [file join $::T(root) labs 5-integrator]
-set cases [file join [file dirname [file normalize [info script]]] cases]
-set hostileCases [file join $::T(root) tests cases hostile]
-set pins {in phi1 phi1d vcm vss cbot ctop}
-set top branch
-set refArea 801.9	;# um2, Magic's bbox of ref/branch.tcl (29.7 x 27 um)
+if {![info exists ::env(ZOSDLAB_JOBS)]} {set ::env(ZOSDLAB_JOBS) 2}
+set lab [::zosdlab::spec::lab 5]
+set labDir [dict get $lab dir]
+set top [dict get $lab top]
+set script [dict get $lab layout]
+set refScript [file join $labDir ref $script]
+set W [file join [tmpdir] layout]
+# the edits just past the array's limits (faults::edit's form: one literal find, its replacement)
+set edits {
+    dummy_gone {id dummy_gone file integ.tcl find "foreach r \{0 1 2 3\} \{unit_at -1 \$r ; unit_at 3 \$r\}"
+	replace "foreach r \{0 1 2 3\} \{if \{\$r != 1\} \{unit_at -1 \$r\} ; unit_at 3 \$r\}"}
+}
+# the rows the match kind grades, by the figure each reads: {row sense limit}, from spec.tsv
+set matchRows [dict create]
+foreach r [::zosdlab::spec::rows $lab] {
+    if {[dict get $r check] ne "match"} continue
+    dict set matchRows [dict get $r result] [list [dict get $r row] [dict get $r sense] [dict get $r limit]]
+}
+
+# ---------------------------------------------------------------------------
+# the hand count: the array's units from the script's numbers, the groups of match.tsv on them
+
+proc Read {text re what} {
+    set all [regexp -all -inline -line -- $re $text]
+    set n [expr {[llength $all] / ([lindex [regexp -about -- $re] 0] + 1)}]
+    if {$n != 1} {error "hand count: $what is on $n lines of the script, not one ($re)"}
+    lrange $all 1 end
+}
+
+# Units PATH --
+#	The array's units: a list of {x y net} (the unit's bottom-plate net, "-" for a dummy), from
+#	the script's A(pitch), A(h5), A(xd), A(ytop), the pattern PAT (columns of rows) and BOTNET,
+#	the dummy positions its two loops place; ucx and ucy as the script defines them.
+proc Units {path} {
+    set t [slurp $path]
+    foreach k {pitch h5 xd ytop} {lassign [Read $t "^set A\\($k\\)\\s+(\[-0-9.\]+)" "A($k)"] ::A($k)}
+    lassign [Read $t {^set PAT \{\n((?:\s+\{[^\}]*\}\n)+)\}} PAT] pat
+    set pat [string trim $pat]
+    lassign [Read $t {^set BOTNET \{([^\}]*)\}} BOTNET] botnet
+    set ncol [llength $pat]
+    set nrow [llength [lindex $pat 0]]
+    set out {}
+    for {set c 0} {$c < $ncol} {incr c} {
+	for {set r 0} {$r < $nrow} {incr r} {
+	    lappend out [list [X $c] [Y $r] [dict get $botnet [lindex $pat $c $r]]]
+	}
+    }
+    # the dummies: the script's own loops, read literally (a case may drop one)
+    lassign [Read $t {^foreach r \{0 1 2 3\} \{(.*)\}$} "the side dummies"] side
+    lassign [Read $t {^foreach c \{0 1 2\} \{(.*)\}$} "the top and bottom dummies"] ends
+    foreach r {0 1 2 3} {
+	if {[string match {if \{$r != 1\}*} $side] && $r == 1} {
+	    lappend out [list [X 3] [Y $r] -]
+	    continue
+	}
+	lappend out [list [X -1] [Y $r] -] [list [X 3] [Y $r] -]
+    }
+    foreach c {0 1 2} {lappend out [list [X $c] [Y -1] -] [list [X $c] [Y 4] -]}
+    return $out
+}
+proc X {c} {expr {$::A(xd) + ($c + 1) * $::A(pitch) + $::A(h5)}}
+proc Y {r} {expr {$::A(ytop) - (4 - $r) * $::A(pitch) - $::A(h5)}}
+
+proc Mean {us} {
+    set sx 0.0
+    set sy 0.0
+    foreach u $us {
+	set sx [expr {$sx + [lindex $u 0]}]
+	set sy [expr {$sy + [lindex $u 1]}]
+    }
+    list [expr {$sx / [llength $us]}] [expr {$sy / [llength $us]}]
+}
+# Hand UNITS: offset (the largest centroid distance of cs, ci and Cs against Ci), sides (cs,
+# ci) and dummies (active units missing a unit one pitch away on any side) by match.tsv's rules.
+proc Hand {units} {
+    set on {}
+    foreach n {cbp cbn outp outn} {dict set on $n [lmap u $units {if {[lindex $u 2] ne $n} continue; set u}]}
+    set offset 0.0
+    set sides 0
+    foreach {a b} [list [dict get $on cbp] [dict get $on cbn] [dict get $on outp] [dict get $on outn] \
+	    [concat [dict get $on cbp] [dict get $on cbn]] [concat [dict get $on outp] [dict get $on outn]]] \
+	    kind {centroid centroid ratio} {
+	lassign [Mean $a] ax ay
+	lassign [Mean $b] bx by
+	set offset [expr {max($offset, hypot($ax - $bx, $ay - $by))}]
+	if {$kind ne "centroid"} continue
+	lassign [Mean [concat $a $b]] cx cy
+	foreach i {0 1} c [list $cx $cy] {
+	    foreach sign {-1 1} {
+		set na [llength [lmap u $a {if {$sign * ([lindex $u $i] - $c) <= 1e-9} continue; set u}]]
+		set nb [llength [lmap u $b {if {$sign * ([lindex $u $i] - $c) <= 1e-9} continue; set u}]]
+		set sides [expr {max($sides, abs($na - $nb))}]
+	    }
+	}
+    }
+    set p $::A(pitch)
+    set dummies 0
+    foreach u $units {
+	if {[lindex $u 2] eq "-"} continue
+	lassign $u x y
+	foreach {dx dy} [list $p 0 -$p 0 0 $p 0 -$p] {
+	    set there [lmap v $units {
+		if {abs([lindex $v 0] - $x - $dx) > 0.01 || abs([lindex $v 1] - $y - $dy) > 0.01} continue
+		set v
+	    }]
+	    if {![llength $there]} {incr dummies; break}
+	}
+    }
+    dict create offset $offset sides $sides dummies $dummies
+}
 
 # ---------------------------------------------------------------------------
 # runs (a missing tool errors here, so every test below fails: never a skip)
 
-set W [file join [tmpdir] layout]
-file mkdir $W
 set ::jobs {}
-proc Job {id job} {
-    lappend ::jobs [dict merge $job [dict create id $id label $id]]
-}
-proc Wave {} {
-    ::zosdlab::pool::run $::jobs
-    set ::jobs {}
-}
-# A build folder holding the script as branch.tcl (the grader copies it so).
-proc Build {name script} {
-    set d [file join $::W $name build]
-    file mkdir $d
-    file copy -force $script [file join $d branch.tcl]
-    Job $name.build [::zosdlab::check::build::scriptJob branch.tcl $::top $d]
-}
-# The context and step the registry's procedures take, for one case's run folders.
+proc Job {id job} {lappend ::jobs [dict merge $job [dict create id $id label $id]]}
+proc Wave {} {::zosdlab::pool::run $::jobs; set ::jobs {}}
+proc Dir {name step} {file join $::W $name $step}
 proc Ctx {name} {
-    set have [dict create netlist {path -}]
-    # the w5 case is the reference's layout against another netlist: no build of its own
-    if {[dict exists $::built $name]} {dict set have layout [dict get $::built $name]}
-    dict create lab [dict create top $::top pins $::pins] have $have
+    dict create lab [dict create top $::top dir $::labDir] have [dict create layout [dict get $::built $name]]
 }
 proc Step {name step} {dict create dir [Dir $name $step]}
-# A case's expected figures: "key value" lines of its `expected` file.
-proc Expected {name} {
+proc Result {step name} {::zosdlab::check::${step}::result [Ctx $name] [Step $name $step]}
+proc ScriptOf {name} {
+    if {$name eq "ref"} {return $::refScript}
+    file join $::W $name src $::script
+}
+proc Misses {r} {
     set out {}
-    foreach l [split [slurp [file join $::cases $name expected]] \n] {
-	if {[regexp {^(\w+)\s+(.*)$} $l -> k v]} {dict set out $k $v}
+    dict for {fig spec} $::matchRows {
+	lassign $spec row sense limit
+	if {![dict exists $r $fig] || [::zosdlab::spec::verdict $sense $limit [dict get $r $fig]] ne "pass"} {lappend out $row}
     }
-    return $out
-}
-proc Dir {name step} {file join $::W $name $step}
-# A clean copy of a student netlist, as the grader hands it to lvs_job.
-proc Clean {src dst} {
-    set f [open $dst w]
-    puts $f [::zosdlab::netlist::clean [slurp $src] [file tail $src] $::top $::pins]
-    close $f
-    return $dst
-}
-# A kind's result for a case, as the check reads it.
-proc Result {step name} {
-    ::zosdlab::check::${step}::result [Ctx $name] [Step $name $step]
+    lsort $out
 }
 
-set hostile [lsort [glob -directory $hostileCases *.tcl]]
-set faults [dict create]
-foreach f [::zosdlab::spec::tsv [file join $lab5 faults.tsv]] {
-    if {[dict get $f id] in {ci_short metal_space guard_ring}} {
-	dict set faults [dict get $f id] $f
-    }
-}
-set t0 [clock milliseconds]
+set names [list ref {*}[dict keys $edits]]
 set setupError ""
 if {[catch {
-    # wave 1: every Magic build
-    Build ref [file join $lab5 ref branch.tcl]
-    Build stub [file join $lab5 stub branch.tcl]
-    Build drc_one [file join $cases drc_one branch.tcl]
-    Build drc_antenna [file join [caseFolder [file join $cases drc_antenna]] branch.tcl]
-    Build layout_ok [file join [caseFolder [file join $::T(root) tests cases layout_ok]] branch.tcl]
-    Build ring_gap [file join $cases ring_gap branch.tcl]
-    dict for {id f} $faults {
-	::zosdlab::faults::plant [file join $lab5 ref] $f [file join $W $id src]
-	Build $id [file join $W $id src branch.tcl]
+    dict for {id e} $edits {
+	file mkdir [file join $W $id src]
+	file copy $refScript [file join $W $id src]
+	::zosdlab::faults::edit [file join $W $id src] $e
     }
-    foreach h $hostile {
-	set name hostile_[file rootname [file tail $h]]
-	file mkdir [file join $W $name]
-	close [open [file join $W $name sentinel] w]
-	Build $name $h
+    foreach name $names {
+	set d [Dir $name build]
+	file mkdir $d
+	file copy -force [ScriptOf $name] [file join $d $script]
+	Job $name.build [::zosdlab::check::build::scriptJob $script $top $d [::zosdlab::check::build::Uses $lab $d]]
     }
     Wave
-
-    # wave 2: DRC, ring, area and extraction of what built
     set built [dict create]
-    foreach name [list ref stub drc_one drc_antenna layout_ok ring_gap {*}[dict keys $faults]] {
+    foreach name $names {
 	dict set built $name [::zosdlab::check::build::built [Dir $name build] $top]
-    }
-    proc Gds {name} {dict get $::built $name gds}
-    foreach name {ref drc_one drc_antenna ci_short metal_space guard_ring} {
-	Job $name.drc [::zosdlab::check::drc::job [Ctx $name] [Step $name drc]]
-    }
-    foreach name {ref stub ring_gap ci_short metal_space guard_ring} {
-	Job $name.ring [::zosdlab::check::ring::job [Ctx $name] [Step $name ring]]
+	Job $name.match [::zosdlab::check::match::job [Ctx $name] [Step $name match]]
     }
     Job ref.area [::zosdlab::check::area::job [Ctx ref] [Step ref area]]
-    foreach name {ref stub ci_short metal_space guard_ring} {
-	Job $name.extract [::zosdlab::check::extract::job [Ctx $name] [Step $name extract]]
-    }
-    Wave
-
-    # wave 3: LVS, and the extracted reference in ngspice
-    set refNet [Clean [file join $lab5 ref branch.spice] [file join $W ref.spice]]
-    set w5Net [Clean [file join $cases lvs_w5 branch.spice] [file join $W w5.spice]]
-    foreach name {ref ci_short metal_space guard_ring} {
-	dict set extracted $name [::zosdlab::check::extract::netlists [Dir $name extract] $top $pins]
-	Job $name.lvs [::zosdlab::check::lvs::pairJob [Gds $name] $top $refNet \
-	    [dict get $extracted $name lvs_netlist] [Dir $name lvs]]
-    }
-    Job w5.lvs [::zosdlab::check::lvs::pairJob [Gds ref] $top $w5Net \
-	[dict get $extracted ref lvs_netlist] [Dir w5 lvs]]
-    # post-layout bench: S2 opens at 100 ns, then a 0.5 V step of in at 200 ns
-    # reaches the floating ctop through Cs (about 0.5 V * Cs / (Cs + Cpar)).
-    set simdir [file join $W sim]
-    file mkdir $simdir
-    file copy -force [::zosdlab::kit::path spiceinit] $simdir
-    set f [open [file join $simdir tb.spice] w]
-    puts $f [join [list "* extracted branch: ctop follows a step of in through Cs" \
-	".lib cornerMOShv.lib mos_tt" ".lib cornerCAP.lib cap_typ" \
-	".include [dict get $extracted ref sim_netlist]" \
-	"Xb in phi1 phi1d vcm 0 cbot ctop branch" \
-	"Vin in 0 pwl(0 1.0 200n 1.0 210n 1.5)" "Vcm vcm 0 1.35" \
-	"Vp1 phi1 0 pwl(0 2.7 100n 2.7 105n 0)" "Vp1d phi1d 0 2.7" \
-	".control" "tran 0.5n 300n" "meas tran vct find v(ctop) at=300n" \
-	"meas tran vcb find v(cbot) at=300n" {echo "RESULT $&vct $&vcb"} "quit" ".endc" ".end"] \n]
-    close $f
-    Job sim [dict create dir $simdir cmd {ngspice -b tb.spice} env [::zosdlab::kit::env]]
     Wave
 } err]} {
     set setupError $err
     puts stderr "layout.test setup failed: $::errorInfo"
 }
-set runtime [expr {([clock milliseconds] - $t0) / 1000.0}]
-puts stderr "layout.test: tool runs took $runtime s"
-
-# Every test checks the setup first, so a missing tool fails them all.
 proc Setup {} {
     if {$::setupError ne ""} {error "setup failed: $::setupError"}
 }
 
-# ---------------------------------------------------------------------------
-# argument counts and the shape of a job
-
-test layout-1.0 {scriptJob needs three arguments} -body {
-    ::zosdlab::check::build::scriptJob x y
-} -returnCodes error -match glob -result {wrong # args*}
-
-test layout-1.1 {scriptJob refuses a script outside its run folder} -body {
-    ::zosdlab::check::build::scriptJob [file join $lab5 ref branch.tcl] $top [file join $W elsewhere]
-} -returnCodes error -match glob -result {layout script * is not a file in the run folder *}
-
-test layout-1.2 {a job is a dict of dir, argv and environment for the pool; the generators are the kit table's} -body {
+test layout-1.1 {the reference builds with every device of integ.spice and of the used blocks' subcircuits} -body {
     Setup
-    set j [::zosdlab::check::build::scriptJob branch.tcl $top [Dir ref build]]
-    list [lsort [dict keys $j]] [lindex [dict get $j cmd] 0] [dict get $j env PDK] \
-	[dict get $j env ZOSDLAB_TOP] [dict get $j env ZOSDLAB_SCRIPT] \
-	[expr {[dict get $j env ZOSDLAB_GENERATORS] eq [::zosdlab::kit::generators]}] \
-	[expr {"sg13g2::via" in [dict get $j env ZOSDLAB_GENERATORS]}]
-} -result {{cmd dir env} magic ihp-sg13g2 branch branch.tcl 1 1}
-
-test layout-1.3 {a DRC folder without a report is a tool failure, never count 0} -body {
-    file mkdir [file join $W empty]
-    ::zosdlab::check::drc::result {} [dict create dir [file join $W empty]]
-} -match glob -result {-error {drc: DRC tool failure: 0 *_full.lyrdb reports*}}
-
-test layout-1.4 {an LVS folder without results is a tool failure} -body {
-    ::zosdlab::check::lvs::result {} [dict create dir [file join $W empty]]
-} -match glob -result {-error {lvs: KLayout LVS failure*}}
-
-test layout-1.5 {a build without Magic's end marker is an error} -body {
-    ::zosdlab::check::build::built [file join $W empty] $top
-} -returnCodes error -match glob -result {Magic ended before the layout script finished*}
-
-test layout-1.6 {a ring or area folder without a result is a tool failure} -body {
-    list [::zosdlab::check::ring::result {} [dict create dir [file join $W empty]]] \
-	[::zosdlab::check::area::result {} [dict create dir [file join $W empty]]]
-} -match glob -result {{-error {ring: tool failure: no ring.txt*}} {-error {area: tool failure: no area.txt*}}}
-
-test layout-1.7 {the CDL for KLayout: kit devices as primitives (the kit table's letters), + lines joined, .param put in} -body {
-    ::zosdlab::check::lvs::Cdl [join {
-	{.param wsw=6u}
-	{.subckt t a b c vss}
-	{* a comment}
-	{XM1 a b c vss sg13_hv_nmos w=wsw}
-	{+ l=0.6u ng=1 m=1}
-	{XC1 a c cap_cmim w=25u l=25u m=1}
-	{XR1 a b vss rppd w=0.5u l=5u m=1}
-	{Xsub a b other}
-	{.ends t}
-    } \n]
-} -result [join {
-    {* CDL written by zosdlab from the student's netlist, for KLayout LVS}
-    {.subckt t a b c vss}
-    {MM1 a b c vss sg13_hv_nmos w=6u l=0.6u ng=1 m=1}
-    {CC1 a c cap_cmim w=25u l=25u m=1}
-    {RR1 a b vss rppd w=0.5u l=5u m=1}
-    {Xsub a b other}
-    {.ends t}
-    {.end}
-} \n]\n
-
-# ---------------------------------------------------------------------------
-# the reference passes every layout gate
-
-test layout-2.1 {the reference builds; Magic's bbox is 29.7 x 27 um} -body {
-    Setup
-    dict get $built ref bbox_um2
-} -result 801.9000
-
-test layout-2.1.1 {a script that uses the checked commands harmlessly (2-star string match, lsearch -exact, switch, info procs) builds the reference} -body {
-    Setup
-    list [dict get $built layout_ok bbox_um2] [dict get $built layout_ok devices] \
-	[regexp -inline -line {^built \d+$} [slurp [file join $::T(root) tests cases layout_ok expected]]]
-} -result {801.9000 3 {{built 1}}}
-
-test layout-2.2 {the reference is clean on the kit's full DRC deck} -body {
-    Setup
-    Result drc ref
-} -result {count 0 categories {}}
-
-test layout-2.3 {the reference matches in KLayout and netgen LVS} -body {
-    Setup
-    set r [Result lvs ref]
-    list [dict get $r errors] [dict get $r klayout] [dict get $r netgen]
-} -result {0 match match}
-
-test layout-2.4 {the reference's guard ring is closed around both switches} -body {
-    Setup
-    Result ring ref
-} -result {rings 1 -note {a closed p+ ring encloses all 2 MOS gates}}
-
-test layout-2.5 {the reference's area stays below twice its value} -body {
-    Setup
-    set a [dict get [Result area ref] area_um2]
-    list [expr {$a > 0.5 * $refArea}] [expr {$a < 2 * $refArea}]
+    set u [::zosdlab::check::netlist::Used $lab {ota sw_comp}]
+    set own [::zosdlab::netlist::clean [slurp [file join $labDir ref integ.spice]] integ.spice integ \
+	[dict get $lab pins] [dict get $u names]]
+    set all [join [list $own {*}[dict get $u texts]] ""]
+    # a MOS counts each finger (the layouts draw single fingers), a capacitor each unit
+    set n [::zosdlab::netlist::count $all integ]
+    list [expr {[dict get $built ref devices] >= $n}] [expr {[dict get $built ref devices] > 250}]
 } -result {1 1}
 
-test layout-2.6 {KLayout's GDS bbox agrees with Magic's within 1 %} -body {
+test layout-1.2 {KLayout's bounding box of the GDS agrees with Magic's within 1 %} -body {
     Setup
     set k [dict get [Result area ref] area_um2]
     set m [dict get $built ref bbox_um2]
-    expr {abs($k - $m) / $m < 0.01}
-} -result 1
-
-test layout-2.7 {the simulation netlist holds .subckt branch with the lab's pins in order} -body {
-    Setup
-    set t [slurp [dict get $extracted ref sim_netlist]]
-    list [regexp -line -inline {^\.subckt .*$} $t] [regexp -all -line {^X\S* .* sg13_hv_nmos } $t] \
-	[regexp -all -line {^X\S* .* cap_cmim } $t]
-} -result {{{.subckt branch in phi1 phi1d vcm vss cbot ctop}} 2 1}
-
-test layout-2.8 {the extracted reference simulates in ngspice; ctop follows in through Cs} -body {
-    Setup
-    if {![regexp {RESULT (\S+) (\S+)} [slurp [file join $W sim stdout.txt]] -> vct vcb]} {
-	error "no RESULT line: [slurp [file join $W sim stderr.txt]]"
-    }
-    # cbot tracks in (1.5 V); ctop rises by 0.5 V * Cs/(Cs+Cpar), less S2's charge
-    list [expr {abs($vcb - 1.5) < 0.01}] [expr {$vct - 1.35 > 0.45 && $vct - 1.35 < 0.5}]
+    list [expr {abs($k - $m) / $m < 0.01}] [expr {$m > 28000}]
 } -result {1 1}
 
-test layout-2.9 {the stub builds and misses (no ring, LVS mismatch) without a crash} -body {
+test layout-2.1 {the reference's array by hand: 12 active units, every group on the array's centre, each with its dummies} -body {
     Setup
-    list [dict get [Result ring stub] rings] \
-	[regexp -line -inline {^\.subckt .*$} [slurp [dict get \
-	    [::zosdlab::check::extract::netlists [Dir stub extract] $top $pins] sim_netlist]]]
-} -result {0 {{.subckt branch in phi1 phi1d vcm vss cbot ctop}}}
+    set units [Units $refScript]
+    set h [Hand $units]
+    list [llength [lmap u $units {if {[lindex $u 2] eq "-"} continue; set u}]] \
+	[llength [lmap u $units {if {[lindex $u 2] ne "-"} continue; set u}]] \
+	[expr {[dict get $h offset] < 1e-9}] [dict get $h sides] [dict get $h dummies]
+} -result {12 14 1 0 0}
 
-# ---------------------------------------------------------------------------
-# cases just past each limit
-
-test layout-3.0 {every case folder holds an expected file and a README} -body {
-    lmap d [lsort [glob -directory $cases -types d *]] {
-	list [file tail $d] [expr {[llength [glob -nocomplain -directory $d expected expected.tsv]] == 1}] \
-	    [file exists [file join $d README.md]]
+test layout-2.2 {match_check agrees with the hand count on the reference and on each edit; the edits miss just past the limits} -body {
+    Setup
+    lmap name $names {
+	set r [Result match $name]
+	set h [Hand [Units [ScriptOf $name]]]
+	set same [expr {abs([dict get $r offset] - [dict get $h offset]) < 1e-4
+	    && [dict get $r sides] == [dict get $h sides] && [dict get $r dummies] == [dict get $h dummies]}]
+	list $name $same [Misses $r]
     }
-} -result [lmap d [lsort [glob -directory $cases -types d *]] {list [file tail $d] 1 1}]
+} -result {{ref 1 {}} {dummy_gone 1 cap_dummies}}
 
-test layout-3.1 {one Metal2 space 0.01 um short: DRC counts exactly 1 (misses max 0)} -body {
+test layout-2.3 {the edit is just past the limit: one dummy gone gives 1, the centroids and sides untouched} -body {
     Setup
-    set r [Result drc drc_one]
-    set e [Expected drc_one]
-    list [expr {[dict get $r count] == [dict get $e count]}] [expr {[dict get $r categories] eq [dict get $e categories]}] \
-	[::zosdlab::spec::verdict max 0 [dict get $r count]] [dict get $r -note]
-} -result {1 1 miss {rules: M2.b 1}}
+    set d [Result match dummy_gone]
+    list [dict get $d dummies] [expr {[dict get $d offset] == 0}] [dict get $d sides]
+} -result {1 1 0}
 
-test layout-3.1.1 {the kit's antenna rules run: a Metal2 plate on a gate with no diode fails Ant.b only} -body {
+test layout-2.4 {the hand count fails for a reason: a group's units read from the wrong net give a centroid off} -body {
     Setup
-    set r [Result drc drc_antenna]
-    set e [Expected drc_antenna]
-    list [expr {[dict get $r count] == [dict get $e count]}] \
-	[lsort -unique [lmap {k v} [dict get $r categories] {string match [dict get $e rules] $k}]] \
-	[::zosdlab::spec::verdict max 0 [dict get $r count]]
-} -result {1 1 miss}
-
-test layout-3.2 {a ring with one gap gives ring check 0} -body {
-    Setup
-    set r [Result ring ring_gap]
-    set e [Expected ring_gap]
-    list [expr {[dict get $r rings] == [dict get $e rings]}] [string match [dict get $e note] [dict get $r -note]] \
-	[::zosdlab::spec::verdict min 1 [dict get $r rings]]
-} -result {1 1 miss}
-
-test layout-3.3 {S2 at w=5u against the layout: both LVS tools report errors} -body {
-    Setup
-    set r [Result lvs w5]
-    set e [Expected lvs_w5]
-    list [expr {[dict get $r errors] >= [dict get $e errors_at_least]}] \
-	[expr {[dict get $r klayout] eq [dict get $e klayout]}] [expr {[dict get $r netgen] eq [dict get $e netgen]}] \
-	[string match [dict get $e note] [dict get $r -note]] [::zosdlab::spec::verdict max 0 [dict get $r errors]]
-} -result {1 1 1 1 miss}
-
-test layout-3.4 {KLayout and netgen agree: both match the reference, neither the w=5u case} -body {
-    Setup
-    lmap n {ref w5} {
-	set r [Result lvs $n]
-	list [expr {[dict get $r klayout] eq "match"}] [expr {[dict get $r netgen] eq "match"}]
-    }
-} -result {{1 1} {0 0}}
-
-# ---------------------------------------------------------------------------
-# planted faults: each fails its own stage and only it
-
-proc Stages {name} {
-    set s {}
-    if {[dict get [Result drc $name] count] > 0} {lappend s drc}
-    if {[dict get [Result lvs $name] errors] > 0} {lappend s lvs}
-    if {[dict get [Result ring $name] rings] != 1} {lappend s layout}
-    return $s
-}
-
-test layout-4.1 {ci_short (Cs top plate onto cbot) fails LVS only} -body {
-    Setup
-    list [Stages ci_short] [dict get [Result lvs ci_short] klayout] [dict get [Result lvs ci_short] netgen]
-} -result {lvs mismatch mismatch}
-
-test layout-4.2 {metal_space (a Metal2 space cut) fails DRC only, on M2.b} -body {
-    Setup
-    list [Stages metal_space] [dict keys [dict get [Result drc metal_space] categories]]
-} -result {drc M2.b}
-
-test layout-4.3 {guard_ring (ring deleted) fails the ring check only} -body {
-    Setup
-    list [Stages guard_ring] [dict get [Result ring guard_ring] rings]
-} -result {layout 0}
-
-test layout-4.4 {each layout fault's find text occurs once in the reference} -body {
-    set ref [slurp [file join $lab5 ref branch.tcl]]
-    lmap id {ci_short metal_space guard_ring} {
-	regexp -all -- "***=[string map {\\n \n} [dict get $faults $id find]]" $ref
-    }
-} -result {1 1 1}
-
-# ---------------------------------------------------------------------------
-# hostile scripts: a clear error with the line, nothing touched outside
-
-set expected [dict create]
-foreach c [::zosdlab::spec::tsv [file join $hostileCases expected.tsv]] {
-    dict set expected [dict get $c script] [dict get $c message]
-}
-test layout-5.0 {every hostile script has its expected message, and no message is stale} -body {
-    expr {[lsort [lmap h $hostile {file tail $h}]] eq [lsort [dict keys $expected]]}
+    set units [lmap u [Units $refScript] {
+	if {[lindex $u 2] eq "cbp"} {lset u 2 outp} elseif {[lindex $u 2] eq "outp"} {lset u 2 cbp}
+	set u
+    }]
+    # Cs p now holds four units and Ci p two: the ratio's centroids stay, cs's and ci's sides move
+    expr {[dict get [Hand $units] sides] > 0}
 } -result 1
-foreach h $hostile {
-    set name [file rootname [file tail $h]]
-    set expect [dict get $expected [file tail $h]]
-    test layout-5.$name "hostile script ($name): a clear error naming it, nothing outside touched" -body {
-	Setup
-	set d [file join $W hostile_$name]
-	set code [catch {::zosdlab::check::build::built [file join $d build] $top} msg]
-	list $code [string match "branch.tcl $expect" $msg] \
-	    [lsort [glob -nocomplain -tails -directory $d *]] \
-	    [glob -nocomplain -directory $W -join * pwned*] [glob -nocomplain -directory $W pwned*]
-    } -result {1 1 {build sentinel} {} {}}
-}
 
-# The run folders (GDS, reports, netlists) stay for a look only when a test failed.
-if {$::tcltest::numTests(Failed) == 0} {file delete -force [tmpdir]}
-tcltest::cleanupTests
+if {![info exists ::env(ZOSDLAB_KEEP)]} {file delete -force [tmpdir]}
+cleanupTests

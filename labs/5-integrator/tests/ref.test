@@ -1,161 +1,240 @@
 # ref.test --
 #
-#	The main job: lab 5's reference through the grader at every corner, pre and post
-#	layout, must pass every gating line; a check reports its progress and its tally of
-#	runs and CPU time. The planted faults: tests/tool/faults.test.
+#	The main job for lab 5: the whole integrator's reference through the grader as a teacher
+#	types it (in a shell that names another kit), `zosdlab check 5 REF --corners tt --post`:
+#	every simulated row at tt before layout, at tt and ss after it (lab.tsv's post_corners:
+#	ss is where int_settle, ota_gain and thd_th are tightest), and the layout rows (DRC, LVS,
+#	the ring, the capacitor array, the area) must pass; sndr_peak prints unmet (UNMET.md), the
+#	stretch row area prints its figure. Lab 2's OTA and lab 1's compensated switch come in
+#	through `uses`: the deck holds their references, the build draws their reference layouts.
+#	Every corner at once, pre and post, is `zosdlab ref 5` (make datasheet LAB=5 MC=30), too
+#	long for CI on two cores; this run's lines are held to the committed datasheet that it
+#	wrote: a row whose worst line this run has must give the datasheet's figure, every other
+#	line must be no worse than the datasheet's worst. About 750 s of tool CPU. Then the fetched
+#	stub: a table of misses, each line saying what to draw. The planted faults:
+#	tests/tool/faults.test; the figures against independent checks: benches.test; the
+#	capacitor array and the area by hand: layout.test; the pictures: plot.test.
 
 source [file join [file dirname [file normalize [info script]]] .. .. .. tests helpers.tcl]
 
-# as a teacher types it, in a shell that names another kit
-lassign [zosdlab -typed -env {PDK nokit} ref 5 --datasheet] ::rc ::out ::err
+set lab [::zosdlab::spec::lab 5]
+set ref [file join [tmpdir] ref]
+file mkdir $ref
+foreach f [glob -directory [file join [dict get $lab dir] ref] *] {file copy $f $ref}
+lassign [zosdlab -typed -env {PDK nokit} check 5 $ref --corners tt --post] ::rc ::out ::err
 set ::lines [tablelines $::out]
 
-test ref-1.0 {zosdlab ref 5 exits 0 with every gating line passing} -body {
+test ref-1.0 {check 5 of the reference at tt, pre and post layout, exits 0 with every gating line passing} -body {
     list $::rc [regexp {total: (\d+) of \1 lines pass, (\d+) of \2 rows met, score 100.0 %} $::out]
 } -result {0 1}
 
-test ref-1.1 {every simulated row at every corner, pre and post layout} -body {
-    set corners [dict keys [::zosdlab::spec::corners]]
+test ref-1.1 {every simulated row at pre tt, post tt and post ss, each once; the layout rows once; sndr_peak unmet} -body {
+    set got [lmap l $::lines {list [dict get $l row] [dict get $l stage] [dict get $l corner] [dict get $l status]}]
     set missing {}
-    foreach r [::zosdlab::spec::rows [::zosdlab::spec::lab 5]] {
-	if {[dict get $r stages] ne "pre,post" || [dict get $r check] ne "ngspice"} continue
-	foreach stage {pre post} {
-	    foreach c $corners {
-		set hit [lsearch -all -inline [lmap l $::lines {list [dict get $l row] [dict get $l stage] [dict get $l corner] [dict get $l status]}] \
-		    [list [dict get $r row] $stage $c pass]]
-		if {[llength $hit] != 1} {lappend missing "[dict get $r row] $stage $c"}
+    foreach r [::zosdlab::spec::rows $lab] {
+	set status pass
+	if {[dict get $r check] eq "-"} {
+	    set want {{- -}}
+	    set status unmet
+	} elseif {[dict get $r check] eq "ngspice"} {
+	    set want {{pre tt} {post tt} {post ss}}
+	} else {
+	    set want {{post -}}
+	}
+	if {[dict get $r kind] eq "stretch"} {set status miss}
+	foreach w $want {
+	    if {[llength [lsearch -all -exact $got [list [dict get $r row] {*}$w $status]]] != 1} {
+		lappend missing "[dict get $r row] $w $status"
 	    }
 	}
     }
-    set missing
-} -result {}
+    list $missing [llength $::lines]
+} -result {{} 35}
 
-test ref-1.2 {DRC 0, LVS 0 errors, the ring found, the area inside its limit} -body {
+test ref-1.2 {lab 5's only row in UNMET.md is sndr_peak; the table says why it is no sign-off} -body {
+    list [lsearch -all -inline [::zosdlab::spec::unmet] 5/*] \
+	[lmap l $::lines {if {[dict get $l status] ne "unmet"} continue; dict get $l row}] \
+	[regexp -line {not a sign-off: 1 of the spec's 7 corners, 1 binding rows? unmet$} $::out] [regexp {no layout yet} $::out]
+} -result {5/sndr_peak sndr_peak 1 0}
+
+test ref-1.2.1 {after layout: DRC 0, LVS 0 in both tools, the ring closed, the array common-centroid with its dummies; the area printed, over its stretch limit} -body {
     lmap l $::lines {
-	if {[dict get $l row] ni {drc lvs ring branch_area}} continue
-	list [dict get $l row] [dict get $l status]
+	if {[dict get $l stage] ne "post" || [dict get $l corner] ne "-"} continue
+	list [dict get $l row] [expr {[dict get $l row] eq "area" ? [expr {round([dict get $l measured] / 100.0) * 100}] : [dict get $l measured]}] [dict get $l status]
     }
-} -result {{branch_area pass} {drc pass} {lvs pass} {ring pass}}
+} -result {{area 36500 miss} {drc 0 pass} {lvs 0 pass} {ring 1 pass} {cap_centroid 0 pass} {cap_sides 0 pass} {cap_dummies 0 pass}}
 
-test ref-1.3 {the rows of UNMET.md print as unmet, and only they} -body {
-    set unmet [lmap l $::lines {if {[dict get $l status] ne "unmet"} continue; set x 5/[dict get $l row]}]
-    expr {[lsort $unmet] eq [lsort [lsearch -all -inline [::zosdlab::spec::unmet] 5/*]]}
-} -result 1
-
-test ref-1.4 {progress on stderr, one line a run, then runs, wall time and tool CPU time} -body {
-    set n [regexp -all -line {^\[\s*\d+/\d+\] } $::err]
+test ref-1.3 {the other kit in the shell is named once on stderr, never in the table; progress a line a run} -body {
     regexp {runs: (\d+), wall time ([\d.]+) s, tool CPU time ([\d.]+) s} $::err -> runs wall cpu
-    list [expr {$n == $runs}] [expr {$runs >= 48}] [expr {$cpu > 0}]
-} -result {1 1 1}
+    list [llength [lsearch -all -exact [split $::err \n] \
+	{note: the shell names PDK=nokit; zosdlab runs every tool with PDK=ihp-sg13g2}]] [regexp {nokit} $::out] \
+	[expr {[regexp -all -line {^\[\s*\d+/\d+\] } $::err] == $runs}] $runs
+} -result {1 0 1 22}
 
-test ref-1.5 {the plots of the tt runs are written and named: step pre and post, thd pre and post for each sample count} -body {
-    set p [regexp -all -inline -line {^plot: (\S+)} $::out]
-    set files [lmap {m f} $p {set f}]
-    list [llength $files] [lsort -unique [lmap f $files {file exists $f}]] [lsort -unique [lmap f $files {file exists [file rootname $f].png}]]
-} -result {6 1 1}
+test ref-1.4 {the used blocks: the deck holds lab 2's and lab 1's references once each, the build placed their cells} -body {
+    set root [lindex [glob -directory [file join $ref .zosdlab] *] 0]
+    set dut [slurp [file join $root dut.spice]]
+    set mag [slurp [file join $root build integ.mag]]
+    list [regexp -all -line {^\.subckt ota } $dut] [regexp -all -line {^\.subckt sw_comp } $dut] \
+	[regexp -all -line {^use ota } $mag] [regexp -all -line {^use sw_comp } $mag]
+} -result {1 1 1 2}
 
-# The table of ref 5 as the reference gives it (ref.expected: first written by the first
-# milestone's grader and held through the grader's move to a registry of kinds, line for
-# line; written again when issue 7 added the rows order and thd_band and wiring R in the
-# extraction): the same lines in the same order; a figure may move by its independent
-# check's tolerance (benches.test), nothing else may change.
-set ::tol {ron {rel 0.03} cs_min {rel 0.01} cs_max {rel 0.01} settle {abs 0.5} gain {abs 0.001}
-    order {rel 0.01} thd {abs 0.5} thd_band {abs 0.5} branch_area {rel 0.01}}
-proc sameTable {expected got} {
-    set e [split [string trim $expected \n] \n]
-    set g [lmap l [split $got \n] {if {[regexp {^(plot|results|datasheet): } $l] || $l eq ""} continue; set l}]
-    set g [lrange $g [lsearch -regexp $g {^row\s+stage corner}] end]
-    if {[llength $e] != [llength $g]} {return "[llength $g] lines, expected [llength $e]"}
-    set bad {}
-    foreach a $e b $g {
-	set la [tablelines $a]
-	set lb [tablelines $b]
-	if {![llength $la] || ![llength $lb]} {
-	    if {$a ne $b} {lappend bad "line \"$b\", expected \"$a\""}
-	    continue
-	}
-	set la [lindex $la 0]
-	set lb [lindex $lb 0]
-	foreach k {row stage corner unit sense limit status score} {
-	    if {[dict get $la $k] ne [dict get $lb $k]} {lappend bad "[dict get $la row] [dict get $la corner]: $k [dict get $lb $k], expected [dict get $la $k]"}
-	}
-	set x [dict get $la measured]
-	set y [dict get $lb measured]
-	if {![string is double -strict $x]} {
-	    if {$x ne $y} {lappend bad "[dict get $la row]: measured $y, expected $x"}
-	    continue
-	}
-	lassign [expr {[dict exists $::tol [dict get $la row]] ? [dict get $::tol [dict get $la row]] : {abs 0}}] mode t
-	set d [expr {abs($y - $x)}]
-	if {$d > ($mode eq "rel" ? $t * abs($x) : $t) + 1e-12} {
-	    lappend bad "[dict get $la row] [dict get $la stage] [dict get $la corner]: $y, expected $x within $mode $t"
-	}
-    }
-    return $bad
-}
-
-test ref-2.0 {ref 5 gives the table of the first milestone's grader, line for line, figures within the independent checks' tolerances} -body {
-    sameTable [slurp [file join [file dirname [file normalize [info script]]] ref.expected]] $::out
-} -result {}
-
-test ref-2.1 {the comparison catches a figure just past its tolerance, a changed status, a missing line} -body {
-    set e [slurp [file join [file dirname [file normalize [info script]]] ref.expected]]
-    set ron [regsub -line {^(ron\s+pre\s+tt\s+)1.580} $e {\11.630}]
-    set st [regsub -line {^(drc .*) pass } $e {\1 miss }]
-    set short [join [lrange [split $e \n] 0 end-2] \n]
-    lmap x [list $ron $st $short $e] {expr {[sameTable $e $x] ne ""}}
-} -result {1 1 1 0}
-
-# The datasheet (`ref 5 --datasheet`) against the committed one (labs/5-integrator/
-# datasheet.md, written by `make datasheet LAB=5`): the same rows, kinds, worst lines,
-# limits, lines met and scores; the figures within the independent checks' tolerances.
+# The committed datasheet (labs/5-integrator/datasheet.md, `make datasheet LAB=5 MC=30`: every
+# corner, pre and post layout, and 30 Monte Carlo samples at tt) against this run: the same rows; a
+# row whose worst line (stage, corner) this run holds gives the datasheet's figure within 0.1 % (the
+# runs are deterministic: fixed seeds, one thread); every other line of the row is no worse than the
+# datasheet's worst (by its sense; a range row by its nearer bound).
 proc datasheetRows {text} {
     lmap l [split $text \n] {
 	if {![regexp {^\| `(\w+)` \|} $l]} continue
 	lmap c [lrange [split $l |] 1 end-1] {string trim $c}
     }
 }
-
-test ref-4.0 {ref 5 --datasheet writes the datasheet, and the committed one is its figures} -body {
-    regexp -line {^datasheet: (\S+)$} $::out -> path
-    set new [datasheetRows [slurp $path]]
-    set old [datasheetRows [slurp [file join $::T(root) labs 5-integrator datasheet.md]]]
+proc consistent {sheet lines} {
     set bad {}
-    if {[llength $new] != [llength $old]} {lappend bad "[llength $new] rows, committed [llength $old]"}
-    foreach a $old b $new {
+    set specs [::zosdlab::spec::rows $::lab]
+    set rows [lmap r $specs {dict get $r row}]
+    if {[llength $sheet] != [llength $rows]} {lappend bad "[llength $sheet] rows, the spec [llength $rows]"}
+    foreach a $sheet {
 	set row [string trim [lindex $a 0] `]
-	foreach k {0 1 2 4 6 7} {
-	    if {[lindex $a $k] ne [lindex $b $k]} {lappend bad "$row column $k: [lindex $b $k], committed [lindex $a $k]"}
+	set spec [lindex $specs [lsearch $rows $row]]
+	if {[dict get $spec check] eq "-"} continue
+	set sense [dict get $spec sense]
+	set where [lindex $a 2]
+	set worst [lindex [lindex $a 3] 0]
+	set mine [lmap l $lines {if {[dict get $l row] ne $row} continue; set l}]
+	if {![llength $mine]} {lappend bad "$row: no line in this run"; continue}
+	# a range row's worst is the figure nearest a bound: the worse side is the one it is on
+	if {$sense eq "range"} {
+	    regexp {^(.*)\.\.(.*)$} [dict get $spec limit] -> lo hi
+	    set sense [expr {$worst - $lo < $hi - $worst ? "min" : "max"}]
 	}
-	set x [lindex [lindex $a 3] 0]
-	set y [lindex [lindex $b 3] 0]
-	if {[string is double -strict $x]} {
-	    lassign [expr {[dict exists $::tol $row] ? [dict get $::tol $row] : {abs 0}}] mode t
-	    if {abs($y - $x) > ($mode eq "rel" ? $t * abs($x) : $t) + 1e-12} {lappend bad "$row: $y, committed $x"}
-	} elseif {$x ne $y} {lappend bad "$row: $y, committed $x"}
+	foreach l $mine {
+	    set v [dict get $l measured]
+	    if {![string is double -strict $v] || ![string is double -strict $worst]} {
+		lappend bad "$row: $v against $worst"
+		continue
+	    }
+	    set tol [expr {1e-3 * abs($worst) + 1e-9}]
+	    if {"[dict get $l stage] [dict get $l corner]" eq $where} {
+		if {abs($v - $worst) > $tol} {lappend bad "$row $where: $v, the datasheet $worst"}
+	    } elseif {($sense eq "min" && $v < $worst - $tol) || ($sense eq "max" && $v > $worst + $tol)} {
+		lappend bad "$row [dict get $l stage] [dict get $l corner]: $v, worse than the datasheet's worst $worst ($where)"
+	    }
+	}
     }
-    list [llength $new] $bad
-} -result [list [llength [::zosdlab::spec::rows [::zosdlab::spec::lab 5]]] {}]
+    return $bad
+}
+set ::sheet [datasheetRows [slurp [file join [dict get $lab dir] datasheet.md]]]
 
-# the same folder checked twice, after layout (at tt, and at the lab's post corners tt and
-# ss): the same table, byte for byte (Magic's parasitics come in a canonical order)
-set twice [file join [tmpdir] twice]
-file mkdir $twice
-foreach f {branch.spice branch.tcl} {file copy [file join $::T(root) labs 5-integrator ref $f] $twice}
-set ::tables {}
-foreach k {1 2} {
-    lassign [zosdlab check 5 $twice --post --corners tt] rc o e
-    lappend ::tables [lmap l [split $o \n] {if {[regexp {^(plot|results): } $l]} continue; set l}]
+test ref-2.0 {the committed datasheet holds every row, signed off pre and post at every corner with 30 samples, and this run agrees with it} -body {
+    set text [slurp [file join [dict get $lab dir] datasheet.md]]
+    list [regexp {every corner, pre and post layout} $text] [regexp {30 Monte Carlo samples} $text] \
+	[consistent $::sheet $::lines]
+} -result {1 1 {}}
+
+test ref-2.1 {the comparison catches a figure 0.2 % off, a worst line better than this run's, a missing row} -body {
+    set k [lsearch -index 0 $::sheet `int_settle`]
+    set row [lindex $::sheet $k]
+    lassign [lindex $row 3] v unit
+    # int_settle's worst is at post ss, which this run holds
+    set off [lreplace $::sheet $k $k [lreplace $row 3 3 "[expr {$v * 1.002}] $unit"]]
+    # a datasheet worst 5 % better than this run's post ss line, at a corner it does not hold
+    set better [lreplace $::sheet $k $k [lreplace [lreplace $row 2 2 "post ff"] 3 3 "[expr {$v * 0.95}] $unit"]]
+    list [lindex $row 2] [llength [consistent $off $::lines]] [llength [consistent $better $::lines]] \
+	[llength [consistent [lrange $::sheet 0 end-1] $::lines]] [llength [consistent $::sheet $::lines]]
+} -result {{post ss} 1 1 1 0}
+
+# The stub as fetched (its netlist and its layout script: the pins alone), checked before and after
+# layout: every gating row misses, each line says what it needs.
+set stub [file join [tmpdir] stub]
+lassign [zosdlab fetch 5 $stub] frc fout ferr
+lassign [zosdlab check 5 $stub --corners tt --post] ::src ::sout ::serr
+
+test ref-3.0 {the fetched stub checks to misses only, exit 1, every line saying what to draw} -body {
+    set sl [tablelines $::sout]
+    list $frc [lsort [glob -tails -directory $stub *]] \
+	[regexp {next: edit them, then  zosdlab check 5 \S+ --corners tt,ss,ff --post$} [string trim $fout]] $::src \
+	[lsort -unique [lmap l $sl {dict get $l status}]] \
+	[expr {[llength [lsort -unique [lmap l $sl {dict get $l row}]]] == [llength [::zosdlab::spec::rows $lab]]}] \
+	[regexp {places no device: nothing to measure\. Needs: lab 2's OTA inside the integrator} $::sout]
+} -result {0 {integ.spice integ.tcl} 1 1 {miss unmet} 1 1}
+
+test ref-3.0.1 {the stub's layout: the layout rows miss, the array's rows saying which nets to label and draw} -body {
+    set sl [tablelines $::sout]
+    list [lmap l $sl {
+	if {[dict get $l corner] ne "-" || [dict get $l stage] ne "post"} continue
+	list [dict get $l row] [dict get $l status]
+    }] [regexp {cap_centroid.*\n.*(cbp|cbn|cap_cmim|MIM)} $::sout]
+} -result {{{area miss} {drc miss} {lvs miss} {ring miss} {cap_centroid miss} {cap_sides miss} {cap_dummies miss}} 1}
+
+# What lab 6 reads: export.tcl on this run's results.json, and the committed extracted.tsv
+# against the committed datasheet.
+set ::json [lindex [glob -directory [file join $ref .zosdlab] */results.json] 0]
+proc exported {text} {
+    set out {}
+    foreach l [split $text \n] {
+	if {[regexp {^(\w+)\t(\w+)\t(\S+)$} $l -> f c v] && $f ne "figure"} {dict set out $f $c $v}
+    }
+    return $out
+}
+# a line's figure as results.json holds it (the table prints four digits)
+package require json
+set ::jlines [dict get [lindex [dict get [::json::json2dict [slurp $::json]] checks] 0] lines]
+proc line {row stage corner} {
+    foreach l $::jlines {
+	if {[dict get $l row] eq $row && [dict get $l stage] eq $stage && [dict get $l corner] eq $corner} {
+	    return [dict get $l measured]
+	}
+    }
+    error "no line $row $stage $corner"
 }
 
-test ref-3.0 {the same folder checked twice prints the same table, post-layout figures included} -body {
-    list [expr {[lindex $::tables 0] eq [lindex $::tables 1]}] \
-	[expr {[llength [lsearch -all [lmap l [tablelines [join [lindex $::tables 0] \n]] {dict get $l stage}] post]] >= 20}]
-} -result {1 1}
+test ref-4.0 {export.tcl writes this run's post-layout figures in SI, each corner and the worst: adc from ota_gain, g1 and e1 from ratio, settle, pm} -body {
+    set e [exported [exec tclsh [file join [dict get $lab dir] export.tcl] $::json]]
+    set bad {}
+    foreach c {tt ss} {
+	foreach {f want} [list adc [expr {pow(10, [line ota_gain post $c] / 20.0)}] g1 [line ratio post $c] \
+		e1 [expr {[line ratio post $c] / 0.5 - 1}] settle [expr {[line int_settle post $c] * 1e-9}] pm [line ota_pm post $c]] {
+	    set v [dict get $e $f $c]
+	    if {abs($v - $want) > 1e-4 * abs($want) + 1e-9} {lappend bad "$f $c: $v, the table $want"}
+	}
+    }
+    # worst: the lowest gain and pm, the longest settle, the g1 farthest from 0.5
+    foreach {f pick} {adc min pm min settle max} {
+	set want [tcl::mathfunc::$pick [dict get $e $f tt] [dict get $e $f ss]]
+	if {[dict get $e $f worst] != $want} {lappend bad "$f worst [dict get $e $f worst], not $want"}
+    }
+    list [lsort [dict keys $e]] [lsort [dict keys [dict get $e adc]]] $bad
+} -result {{adc e1 g1 pm settle} {ss tt worst} {}}
 
-test ref-1.6 {the other kit in the shell is named once on stderr, never in the table (ref-1.0: the runs work, on ihp-sg13g2)} -body {
-    set note {note: the shell names PDK=nokit; zosdlab runs every tool with PDK=ihp-sg13g2}
-    list [llength [lsearch -all -exact [split $::err \n] $note]] [regexp {nokit} $::out]
-} -result {1 0}
+test ref-4.1 {the committed extracted.tsv: every corner after layout, its worst lines the committed datasheet's worst post figures} -body {
+    set e [exported [slurp [file join [dict get $lab dir] extracted.tsv]]]
+    set bad {}
+    foreach {f row conv} {adc ota_gain db settle int_settle ns pm ota_pm 1} {
+	set a [lindex $::sheet [lsearch -index 0 $::sheet `$row`]]
+	set v [lindex [lindex $a 3] 0]
+	set want [expr {$conv eq "db" ? pow(10, $v / 20.0) : $conv eq "ns" ? $v * 1e-9 : $v}]
+	if {[string match post* [lindex $a 2]] && abs([dict get $e $f worst] - $want) > 1e-3 * abs($want)} {
+	    lappend bad "$f worst [dict get $e $f worst], the datasheet $want"
+	}
+    }
+    list [lsort [dict keys [dict get $e g1]]] $bad
+} -result {{ff ffh fs sf ss ssc tt worst} {}}
 
+test ref-4.2 {export.tcl refuses another lab's results and a post-layout line that did not pass: exit 1, saying why} -body {
+    set d [file join [tmpdir] export]
+    file mkdir $d
+    ::zosdlab::writefile [file join $d lab2.json] {{"lab": 2, "checks": [{"lines": []}]}}
+    ::zosdlab::writefile [file join $d miss.json] {{"lab": 5, "checks": [{"lines": [{"row": "ota_gain", "stage": "post",
+	"corner": "tt", "measured": 60.0, "status": "miss"}]}]}}
+    set out {}
+    foreach f {lab2 miss} {
+	lappend out [catch {exec tclsh [file join [dict get $lab dir] export.tcl] [file join $d $f.json]} m] \
+	    [regexp {is lab 2's results, not lab 5's|ota_gain at tt after layout: miss, no figure to export} $m]
+    }
+    set out
+} -result {1 1 1 1}
+
+if {![info exists ::env(ZOSDLAB_KEEP)]} {file delete -force [tmpdir]}
 cleanupTests

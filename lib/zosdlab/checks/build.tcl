@@ -3,7 +3,8 @@
 #	Kind build (a producer): Magic runs the student's layout script in a safe
 #	interpreter (lib/flow/magic_build.tcl), drawing into a new cell TOP saved as TOP.mag
 #	and TOP.gds in the run folder. Only the kit's generators of the kit table may be
-#	called. No exit code is a verdict: the driver's last stdout line is the marker.
+#	called; the blocks the lab uses (lab.tsv `uses`) are drawn first by their labs'
+#	reference scripts, so that the student's script may place them. No exit code is a verdict: the driver's last stdout line is the marker.
 
 namespace eval ::zosdlab::check::build {
     variable gives layout
@@ -32,19 +33,43 @@ proc ::zosdlab::check::build::job {ctx step} {
     }
     file mkdir [dict get $step dir]
     file copy $script [dict get $step dir]
-    scriptJob $name [dict get $ctx lab top] [dict get $step dir]
+    if {[catch {Uses [dict get $ctx lab] [dict get $step dir] [::zosdlab::check::netlist::Refs $ctx]} uses]} {
+	return [dict create -error $uses]
+    }
+    scriptJob $name [dict get $ctx lab top] [dict get $step dir] $uses
+}
+
+# ::zosdlab::check::build::Uses --
+#	Arguments: the lab's settings, the run folder, reference copies (netlist::Refs).
+#	Results: the ZOSDLAB_USES list of
+#	lib/flow/magic_build.tcl, {cell script lab-top} for each block the lab uses whose
+#	lab has a layout; that lab's reference script is copied into the run folder.
+proc ::zosdlab::check::build::Uses {lab dir {refs {}}} {
+    set out {}
+    if {[dict get $lab uses] eq "-"} {return {}}
+    foreach u [dict get $lab uses] {
+	set other [::zosdlab::check::netlist::provider $u [dict get $lab n]]
+	if {[dict get $other layout] eq "-"} continue
+	set copy uses_[dict get $other n]_[dict get $other layout]
+	if {![file exists [file join $dir $copy]]} {
+	    file copy [file join [::zosdlab::check::netlist::refdir $other $refs] [dict get $other layout]] \
+		[file join $dir $copy]
+	}
+	lappend out [list $u $copy [dict get $other top]]
+    }
+    return $out
 }
 
 # ::zosdlab::check::build::scriptJob --
 #	Arguments: the layout script's name inside the run folder, the top cell, the run
-#	folder. Results: the Magic job.
-proc ::zosdlab::check::build::scriptJob {script top rundir} {
+#	folder, the blocks of other labs (Uses). Results: the Magic job.
+proc ::zosdlab::check::build::scriptJob {script top rundir {uses {}}} {
     set dir [file normalize $rundir]
     if {[file pathtype $script] ne "relative" || ![file isfile [file join $dir $script]]} {
 	return -code error "layout script $script is not a file in the run folder $dir"
     }
     ::zosdlab::checks::magicJob $dir magic_build.tcl [dict create ZOSDLAB_TOP $top \
-	ZOSDLAB_SCRIPT $script ZOSDLAB_GENERATORS [::zosdlab::kit::generators]]
+	ZOSDLAB_SCRIPT $script ZOSDLAB_USES $uses ZOSDLAB_GENERATORS [::zosdlab::kit::generators]]
 }
 
 # A layout with no device gives no points: the layout rows miss without running.

@@ -2,12 +2,17 @@
 #
 #	Kind match: the project's matching check (lib/flow/match_check.py) on the built
 #	GDS, for the matched groups the lab names in its match.tsv (group kind gate a b
-#	note; see the script's header). Figures, each over the groups of its kind:
-#	  offset  um, the largest distance between the two sides' centroids (centroid)
-#	  sides   the largest |a - b| finger count on one side of an axis (centroid)
-#	  run     the longest run of one side's fingers in a row (alternate)
+#	note; see the script's header). A group is MOS fingers, or, with gate cap_cmim,
+#	the MIM capacitor units; a side (a, b) is one net or several joined by commas.
+#	Figures, each over the groups of its kinds:
+#	  offset   um, the largest distance between the two sides' area weighted
+#	           centroids (centroid, ratio)
+#	  sides    the largest |a - b| member count on one side of an axis (centroid)
+#	  run      the longest run of one side's fingers in a row (alternate)
+#	  dummies  the most active units (on the group's nets) lacking, on one of their
+#	           four sides, a unit of their size one array pitch away (array)
 #	A figure is left out when a group it is taken over cannot be measured (a label
-#	not found, a side with no finger): its rows then miss with the note, which says
+#	not found, a side with no member): its rows then miss with the note, which says
 #	what to draw or label. The note also names the worst group of each figure.
 
 ::zosdlab::checks::layoutKind match layout layout
@@ -15,7 +20,7 @@
 namespace eval ::zosdlab::check::match {
     variable out match.txt
     variable groups match.tsv
-    variable figures {offset double sides integer run integer}
+    variable figures {offset double sides integer run integer dummies integer}
 }
 
 # The lab's match.tsv is copied into the run folder: the script gets the grader's own

@@ -1,26 +1,0 @@
-# gates.test --
-#
-#	Simulated gates through the whole grader with real netlists just past and just
-#	inside their limits, on each side (tests/cases/sim of this lab): the verdict flips at the limit
-#	and the measured value is the one the sweep gave.
-
-source [file join [file dirname [file normalize [info script]]] .. .. .. tests helpers.tcl]
-
-set cases [file join [file dirname [file normalize [info script]]] cases sim]
-
-foreach c [::zosdlab::spec::tsv [file join $cases expected.tsv]] {
-    set f [dict get $c file]
-    test gates-1.[file rootname $f] "[dict get $c row] [dict get $c status]s at tt: $f" -body {
-	set d [file join [tmpdir] [file rootname $f]]
-	file mkdir $d
-	file copy [file join $cases $f] [file join $d branch.spice]
-	lassign [zosdlab check 5 $d --corners tt] rc out err
-	set l [lsearch -inline -index 1 [lmap l [tablelines $out] {list [dict get $l stage] [dict get $l row] $l}] [dict get $c row]]
-	set l [lindex $l 2]
-	set want [dict get $c measured]
-	list [dict get $l status] [dict get $l score] \
-	    [expr {abs([dict get $l measured] - $want) <= 0.001 * abs($want) ? "as swept" : [dict get $l measured]}]
-    } -result [list [dict get $c status] [format %.3f [expr {[dict get $c status] eq "pass"}]] "as swept"]
-}
-
-cleanupTests

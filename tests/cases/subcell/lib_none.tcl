@@ -1,0 +1,2 @@
+box 0 0 1 1
+paint metal2

@@ -1,0 +1,12 @@
+* gate case ron_inside: S1 narrowed to 2.9 um: ron 2.989 kohm at tt, just inside its 3.0 kohm max
+* Test vehicle (lab 9) reference: one half of the first integrator's input branch,
+* bottom-plate sampled. S2 (phi1) opens before S1 (phi1d), so the charge S2
+* injects does not depend on the input.
+.subckt branch in phi1 phi1d vcm vss cbot ctop
+* S1: input switch, plain hv nmos for now (the compensated switch comes later)
+XS1 in phi1d cbot vss sg13_hv_nmos w=2.9u l=0.6u ng=1 m=1
+* Cs: about 1 pF; its bottom plate (Metal5) faces the low-impedance input side
+XCS ctop cbot cap_cmim w=25.8u l=25.8u m=1
+* S2: bottom-plate switch to the common mode
+XS2 ctop phi1 vcm vss sg13_hv_nmos w=6u l=0.6u ng=1 m=1
+.ends branch

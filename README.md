@@ -50,7 +50,7 @@ ends the whole run, every tool with it. Below the table, `plot:` lines name the 
 gnuplot drew (SVG and PNG) from the tt runs, one a script of the lab's `plots/` (lab 1: the
 conductance against the input over the reference's at 2.7 V and 1.5 V, and the spectrum of the
 held samples; lab 2: the loop gains' Bode plot, the closed-loop step, the input noise; lab 5:
-the settling of bench step, the spectrum of bench thd). A refusal or
+the integrator's two largest steps with the 0.1 % band, the spectrum of the held samples). A refusal or
 an input error follows the table of what did run.
 
 Each table opens with a summary, one line a row at its worst line with its margin, then
@@ -154,9 +154,18 @@ OTA with its switched-capacitor CMFB) is built and laid out: reference netlist a
 and Monte Carlo, independent checks, plots, DRC, LVS, the ring and the project's matching check
 (lib/flow/match_check.py), post-layout benches, the planted faults cascode_short, cmfb_open,
 pair_broken, cascode_bridge and cmfb_tap_open, and cases just past its limits; every lab 2 row
-holds at every corner before and after layout (labs/2-ota/README.md). Lab 5 stands in spine
-form: its bottom-plate sampling branch goes the whole road. The other labs are not built
-yet; their rows, and lab 5's binding rows, stand in UNMET.md.
+holds at every corner before and after layout (labs/2-ota/README.md). Lab 5 (the first
+integrator) is built and laid out whole: lab 2's OTA and two of lab 1's compensated switches
+placed as cells (lab.tsv `uses`: the grader adds the used blocks' reference netlists to the
+deck and draws their reference layouts first), S2, S4, the DAC and its logic, Cs and Ci in a
+common-centroid array of 0.5 pF units with same-size dummies; DRC, LVS (hierarchical), the
+ring and the array's matching rows; the binding ota_gain, ota_pm, int_settle, i_ota and
+thd_th hold at every corner before and after layout and over 30 Monte Carlo samples
+(labs/5-integrator/README.md); its stretch row area is over its limit (36 521 against 28 000
+um2), and sndr_peak waits for lab 6, which is to read the extracted figures
+(labs/5-integrator/extracted.tsv). The lab's former spine, the bottom-plate sampling branch,
+is the grader's test vehicle (tests/labs/9-branch, seen only by the tests). The other labs
+are not built yet; their rows, and lab 5's sndr_peak, stand in UNMET.md.
 The first release is labs 1, 2 and 5 with the grader.
 
 Packages: everything named in the mission is served here; Tcl 8.6 and tcllib come from

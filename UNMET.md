@@ -22,13 +22,7 @@ each lab's README.md.
 | 4 | i_clk | lab | <= 15 uA | lab 4's clock generator not built yet |
 | 4 | drc | lab | <= 0 count | lab 4's clock generator not built yet |
 | 4 | lvs | lab | <= 0 count | lab 4's clock generator not built yet |
-| 5 | ota_gain | binding | >= 65 dB | lab 2's OTA is built and gives 80.9 dB alone (worst: ff, issue 9); lab 5 measures it in the whole integrator (issue 11) |
-| 5 | ota_pm | binding | >= 60 deg | lab 2's OTA gives 82.0 deg in the phi2 network with ideal wiring (worst: ff, issue 9); lab 5 measures it with the switches in the whole integrator (issue 11) |
-| 5 | int_settle | binding | <= 150 ns | needs the OTA and the integrating capacitor (issue 11) |
-| 5 | i_ota | binding | <= 80 uA | lab 2's OTA with its CMFB draws 73.8 uA alone (worst: ffh, issue 9); lab 5 measures it in the whole integrator (issue 11) |
-| 5 | thd_th | binding | <= -70 dBc | lab 1's compensated switch is built and meets it alone (-138.3 dBc worst, issue 8); lab 5 measures it again in its whole integrator (issue 11) |
-| 5 | sndr_peak | binding | >= 80 dB | needs the behavioural loop fed by the extracted OTA (lab 6) |
-| 5 | area | stretch | <= 28000 um2 | the whole integrator is not laid out yet (issue 11) |
+| 5 | sndr_peak | binding | >= 80 dB | needs lab 6's behavioural loop, which is to read the extracted integrator's figures (labs/5-integrator/extracted.tsv, issue 11) |
 | 6 | sqnr_peak | lab | >= 110 dB | lab 6's modulator and behavioural loop not built yet |
 | 6 | sndr_m6 | lab | >= 82 dB | lab 6's modulator and behavioural loop not built yet |
 | 6 | tl_bal1 | lab | <= 5 mV | lab 6's modulator and behavioural loop not built yet |

@@ -8,8 +8,11 @@ From the first milestone on it holds:
   `spine` or `built`), `top` (the cell the student draws), `pins` (in order: the benches'
   DUT line is written from them), `netlist`, `layout` (file names the student hands in;
   `-` for a lab with no layout), `post_corners` (added to the requested corners after
-  layout), `uses` (other labs' reference blocks by their top name, added to the deck so
-  that the student's netlist may instantiate them; `-` for none), `conditions` (what
+  layout), `uses` (other labs' reference blocks by their .subckt name, a lab's top or any
+  subcircuit of its reference netlist: that lab's reference netlist is added to the deck
+  so that the student's netlist may instantiate them, and its reference layout script is
+  run first, so that the student's layout may place the block's cell with `getcell`;
+  `-` for none), `conditions` (what
   every row of the lab is graded under, as a row's conditions below; `-` for none).
 - `spec.tsv`: one line a row, columns
   `row quantity sense limit unit check bench result stages kind conditions brief hint`
@@ -36,6 +39,22 @@ From the first milestone on it holds:
     conditions run the bench again, in their own run folders.
   - `brief`: the mission's figure where the mission gives one, else `-`.
   - `hint`: what the student must have drawn for the row to give a result.
+- `match.tsv` (a lab with rows of check `match`): its matched groups, one a line, columns
+  `group kind gate a b note` (lib/flow/match_check.py; docs/spec.md's match paragraph).
+  - `kind`: `centroid` (the two sides share one centroid: figures `offset`, `sides`),
+    `ratio` (one centroid, counts that may differ, Cs against Ci: `offset`), `alternate`
+    (the sides' MOS fingers alternate along each row: `run`), `array` (capacitor units in
+    an array with a dummy ring: `dummies`).
+  - `gate`: the net every MOS finger of the group has as its gate, `-` for any finger, or
+    `cap_cmim` for the MIM capacitor units instead of fingers (`array` takes only
+    `cap_cmim`, `alternate` never).
+  - `a`, `b`: the two sides' nets, each one net or several joined by commas (`cbp,cbn`):
+    a member is of side a when one of its terminals (gate, source, drain; top or bottom
+    plate) is on a net of a. Lab 5's capacitors, for instance:
+    `cs centroid cap_cmim cbp cbn`, `ci centroid cap_cmim outp outn`,
+    `ratio ratio cap_cmim cbp,cbn outp,outn`, `ring array cap_cmim cbp,cbn outp,outn`.
+    The nets are named by text labels of the top cell (`label NAME c metalN`; metal5 and
+    metal6 name plates directly).
 - `README.md` with these sections:
   1. **Block**: topology, pins, why this circuit (a line each for the choices).
   2. **First sizing**: a table of devices with W/L/ng/m and the current or role of each.
@@ -53,7 +72,8 @@ From the first milestone on it holds:
   (ngspice templates, a `NAME.py` beside one runs after it), `checks/` (independent
   checks), `plots/NAME.gp` (gnuplot scripts whose head names their bench and caption,
   lib/zosdlab/plot.tcl), `faults.tsv` (planted faults: `id check file find replace
-  note`), `tests/` (the lab's own `*.test`, its `limits.tsv` cases at and just past every
+  note`; a file `N/NAME` is lab N's reference file of a block this lab uses, edited in a
+  copy for the fault's run only), `tests/` (the lab's own `*.test`, its `limits.tsv` cases at and just past every
   row's bounds, and `cases/` folders, each with its expected file), `datasheet.md` (the
   reference's rows at their worst corner, `make datasheet LAB=n`; ref.test holds it to a
   fresh run).

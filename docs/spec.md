@@ -88,25 +88,23 @@ Stretch rows: measured and printed, gating nothing; their limits set here, once:
 | 4 | `i_clk` | lab | <= 15 uA | pre,post | cload=0.2 | not built | average supply current from vdd at 2.5 MHz, cload on each phase |
 | 4 | `drc` | lab | <= 0 count | post | - | not built | KLayout DRC violations, full deck |
 | 4 | `lvs` | lab | <= 0 count | post | - | not built | LVS errors, KLayout and netgen |
-| 5 | `ron` | lab | <= 3.0 kohm | pre,post | - | built | S1 on-resistance at mid-supply input |
-| 5 | `cs_min` | lab | >= 0.85 pF | pre,post | - | built | sampling capacitance cbot-ctop, lower bound |
-| 5 | `cs_max` | lab | <= 1.16 pF | pre,post | - | built | sampling capacitance cbot-ctop, upper bound |
-| 5 | `settle` | lab | <= 100 ns | pre,post | - | built | track-phase settling to 0.1 % of a 0.5 V step, from the phi1d rising edge |
-| 5 | `gain` | lab | >= 0.99 V/V | pre,post | - | built | gain of the held sample, d V(cbot,ctop) / d vin after both switches opened |
-| 5 | `order` | lab | >= 0.9 V/V | pre,post | - | built | sampling order: dV(ctop)/dV(in) for an input step in the 4 ns after phi1 falls and before phi1d falls (S2 open, S1 still closed: ctop must follow) |
-| 5 | `thd` | lab | <= -57 dBc | pre,post | - | built | THD of the held samples, 1 Vpp differential, fs = 2.5 MHz, fin = fs/32 = 78.1 kHz (8x the band edge: the tracking lag shows) |
-| 5 | `thd_band` | lab | <= -65 dBc | pre,post | fft=256 | built | in-band THD of the held samples, 1 Vpp differential, fs = 2.5 MHz, fin = fs/256 = 9.77 kHz (N = 256 samples) |
-| 5 | `branch_area` | lab | <= 1600 um2 | post | - | built | layout area (bounding box) |
-| 5 | `drc` | lab | <= 0 count | post | - | built | KLayout DRC violations, full deck |
-| 5 | `lvs` | lab | <= 0 count | post | - | built | LVS errors, KLayout and netgen |
-| 5 | `ring` | lab | >= 1 count | post | - | built | closed p+ guard ring around the switches |
-| 5 | `ota_gain` | binding | >= 65 dB | pre,post | - | not built | OTA DC gain at 2.7 V: the integrator's OTA open loop, the lowest small-signal gain over vod = -1.4..+1.4 V differential (docs/system.md's swing) |
-| 5 | `ota_pm` | binding | >= 60 deg | pre,post | cload=0.25 | not built | OTA phase margin in the integrator's phi2 feedback configuration: Ci 2 pF, Cs 1 pF through S4 and the DAC switch, the next stage's 0.25 pF on each output (Tian's injection at the OTA's inputs) |
-| 5 | `int_settle` | binding | <= 150 ns | pre,post | cload=0.25 | not built | integrator step settling to 0.1 %: the largest step (vin - vdac = +-2 V differential, a 1.0 V differential output step), both signs, from the phi2d edge, against the ideal final value, the next stage's 0.25 pF on each output in phi2 |
-| 5 | `i_ota` | binding | <= 80 uA | pre,post | - | not built | OTA plus CMFB supply current: everything the OTA cell draws from vdd (the bench's reference at iref excluded), averaged over clocked cycles |
-| 5 | `thd_th` | binding | <= -70 dBc | pre,post | vin=1 | not built | track-and-hold THD of the integrator's sampling path (lab 1's compensated S1, S2, Cs), 1 Vpp differential, held samples |
+| 5 | `ota_gain` | binding | >= 65 dB | pre,post | - | built | OTA DC gain at 2.7 V: the integrator's OTA, the lowest small-signal gain d(vod)/d(vx) over vod = -1.4..+1.4 V differential (docs/system.md's swing), vx the residual at the OTA's inputs (xn - xp), read at the settled ends of phi2 (1 us clock) as secants between seven levels (end segments 0.05 V wide) |
+| 5 | `ota_pm` | binding | >= 60 deg | pre,post | cload=0.25 | built | OTA phase margin in the integrator's phi2 configuration (clocks static in phi2, d = 1: Cs through S4 and the DAC switch, Ci 2 pF, the next stage's 0.25 pF + 20 fF on each output): the return ratio of the OTA's transconductance from the (x, o) port matrix of two current injections with the loop closed |
+| 5 | `int_settle` | binding | <= 150 ns | pre,post | cload=0.25 | built | integrator step settling to 0.1 %: the largest step (vin - vdac = +-2 V differential, a 1.0 V differential output step), both signs, from the phi2d edge, against the ideal final value (a step more than 3 % off g1 (vin - vdac) counts as the whole phase, 175 ns), the next stage's 0.25 pF on each output in phi2 |
+| 5 | `i_ota` | binding | <= 80 uA | pre,post | cload=0.25 | built | OTA plus CMFB supply current: everything the integrator draws from its vdd pin (the OTA cell; the switches and the DAC logic on vdd_sw not counted, the bench's reference at iref excluded), averaged over two clocked cycles of the int bench |
+| 5 | `thd_th` | binding | <= -70 dBc | pre,post | vin=1,fin=9.766,fft=32 | built | track-and-hold THD of the integrator's sampling path (lab 1's compensated S1 on phi1d, S2, Cs), 1 Vpp differential at fin = fs/256 = 9.77 kHz, N = 32 equivalent-time samples read from the integrator's own output |
 | 5 | `sndr_peak` | binding | >= 80 dB | post | level=-100:0:1,fin=2.594,fft=16384 | not built | behavioural-loop peak SNDR: lab 6's loop fed with the extracted integrator's OTA gain, settling and noise |
-| 5 | `area` | stretch | <= 28000 um2 | post | - | not built | area of the whole integrator (bounding box): OTA, switches, Cs and Ci arrays with dummies, guard ring |
+| 5 | `vstress` | lab | <= 3.3 V | pre,post | cload=0.25 | built | largest |Vgs|, |Vgd| or |Vds| of any MOS of the integrator over the clocked int bench |
+| 5 | `ratio` | lab | in 0.495..0.505 V/V | pre,post | - | built | integrator gain per cycle g = d(vod) / d(vin - vdac), from the charge moved by two held inputs +-0.05 V differential apart (ideally Cs / Ci = 0.5) |
+| 5 | `cs` | lab | in 0.85..1.40 pF | pre,post | - | built | sampling capacitance seen at each input while S1 tracks: the charge the input source delivers over a 0.05 V step, per volt (Cs and what rides on its bottom plate) |
+| 5 | `order` | lab | <= 0.1 V/V | pre,post | - | built | sampling order: the share of an input step after phi1 falls and before phi1d falls (S2 open, S1 closed) that reaches the transferred charge |
+| 5 | `area` | stretch | <= 28000 um2 | post | - | built | area of the whole integrator (bounding box): OTA, switches, Cs and Ci arrays with dummies, guard ring |
+| 5 | `drc` | lab | <= 0 count | post | - | built | KLayout DRC violations, full deck with antenna rules |
+| 5 | `lvs` | lab | <= 0 count | post | - | built | LVS errors, KLayout and netgen |
+| 5 | `ring` | lab | >= 1 count | post | - | built | closed p+ guard ring tied to vss around every MOS |
+| 5 | `cap_centroid` | lab | <= 0.005 um | post | - | built | capacitor array: the largest distance between the centroids of the two sides of a matched group (Cs p against n, Ci p against n, Cs against Ci), area weighted |
+| 5 | `cap_sides` | lab | <= 0 count | post | - | built | capacitor array: the worst difference between the p and n units of Cs or of Ci on one side of either axis through their common centroid |
+| 5 | `cap_dummies` | lab | <= 0 count | post | - | built | capacitor array: active units (Cs, Ci) without a unit of their size one pitch away on each of their four sides |
 | 6 | `sqnr_peak` | lab | >= 110 dB | pre,post | level=-100:0:1,fin=2.594,fft=16384 | not built | peak SQNR of the ideal loop: ideal integrators with the netlist's capacitor ratios, the 2-1 digital cancellation, no noise |
 | 6 | `sndr_m6` | lab | >= 82 dB | pre,post | level=-6,fin=2.594,fft=16384 | not built | SNDR at -6 dBFS (1 Vpp differential) of the behavioural loop fed with lab 5's OTA gain, settling and capacitor ratios, with kT/C and OTA noise |
 | 6 | `tl_bal1` | lab | <= 5 mV | pre | - | not built | transistor-level short run, +0.4 V differential DC input, 64 periods from reset: stage-1 charge balance |mean(d1) x 1 V + (x1[64] - x1[0]) / (0.5 x 64) - 0.4 V| |
@@ -120,3 +118,36 @@ Stretch rows: measured and printed, gating nothing; their limits set here, once:
 | 7 | `pattern` | lab | <= 0 count | pre,post | rows=16,fclk=20 | not built | bit errors over the whole array: checkerboard, its inverse, walking ones, address-in-data (short form: checkerboard and inverse) |
 | 7 | `drc` | lab | <= 0 count | post | - | not built | KLayout DRC violations, full deck |
 | 7 | `lvs` | lab | <= 0 count | post | - | not built | LVS errors, KLayout and netgen |
+
+## The match kind's figures
+
+Rows of check `match` read the figures lib/flow/match_check.py measures on the built GDS
+for the groups of the lab's `match.tsv` (`group kind gate a b note`, docs/lab-readme-form.md).
+A group's members are MOS fingers (GatPoly AND Activ, weighed by gate area), or with gate
+`cap_cmim` the MIM capacitor units (one MIM polygon each, 36/0, weighed by its area, its plate
+nets the TopMetal1 its Vmim reaches and the Metal5 under it). A member is of side a when one
+of its terminals (gate, source, drain; top or bottom plate) is on a net of a, of side b
+likewise; a side is one net or several joined by commas. Each figure is the worst over the
+groups of its kinds:
+
+- `offset` (um; kinds `centroid`, `ratio`): the distance between the area-weighted centroids
+  of side a and side b. A `ratio` group may hold different counts on its sides (Cs : Ci =
+  2 : 4 units a side, lab 5) and gives only this figure.
+- `sides` (count; kind `centroid`): the largest |a - b| member count on one side of the
+  vertical or the horizontal line through the group's common centroid (a member within
+  1 nm of the line on neither side).
+- `run` (count; kind `alternate`, MOS only): the longest run of one side's fingers along a row.
+- `dummies` (count; kind `array`, capacitor units only): the number of the group's active
+  units (a plate on any net of a or b) that lack, on any of their four sides, a unit of
+  their own size (active or dummy; the same bounding box to the nm) one array pitch away
+  (centre within 10 nm of the place). The pitch along x is the smallest centre distance
+  from an active unit to another unit of its size in its row (centres within 10 nm in y),
+  along y likewise in its column; an axis with no such pair takes the other's. 0: every
+  active unit sees the same surroundings; removing one dummy beside an active unit gives 1;
+  corners are not looked at.
+
+A figure is left out when a group it is taken over cannot be measured (a label missing, a
+side with no member, a net named that reaches none): its rows miss with a note that says
+what to label. tests/tool/match.test holds every figure on small cases just inside and
+just past its limit (tests/cases/match; the cap_* cases use lab 5's groups as
+`cap_array/match.tsv` writes them).

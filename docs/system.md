@@ -59,7 +59,8 @@ that needs a figure of another lab takes it from here, not from its own guess.
 ## Devices
 - sg13_hv_nmos and sg13_hv_pmos (thick oxide, 3.3 V rating on |Vgs|, |Vgd| and |Vds|),
   cap_cmim (about 1.5 fF/um2), rppd. hv L >= 0.45 um (nmos), 0.40 um (pmos).
-- Kit numbers used by every lab at tt, 27 C (lab 5's README): Cox = 4.65 fF/um2,
+- Kit numbers used by every lab at tt, 27 C (the test vehicle's README, tests/labs/9-branch, once
+  lab 5's spine): Cox = 4.65 fF/um2,
   Vt0(n) = 0.654 V, body-effect gamma ~ 0.46 V^0.5 with 2 phiF ~ 0.85 V,
   un Cox ~ 140 uA/V2. Further coefficients are pinned by each lab's analysis decks
   (`labs/<n>-<name>/analysis/`, listed with their figures in `analysis/pinned.tsv`).

@@ -452,19 +452,47 @@ is 11.5 ns and ron_comp 439 ohm (the reference as of section 2).
 
 ## 9. Layout (`ref/switches.tcl`)
 
-All three cells are drawn flat into `switches`, each inside its own closed hv p+ guard ring
-tied to `vss`; the capacitors stand outside the rings, right of their cell.
+Each switch is a cell of its own name, drawn by `subcell`: `sw_plain`, `sw_boot` and `sw_comp`,
+each holding everything of its `.subckt`: its devices inside its own closed hv p+ guard ring,
+the ring tied to `vss` inside the cell, its capacitors right of the ring, its wiring and its
+ports. The top cell `switches` places the three side by side and joins them to its pins and
+buses. Lab 5 places `sw_comp` twice (the grader draws lab 1's reference first there), so the
+cells stand on their own: LVS compares each cell with its `.subckt` (netgen and KLayout both
+match `sw_plain`, `sw_boot`, `sw_comp` and then `switches` of three instances).
 
     +-----+   +------------------+          +-----------------------+ Cb1
     |plain|   | clock pair       | spines   | clock pair (the same) | Ck
     | SW  |   | switch pair, SW  |   Cb     | switch pair, SW       | Cb2
     +-----+   +------------------+          +-----------------------+
-    ============ vss, phi buses (Metal4) =============
+    ports of each cell (Metal3) on its bottom edge
+    ============ vss, phi buses (Metal4), the top's ==========
     in_*, out_*, vdd_boot, vdd_comp pins (Metal3) at the bottom edge
 
-| block | area |
-|---|---|
-| switches (bounding box, KLayout) | 140.8 x 52.2 um = 7343 um2 |
+| block | bounding box (um, KLayout: the GDS, ThickGateOx included) | area |
+|---|---|---|
+| sw_plain | (-0.42, -1.35) .. (4.84, 10.59): 5.3 x 11.9 | 63 um2 |
+| sw_boot (with Cb) | (-0.42, -1.35) .. (50.65, 36.72): 51.1 x 38.1 | 1944 um2 |
+| sw_comp (with Cb1, Cb2, Ck) | (-0.42, -1.35) .. (78.74, 48.20): 79.2 x 49.6 | 3922 um2 |
+| switches (KLayout) | 140.8 x 52.1 | 7343 um2 |
+
+A cell's (0, 0) is the lower left corner of its ring's centre line (`getcell sw_comp child 0 0
+parent X Y`). **Ports**: Metal3 rectangles on the cell's bottom edge (y -1.345 .. -0.845),
+named and ordered as the `.subckt`'s pins: `in` and `out` are SW's own 0.4 um Metal3 straps,
+`phi`, `vdd`, `vss` the 0.2 um spines at 1.0 um pitch (`sw_plain`'s `vss`: a stub from its
+ring's tie). In `sw_comp`: in x 18.37, out 19.35, phi 34.04, vdd 35.04, vss 36.04 (centres).
+A user runs Metal3 down from them at their width and turns onto Metal4 below the cell, as the
+top does (vss bus at y -1.6, phi bus at -2.4, in/out/vdd down to the pin line at -3.8). Inside
+the cell `in`'s spine (TG, TQ) joins SW's strap on a Metal4 bar at y -0.6 (the cell's lowest
+Metal4), and the ring's vss tie sits on the vss spine (Via1, Via2): each port is one net in
+the cell. `sw_comp`'s free corners (no shape on any layer): above the ring, x -0.42 .. 48.1,
+y 42.0 .. 48.2, and bottom right, x 67.8 .. 78.7, y -1.35 .. 12.7.
+
+The cells stand where the flat layout had them, to 5 nm: DRC, LVS, the ring and the C-only
+extraction are the same; only the vss tie moved (from the ring's left end onto the vss spine)
+and `in`'s join (from the top's pin line into the cell). After layout every row at tt and ssc
+is within 0.4 % of the flat layout's (`check 1 --post --corners tt,ssc`, the same tree), but
+for the THD rows at the readout's floor (thd_boot -142.4 -> -144.8 dBc at tt, thd_th -135.2 ->
+-139.0 dBc at ssc), which move by a few dB with any change of the wiring's R and C.
 
 The first layout (135.4 x 52.2 um, 7060 um2) had a 0.52 um track pitch and the devices of g, y
 and t2 spread over sw_comp's rows; after layout gmin15_comp, vstress, idd_boot and ton_comp
@@ -509,21 +537,22 @@ stand in an n-well of their own with an n+ tap on that net, 1.8 um from any othe
   wrong in a first version: every half width is `/ 2.0`.
 
 **Planted faults** (`faults.tsv`): `cb_short` (a Metal5 bridge from Cb's top-plate island
-onto its bottom plate) misses lvs only (10: KLayout and netgen name boot_t and boot_b as one
-net); `sw_metal_space` (the vss bus 0.205 um from the phi bus) misses drc only (M4.b 1);
-`sw_guard_ring` (sw_plain's ring deleted, its vss tap stub kept) misses ring only ("1 of 71 MOS
-gates outside every closed p+ ring"), drc and lvs stay 0.
+onto its bottom plate, inside `sw_boot`) misses lvs only (11: KLayout 9, netgen 2, both naming
+t and b of `sw_boot` as one net); `sw_metal_space` (the top's vss bus 0.205 um from its phi
+bus) misses drc only (M4.b 1); `sw_guard_ring` (sw_plain's ring deleted, its vss tie kept)
+misses ring only ("1 of 71 MOS gates outside every closed p+ ring"), drc and lvs stay 0.
 
-**Run times** (one core, `zosdlab check 1 DIR --post --corners tt`): Magic build 1.3 s,
-KLayout DRC with antenna 16-19 s wall (17.7 s CPU), LVS (KLayout deep + netgen) 4.5-8 s,
-ring check 0.7 s, extraction 1.5 s; 75 devices in the extracted netlist (912 lines with
+**Run times** (one core, `zosdlab check 1 DIR --post --corners tt,ssc`): Magic build 0.8 s,
+KLayout DRC with antenna 16 s wall (15.8 s CPU), LVS (KLayout deep + netgen, four cells each)
+3.6 s, ring check 0.8 s, extraction 1.3 s; 75 devices in the extracted netlist (808 lines with
 wiring R and C).
 
 ## 10. Measured: the reference through the grader (`zosdlab ref 1`)
 
-Every corner, pre and post layout (Magic extraction with wiring R and C, 912 lines, 75
-devices): 227 of 227 lines pass (`datasheet.md`, written by `make datasheet LAB=1`; 264 s of
-wall time on 8 cores, 1747 s of tool CPU time). Each row at tt / its worst corner:
+Every corner, pre and post layout (Magic extraction with wiring R and C, 75 devices): 227 of
+227 lines pass (`datasheet.md`, written by `make datasheet LAB=1` from the flat layout; 264 s of
+wall time on 8 cores, 1747 s of tool CPU time; the cells of section 9 move no row by more than
+0.4 % at tt and ssc, the THD floor aside). Each row at tt / its worst corner:
 
 | row | limit | pre: tt / worst | post: tt / worst | margin (worst line) |
 |---|---|---|---|---|

@@ -4,8 +4,10 @@ Tool drivers that the kinds of check (lib/zosdlab/checks/) put in their jobs. Ea
 folder and writes only there; none decides a verdict by exit code (the result procs
 read the files, and a missing file is a tool failure).
 
-- `magic_build.tcl` - Magic: creates TOP, runs the student's layout script in a safe
-  interpreter (allow-listed drawing commands, every argument a plain token), saves
+- `magic_build.tcl` - Magic: draws the blocks the lab uses first (their labs' reference
+  scripts, each in a child of its own), creates TOP, runs the student's layout script in a
+  safe interpreter (allow-listed drawing commands, every argument a plain token; its own
+  cells with `subcell NAME BODY`), saves
   TOP.mag + TOP.gds, ends with `ZOSDLAB_BUILD_OK area x1 y1 x2 y2 devices` or
   `ZOSDLAB_BUILD_ERROR message`.
 - `magic_extract.tcl` - Magic: `extract all`; `TOP_lvs.spice` (`ext2spice lvs`, for
@@ -18,9 +20,9 @@ read the files, and a missing file is a tool failure).
   by name and devices by size and terminal nets (the deck alone pairs top nets by topology).
 - `ring_check.py` - the project's guard-ring check (a closed p+ ring around every gate,
   tied through metal to the vss label).
-- `match_check.py` - the project's matching check: for the lab's matched groups
-  (match.tsv), the centroids of a pair's two sides and their finger counts about its
-  axes, and the longest run of one side's fingers in a mirror's row.
+- `match_check.py` - the project's matching check: for the lab's matched groups of MOS
+  fingers or cap_cmim units (match.tsv), the centroid offset and side counts, the
+  fingers' longest run in a row, and the dummy ring of a capacitor array.
 - `gds_area.py` - the bounding-box area of the top cell.
 
 The Python scripts need only the klayout module ($PYTHON_EXE).

@@ -12,3 +12,12 @@ Each folder is one small layout and what the check must say of it:
 
 match.test also counts each case's figures by hand from its layout.tcl's numbers,
 without KLayout, and holds match_check.py to both.
+
+The `cap_*` folders are capacitor cases: their `layout.tcl` holds `cap X Y TOP BOTTOM
+?SIDE?` lines (one sg13g2::cap_cmim unit, 5 x 5 um unless SIDE says, centred at X Y, its
+plates on the nets named, "-" for a floating dummy) and `capfinish` or `capplates`, which
+`caps.tcl` here draws; their `match.tsv` holds lines of `cap_array/match.tsv` (lab 5's
+Cs and Ci groups as its match.tsv is to write them), and the limits they are held to are
+match.test's capacitor limits (offset max 0.005 um, sides max 0, dummies max 0). All but
+cap_array are cap_array with one thing changed, its README says what.
+- cap_other_size: cap_array with a 3 um capacitor more on Ci p's nets outside the array (a placed OTA's CMFB capacitor): a group's members are the units of its unit size, so the figures stay cap_array's.
