@@ -13,8 +13,8 @@ namespace eval ::zosdlab::check {}
 # ::zosdlab::check::run --
 #	Arguments: lab number, the student's folder, the run root (created; must not
 #	exist), options dict {corners {tt ...} mc 0 post 0 only {}}: `only` names families
-#	of check (sim, drc, lvs, layout) to grade alone, the rest of the rows left out
-#	(the planted faults ask only the family that must catch each).
+#	of check (sim, drc, lvs, layout) or rows to grade alone, the rest of the rows left
+#	out (the planted faults ask only the family, or the rows, that must catch each).
 #	Results: a dict {lines LIST notes LIST ctx CTX steps LIST}: the table's lines
 #	(dicts), the errors of the student's input (refused netlist, broken layout script)
 #	to print with them, the context and the steps that ran (the plots read their
@@ -39,7 +39,7 @@ proc ::zosdlab::check::runAll {lab items opts} {
     set only [dict get $opts only]
     set rows [lmap r [dict get $lab rows] {
 	if {[llength $only] && ([dict get $r check] eq "-"
-		|| [set ::zosdlab::check::[dict get $r check]::family] ni $only)} continue
+		|| ([set ::zosdlab::check::[dict get $r check]::family] ni $only && [dict get $r row] ni $only))} continue
 	set r
     }]
     set all {}

@@ -54,7 +54,7 @@ proc ::zosdlab::faults::edit {dir fault} {
 # ::zosdlab::faults::run --
 #	Arguments: the run root. Plants every fault of every built lab, checks each copy at
 #	tt (with --post for a layout-side fault) on the rows of the family that must catch
-#	it, and prints one table.
+#	it (or on the rows its faults.tsv line names, column `rows`), and prints one table.
 #	Results: the number of faults that escaped or could not be planted.
 proc ::zosdlab::faults::run {runroot} {
     set planted [dict create]
@@ -75,8 +75,13 @@ proc ::zosdlab::faults::run {runroot} {
 	    }
 	    # a fault that a layout check must catch needs the layout
 	    set post [expr {$want ne "sim"}]
+	    # a fault may name the rows that must catch it (column rows): only those run
+	    set only [list $want]
+	    if {[dict exists $fault rows] && [dict get $fault rows] ni {- ""}} {
+		set only [split [dict get $fault rows] ,]
+	    }
 	    set r [::zosdlab::check::run [dict get $l n] $src [file join $runroot $id run] \
-		[dict create corners tt post $post only [list $want] refs $refs]]
+		[dict create corners tt post $post only $only refs $refs]]
 	    set got [::zosdlab::checks::caught $rows [dict get $r lines]]
 	    lappend results [list $id [dict get $l n] $want [expr {[llength $got] ? [join $got ,] : "none"}] \
 		[expr {$want in $got ? "caught" : "escaped"}]]

@@ -1,16 +1,17 @@
 # ref.test --
 #
 #	The main job for lab 5: the whole integrator's reference through the grader as a teacher
-#	types it (in a shell that names another kit), `zosdlab check 5 REF --corners tt --post`:
-#	every simulated row at tt before layout, at tt and ss after it (lab.tsv's post_corners:
-#	ss is where int_settle, ota_gain and thd_th are tightest), and the layout rows (DRC, LVS,
+#	types it (in a shell that names another kit), `zosdlab check 5 REF --corners ss --post`:
+#	every simulated row at ss before and after layout (lab.tsv's post_corners: ss is where
+#	int_settle, ota_gain and thd_th are tightest; tt before layout is plot.test's check, tt and
+#	ss before layout benches.test's), and the layout rows (DRC, LVS,
 #	the ring, the capacitor array, the area) must pass; sndr_peak prints unmet (UNMET.md), the
 #	stretch row area prints its figure. Lab 2's OTA and lab 1's compensated switch come in
 #	through `uses`: the deck holds their references, the build draws their reference layouts.
 #	Every corner at once, pre and post, is `zosdlab ref 5` (make datasheet LAB=5 MC=30), too
 #	long for CI on two cores; this run's lines are held to the committed datasheet that it
 #	wrote: a row whose worst line this run has must give the datasheet's figure, every other
-#	line must be no worse than the datasheet's worst. About 750 s of tool CPU. Then the fetched
+#	line must be no worse than the datasheet's worst. About 430 s of tool CPU. Then the fetched
 #	stub: a table of misses, each line saying what to draw. The planted faults:
 #	tests/tool/faults.test; the figures against independent checks: benches.test; the
 #	capacitor array and the area by hand: layout.test; the pictures: plot.test.
@@ -21,14 +22,14 @@ set lab [::zosdlab::spec::lab 5]
 set ref [file join [tmpdir] ref]
 file mkdir $ref
 foreach f [glob -directory [file join [dict get $lab dir] ref] *] {file copy $f $ref}
-lassign [zosdlab -typed -env {PDK nokit} check 5 $ref --corners tt --post] ::rc ::out ::err
+lassign [zosdlab -typed -env {PDK nokit} check 5 $ref --corners ss --post] ::rc ::out ::err
 set ::lines [tablelines $::out]
 
-test ref-1.0 {check 5 of the reference at tt, pre and post layout, exits 0 with every gating line passing} -body {
+test ref-1.0 {check 5 of the reference at ss, pre and post layout, exits 0 with every gating line passing} -body {
     list $::rc [regexp {total: (\d+) of \1 lines pass, (\d+) of \2 rows met, score 100.0 %} $::out]
 } -result {0 1}
 
-test ref-1.1 {every simulated row at pre tt, post tt and post ss, each once; the layout rows once; sndr_peak unmet} -body {
+test ref-1.1 {every simulated row at pre ss and post ss, each once; the layout rows once; sndr_peak unmet} -body {
     set got [lmap l $::lines {list [dict get $l row] [dict get $l stage] [dict get $l corner] [dict get $l status]}]
     set missing {}
     foreach r [::zosdlab::spec::rows $lab] {
@@ -37,7 +38,7 @@ test ref-1.1 {every simulated row at pre tt, post tt and post ss, each once; the
 	    set want {{- -}}
 	    set status unmet
 	} elseif {[dict get $r check] eq "ngspice"} {
-	    set want {{pre tt} {post tt} {post ss}}
+	    set want {{pre ss} {post ss}}
 	} else {
 	    set want {{post -}}
 	}
@@ -49,7 +50,7 @@ test ref-1.1 {every simulated row at pre tt, post tt and post ss, each once; the
 	}
     }
     list $missing [llength $::lines]
-} -result {{} 35}
+} -result {{} 26}
 
 test ref-1.2 {lab 5's only row in UNMET.md is sndr_peak; the table says why it is no sign-off} -body {
     list [lsearch -all -inline [::zosdlab::spec::unmet] 5/*] \
@@ -69,7 +70,7 @@ test ref-1.3 {the other kit in the shell is named once on stderr, never in the t
     list [llength [lsearch -all -exact [split $::err \n] \
 	{note: the shell names PDK=nokit; zosdlab runs every tool with PDK=ihp-sg13g2}]] [regexp {nokit} $::out] \
 	[expr {[regexp -all -line {^\[\s*\d+/\d+\] } $::err] == $runs}] $runs
-} -result {1 0 1 22}
+} -result {1 0 1 17}
 
 test ref-1.4 {the used blocks: the deck holds lab 2's and lab 1's references once each, the build placed their cells} -body {
     set root [lindex [glob -directory [file join $ref .zosdlab] *] 0]
@@ -190,23 +191,22 @@ proc line {row stage corner} {
     error "no line $row $stage $corner"
 }
 
-test ref-4.0 {export.tcl writes this run's post-layout figures in SI, each corner and the worst: adc from ota_gain, g1 and e1 from ratio, settle, pm} -body {
+test ref-4.0 {export.tcl writes this run's post-layout figures in SI, its corner and the worst: adc from ota_gain, g1 and e1 from ratio, settle, pm} -body {
     set e [exported [exec tclsh [file join [dict get $lab dir] export.tcl] $::json]]
     set bad {}
-    foreach c {tt ss} {
+    foreach c {ss} {
 	foreach {f want} [list adc [expr {pow(10, [line ota_gain post $c] / 20.0)}] g1 [line ratio post $c] \
 		e1 [expr {[line ratio post $c] / 0.5 - 1}] settle [expr {[line int_settle post $c] * 1e-9}] pm [line ota_pm post $c]] {
 	    set v [dict get $e $f $c]
 	    if {abs($v - $want) > 1e-4 * abs($want) + 1e-9} {lappend bad "$f $c: $v, the table $want"}
 	}
     }
-    # worst: the lowest gain and pm, the longest settle, the g1 farthest from 0.5
-    foreach {f pick} {adc min pm min settle max} {
-	set want [tcl::mathfunc::$pick [dict get $e $f tt] [dict get $e $f ss]]
-	if {[dict get $e $f worst] != $want} {lappend bad "$f worst [dict get $e $f worst], not $want"}
+    # worst, of the one corner: that corner's figure (the committed file's worst lines: ref-4.1)
+    foreach f {adc g1 e1 settle pm} {
+	if {[dict get $e $f worst] != [dict get $e $f ss]} {lappend bad "$f worst [dict get $e $f worst], not ss's"}
     }
     list [lsort [dict keys $e]] [lsort [dict keys [dict get $e adc]]] $bad
-} -result {{adc e1 g1 pm settle} {ss tt worst} {}}
+} -result {{adc e1 g1 pm settle} {ss worst} {}}
 
 test ref-4.1 {the committed extracted.tsv: every corner after layout, its worst lines the committed datasheet's worst post figures} -body {
     set e [exported [slurp [file join [dict get $lab dir] extracted.tsv]]]

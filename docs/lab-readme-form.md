@@ -72,9 +72,10 @@ From the first milestone on it holds:
   (ngspice templates, a `NAME.py` beside one runs after it), `checks/` (independent
   checks), `plots/NAME.gp` (gnuplot scripts whose head names their bench and caption,
   lib/zosdlab/plot.tcl), `faults.tsv` (planted faults: `id check file find replace
-  note`; a file `N/NAME` is lab N's reference file of a block this lab uses, edited in a
-  copy for the fault's run only), `tests/` (the lab's own `*.test`, its `limits.tsv` cases at and just past every
-  row's bounds, and `cases/` folders, each with its expected file), `datasheet.md` (the
+  note`, and optionally `rows`, the rows that must catch it when not every row of the
+  family need run; a file `N/NAME` is lab N's reference file of a block this lab uses,
+  edited in a copy for the fault's run only), `tests/` (the lab's own `*.test`, its
+  `limits.tsv` cases at and just past every row's bounds, and `cases/` folders, each with its expected file), `datasheet.md` (the
   reference's rows at their worst corner, `make datasheet LAB=n`; ref.test holds it to a
   fresh run).
 - `analysis/`: decks that pin a coefficient. Each is an ngspice deck whose first line is

@@ -366,10 +366,10 @@ What the layout moved (post - pre, the reasons from the extraction):
 - **ota_pm -4.2..-5.3 deg**: the summing nodes' wiring (85 and 104 fF, the OTA's own input
   wiring in it) and the outputs' (132 and 147 fF) against the schematic's bare devices; the
   loop's fc moves with the load, the folding pole with lab 2's own wiring (lab 2: -3.3..-3.8 deg).
-- **int_settle +8..+12 ns (+10 %)**: the same added C on the outputs (the slewing charge) and on
+- **int_settle +9..+12 ns (+9..+12 %)**: the same added C on the outputs (the slewing charge) and on
   the summing nodes (beta); lab 2's settle row moved +2.4..2.9 % on its own layout, here the
   integrator's trunks and the array's straps add to it.
-- **thd_th +1..+12 dB (-85.3 dBc at worst, ss)**: not traced. lab 1's switch alone reads
+- **thd_th +1..+13 dB (-85.3 dBc at worst, ss)**: not traced. Lab 1's switch alone reads
   -140 dBc after layout with an ideal readout, so the rise comes from the integrator's own
   readout (the OTA's transfer of each held charge with the wiring on the summing nodes and the
   outputs), not from S1; the samples' error stays below 6e-5 of the input.
@@ -390,7 +390,7 @@ margin (thd_th 4.4 dB, i_ota 3.5 uA, ota_gain 8.3 dB at the worst of 30 samples)
 
 | fault | edit | caught by | what the table says |
 |---|---|---|---|
-| tail_quarter | lab 2's `ota.spice` (a used block: the file `2/ota.spice` is edited in a copy for the fault's run): the tail XMPT at 2/2 um instead of 8/2 | int_settle (and ota_gain) | the outputs' common mode sits near 0.1 V, the steps reach -0.09 and +0.14 V of 1.0 V: int_settle 175 ns (the whole phase); i_ota 47.8 uA still passes |
+| tail_quarter | lab 2's `ota.spice` (a used block: the file `2/ota.spice` is edited in a copy for the fault's run): the tail XMPT at 2/2 um instead of 8/2 | int_settle (the fault's `rows`: the written spec's "so settling misses"; ota_gain, ota_pm and thd_th miss too when run) | the outputs' common mode sits near 0.1 V, the steps reach -0.09 and +0.14 V of 1.0 V: int_settle 175 ns (the whole phase); i_ota 47.8 uA still passes |
 | ci_short | integ.tcl: a Via3 ties xp's Metal4 to outp's Metal3 trunk where it crosses it (Ci p's top plate on the output) | lvs | KLayout: pin xp on net outp,xp, device Cip mismatch; netgen likewise |
 | metal_space | integ.tcl: outp's Metal3 trunk 0.2 um closer to outn's (0.20 um apart) | drc | M3.b 1 |
 | guard_ring | integ.tcl: the strip's p+ ring deleted | ring | 30 of 250 MOS gates outside every closed p+ ring |
