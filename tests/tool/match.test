@@ -5,8 +5,9 @@
 #	calls them. A MOS case is a layout.tcl of `finger` lines that fingers.tcl draws (the
 #	two made one script, run by the grader's build) and a match.tsv with the group it
 #	measures (a line of labs/2-ota/match.tsv); a capacitor case (cap_*) a layout.tcl of
-#	`cap` lines that caps.tcl draws and a match.tsv of lines of cap_array/match.tsv (lab
-#	5's groups as its match.tsv is to write them). Each has a README with the hand
+#	`cap` lines that caps.tcl draws (or an edits.tsv: cap_array's layout.tcl with one
+#	thing changed, LayoutPath) and a match.tsv of lines of cap_array/match.tsv (lab 5's
+#	groups, as labs/5-integrator/match.tsv writes them). Each has a README with the hand
 #	arithmetic and an `expected` file: the figures, the ones that miss the limits (lab
 #	2's, or the capacitor limits below), and the note. Each figure is held three ways:
 #	the expected file, a hand count here from the layout.tcl's own numbers (no KLayout),
@@ -43,6 +44,21 @@ proc Wave {} {
     set ::jobs {}
 }
 proc Dir {name step} {file join $::W $name $step}
+# A case's layout.tcl: its own, or (a case of edits.tsv) its base case's with the literal edits
+# applied as faults::edit applies a planted fault, written once into the run folder.
+proc LayoutPath {name} {
+    set own [file join $::cases $name layout.tcl]
+    if {[file exists $own]} {return $own}
+    set d [file join $::W $name layout]
+    set path [file join $d layout.tcl]
+    if {![file exists $path]} {
+	file mkdir $d
+	set edits [::zosdlab::spec::tsv [file join $::cases $name edits.tsv]]
+	file copy [file join $::cases [dict get [lindex $edits 0] base] layout.tcl] $path
+	foreach e $edits {::zosdlab::faults::edit $d $e}
+    }
+    return $path
+}
 # The context the kind takes: the case folder stands for the lab's (its match.tsv).
 proc Ctx {name {lab ""}} {
     if {$lab eq ""} {set lab [file join $::cases $name]}
@@ -71,7 +87,7 @@ proc Hand {name} {
     set unlabelled {}
     set fa {}
     set fb {}
-    set lines [split [slurp [file join $::cases $name layout.tcl]] \n]
+    set lines [split [slurp [LayoutPath $name]] \n]
     foreach l $lines {regexp {^finish\s*(.*)$} $l -> unlabelled}
     foreach l $lines {
 	if {![regexp {^finger(90)?\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)} $l -> turned x y gate left right]} continue
@@ -126,7 +142,7 @@ proc Mean {fs} {
 # worst over the groups of its kinds and left out when one of those cannot be measured
 
 proc HandCaps {name} {
-    set lines [split [slurp [file join $::cases $name layout.tcl]] \n]
+    set lines [split [slurp [LayoutPath $name]] \n]
     set unlabelled {}
     foreach l $lines {regexp {^cap(?:finish|plates)\s*(.*)$} $l -> unlabelled}
     set units {}
@@ -263,7 +279,7 @@ if {[catch {
 	file mkdir $d
 	set draw [expr {[IsCap $c] ? "caps.tcl" : "fingers.tcl"}]
 	::zosdlab::writefile [file join $d $top.tcl] \
-	    "[slurp [file join $cases $draw]]\n[slurp [file join $cases $c layout.tcl]]"
+	    "[slurp [file join $cases $draw]]\n[slurp [LayoutPath $c]]"
 	Job $c.build [::zosdlab::check::build::scriptJob $top.tcl $top $d]
     }
     Wave
@@ -300,10 +316,13 @@ proc Setup {} {
 # ---------------------------------------------------------------------------
 # the cases themselves
 
-test match-1.1 {each case has README, layout, match.tsv and expected figures, misses and note} -body {
+test match-1.1 {each case has README, a layout (its own, or edits.tsv of another case's), match.tsv and expected figures, misses and note} -body {
     lmap c $names {
 	set e [Expected $c]
-	set files [lmap f {README.md layout.tcl match.tsv} {if {[file exists [file join $cases $c $f]]} continue; set f}]
+	set files [lmap f {README.md layout.tcl match.tsv} {
+	    if {[file exists [file join $cases $c $f]] || ($f eq "layout.tcl" && [file exists [file join $cases $c edits.tsv]])} continue
+	    set f
+	}]
 	# a MOS case: offset and sides, or run; a capacitor case any of its four groups' figures
 	set most [expr {[IsCap $c] ? 3 : 2}]
 	list $c $files [expr {[dict exists $e miss] && [dict exists $e note] && [dict size [Figures $e]] <= $most}]

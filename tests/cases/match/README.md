@@ -19,5 +19,8 @@ plates on the nets named, "-" for a floating dummy) and `capfinish` or `capplate
 `caps.tcl` here draws; their `match.tsv` holds lines of `cap_array/match.tsv` (lab 5's
 Cs and Ci groups as its match.tsv is to write them), and the limits they are held to are
 match.test's capacitor limits (offset max 0.005 um, sides max 0, dummies max 0). All but
-cap_array are cap_array with one thing changed, its README says what.
-- cap_other_size: cap_array with a 3 um capacitor more on Ci p's nets outside the array (a placed OTA's CMFB capacitor): a group's members are the units of its unit size, so the figures stay cap_array's.
+cap_array and cap_row are cap_array with one thing changed, its README says what: such a case
+holds no layout.tcl but an `edits.tsv` (`id base file find replace`, the literal edits of its
+base case's layout.tcl, made as faults::edit makes a planted fault). cap_other_size: a 3 um
+capacitor more on Ci p's nets outside the array (a placed OTA's CMFB capacitor): a group's
+members are the units of its unit size, so the figures stay cap_array's.
