@@ -131,3 +131,51 @@ proc caseFolder {case {lab 9}} {
     }
     return $dst
 }
+
+# A lab's committed datasheet (`make datasheet LAB=n`) against a check's table lines, for the labs'
+# ref.test. datasheetRows: the datasheet's row lines, each a list of its cells. consistent: the
+# same rows as the spec (rows not built yet left out); a row whose worst line (stage, corner) the
+# run holds gives the datasheet's figure within 0.1 % (the runs are deterministic: fixed seeds,
+# one thread); every other line of the row is no worse than the datasheet's worst, by its sense
+# (a range row by the bound its worst is nearer). Results: what disagrees, one item each.
+proc datasheetRows {text} {
+    lmap l [split $text \n] {
+	if {![regexp {^\| `(\w+)` \|} $l]} continue
+	lmap c [lrange [split $l |] 1 end-1] {string trim $c}
+    }
+}
+proc consistent {lab sheet lines} {
+    set bad {}
+    set specs [::zosdlab::spec::rows $lab]
+    set rows [lmap r $specs {dict get $r row}]
+    if {[llength $sheet] != [llength $rows]} {lappend bad "[llength $sheet] rows, the spec [llength $rows]"}
+    foreach a $sheet {
+	set row [string trim [lindex $a 0] `]
+	set spec [lindex $specs [lsearch $rows $row]]
+	if {[dict get $spec check] eq "-"} continue
+	set sense [dict get $spec sense]
+	set where [lindex $a 2]
+	set worst [lindex [lindex $a 3] 0]
+	set mine [lmap l $lines {if {[dict get $l row] ne $row} continue; set l}]
+	if {![llength $mine]} {lappend bad "$row: no line in this run"; continue}
+	# a range row's worst is the figure nearest a bound: the worse side is the one it is on
+	if {$sense eq "range"} {
+	    regexp {^(.*)\.\.(.*)$} [dict get $spec limit] -> lo hi
+	    set sense [expr {$worst - $lo < $hi - $worst ? "min" : "max"}]
+	}
+	foreach l $mine {
+	    set v [dict get $l measured]
+	    if {![string is double -strict $v] || ![string is double -strict $worst]} {
+		lappend bad "$row: $v against $worst"
+		continue
+	    }
+	    set tol [expr {1e-3 * abs($worst) + 1e-9}]
+	    if {"[dict get $l stage] [dict get $l corner]" eq $where} {
+		if {abs($v - $worst) > $tol} {lappend bad "$row $where: $v, the datasheet $worst"}
+	    } elseif {($sense eq "min" && $v < $worst - $tol) || ($sense eq "max" && $v > $worst + $tol)} {
+		lappend bad "$row [dict get $l stage] [dict get $l corner]: $v, worse than the datasheet's worst $worst ($where)"
+	    }
+	}
+    }
+    return $bad
+}

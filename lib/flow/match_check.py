@@ -61,11 +61,12 @@ OUT.txt, "key value" lines:
            pair takes the other's pitch, and with neither (a lone unit) every
            side lacks. 0: every active unit sees the same surroundings;
            corners are not looked at
-  A capacitor group's members are the units of its unit size: the size most
-  of the units on its nets have (a capacitor of another size on those nets,
-  such as a placed OTA's own CMFB capacitors on the outputs, is left out).
   note     the worst group of each figure, where (um) and its counts; first, any
            group that cannot be measured, and what to draw or label for it
+
+A capacitor group's members are the units of its unit size: the size most of
+the units on its nets have (a capacitor of another size on those nets, such as a
+placed OTA's own CMFB capacitors on the outputs, is left out).
 
 A figure is left out when one of the groups it is taken over cannot be measured
 (a label not found, a side with no member, a net named that reaches none): the

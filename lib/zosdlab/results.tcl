@@ -158,8 +158,8 @@ proc ::zosdlab::results::datasheet {lab t plots facts} {
     }
     append md [format "\nTotal: %d of %d lines pass, %d of %d rows met, score %.1f %%" [dict get $t passed] \
 	[dict get $t lines] [dict get $t met] [dict get $t rows] [dict get $t score]]
-    if {[dict get $t unmet]} {append md "; [dict get $t unmet] rows not built yet (UNMET.md)"}
-    if {[dict get $t binding_unmet]} {append md "; not a sign-off: [dict get $t binding_unmet] binding rows unmet"}
+    if {[dict get $t unmet]} {append md "; [::zosdlab::table::rows [dict get $t unmet]] not built yet (UNMET.md)"}
+    if {[dict get $t binding_unmet]} {append md "; not a sign-off: [::zosdlab::table::rows [dict get $t binding_unmet] binding] unmet"}
     append md ".\n\nPlots (gnuplot, in the reference's tt run folders):\
 	[join [lmap p $plots {string cat "`" [file tail [file dirname $p]]/[file tail $p] "`"}] {, }].\n"
     return $md

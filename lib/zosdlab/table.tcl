@@ -27,6 +27,12 @@ proc ::zosdlab::table::fmt {v} {
     format %.${d}f $v
 }
 
+# ::zosdlab::table::rows --
+#	Results: a count of rows, as the tail says it: "1 row", "2 binding rows".
+proc ::zosdlab::table::rows {n {what ""}} {
+    string cat $n " " [expr {$what eq "" ? "" : "$what "}] [expr {$n == 1 ? "row" : "rows"}]
+}
+
 # ::zosdlab::table::headline --
 #	Results: a message's first line, with its second when the first only announces it
 #	("netlist refused, nothing of it was run:").
@@ -161,10 +167,10 @@ proc ::zosdlab::table::print {heading notes lines {caveat ""}} {
     set t [dict get $tally total]
     set tail [format "total: %d of %d lines pass, %d of %d rows met, score %.1f %%" [dict get $t passed] \
 	[dict get $t lines] [dict get $t met] [dict get $t rows] [dict get $t score]]
-    if {[dict get $t unmet]} {append tail "; [dict get $t unmet] rows not built yet (UNMET.md)"}
+    if {[dict get $t unmet]} {append tail "; [rows [dict get $t unmet]] not built yet (UNMET.md)"}
     # one "not a sign-off" with every reason: the caller's (corners, layout), unmet rows
     if {[dict get $t binding_unmet]} {
-	set why "[dict get $t binding_unmet] binding rows unmet"
+	set why "[rows [dict get $t binding_unmet] binding] unmet"
 	set caveat [expr {$caveat eq "" ? "not a sign-off: $why" : "$caveat, $why"}]
     }
     if {$caveat ne ""} {append tail "; $caveat"}

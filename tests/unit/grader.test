@@ -155,12 +155,12 @@ test grader-3.10 {the summary gives each row at its worst line with its margin; 
 test grader-3.11 {stretch and unmet lines gate nothing; an unmet binding row says the total is not a sign-off} -body {
     lassign [printed [list [line a min 1 0 stretch] [line b min 1 - binding unmet] [line c max 2 1]]] t txt
     list [dict get $t rows] [dict get $t missed] [dict get $t unmet] \
-	[regexp {total: 1 of 1 lines pass, 1 of 1 rows met, score 100.0 %; 1 rows not built yet \(UNMET.md\); not a sign-off: 1 binding rows unmet} $txt]
+	[regexp {total: 1 of 1 lines pass, 1 of 1 rows met, score 100.0 %; 1 row not built yet \(UNMET.md\); not a sign-off: 1 binding row unmet} $txt]
 } -result {1 0 1 1}
 
 test grader-3.11.1 {the caller's caveat (fewer corners, no layout) and unmet binding rows: one "not a sign-off" with both} -body {
     lassign [printed [list [line b min 1 - binding unmet] [line c max 2 1]] "not a sign-off: 2 of the spec's 7 corners, no layout (--post)"] t txt
-    regexp -line {^total: 1 of 1 lines pass, 1 of 1 rows met, score 100.0 %; 1 rows not built yet \(UNMET.md\); not a sign-off: 2 of the spec's 7 corners, no layout \(--post\), 1 binding rows unmet$} $txt
+    regexp -line {^total: 1 of 1 lines pass, 1 of 1 rows met, score 100.0 %; 1 row not built yet \(UNMET.md\); not a sign-off: 2 of the spec's 7 corners, no layout \(--post\), 1 binding row unmet$} $txt
 } -result 1
 
 test grader-3.12 {an error line is counted as an error and scores nothing} -body {

@@ -81,45 +81,13 @@ test ref-1.4 {the offset's lines, before and after layout: the mean and the sigm
 # The committed datasheet (labs/2-ota/datasheet.md, `make datasheet LAB=2`: every corner, pre and
 # post layout) against this run: the same rows; a row whose worst line (stage, corner) this run
 # holds gives the datasheet's figure within 0.1 % (the runs are deterministic: fixed seeds, one
-# thread); every other line of the row is no worse than the datasheet's worst (by its sense).
-proc datasheetRows {text} {
-    lmap l [split $text \n] {
-	if {![regexp {^\| `(\w+)` \|} $l]} continue
-	lmap c [lrange [split $l |] 1 end-1] {string trim $c}
-    }
-}
-proc consistent {sheet lines} {
-    set bad {}
-    set rows [lmap r [::zosdlab::spec::rows $::lab] {dict get $r row}]
-    if {[llength $sheet] != [llength $rows]} {lappend bad "[llength $sheet] rows, the spec [llength $rows]"}
-    foreach a $sheet {
-	set row [string trim [lindex $a 0] `]
-	set sense [dict get [lindex [::zosdlab::spec::rows $::lab] [lsearch $rows $row]] sense]
-	set where [lindex $a 2]
-	set worst [lindex [lindex $a 3] 0]
-	set mine [lmap l $lines {if {[dict get $l row] ne $row} continue; set l}]
-	if {![llength $mine]} {lappend bad "$row: no line in this run"; continue}
-	foreach l $mine {
-	    set v [dict get $l measured]
-	    if {![string is double -strict $v] || ![string is double -strict $worst]} {
-		lappend bad "$row: $v against $worst"
-		continue
-	    }
-	    set tol [expr {1e-3 * abs($worst) + 1e-9}]
-	    if {"[dict get $l stage] [dict get $l corner]" eq $where} {
-		if {abs($v - $worst) > $tol} {lappend bad "$row $where: $v, the datasheet $worst"}
-	    } elseif {($sense eq "min" && $v < $worst - $tol) || ($sense eq "max" && $v > $worst + $tol)} {
-		lappend bad "$row [dict get $l stage] [dict get $l corner]: $v, worse than the datasheet's worst $worst ($where)"
-	    }
-	}
-    }
-    return $bad
-}
+# thread); every other line of the row is no worse than the datasheet's worst (by its sense;
+# consistent, in tests/helpers.tcl).
 set ::sheet [datasheetRows [slurp [file join [dict get $lab dir] datasheet.md]]]
 
 test ref-2.0 {the committed datasheet holds every row, signed off pre and post at every corner, and this run agrees with it} -body {
     list [regexp {every corner, pre and post layout\.} [slurp [file join [dict get $lab dir] datasheet.md]]] \
-	[lsort -unique [lmap a $::sheet {lindex $a 6}]] [consistent $::sheet $::lines]
+	[lsort -unique [lmap a $::sheet {lindex $a 6}]] [consistent $::lab $::sheet $::lines]
 } -result {1 {- 1/1 14/14 2/2} {}}
 
 test ref-2.1 {the comparison catches a figure 0.2 % off, a worst line better than this run's, a missing row} -body {
@@ -130,8 +98,8 @@ test ref-2.1 {the comparison catches a figure 0.2 % off, a worst line better tha
     set off [lreplace $::sheet $k $k [lreplace $row 3 3 "[expr {$v * 1.002}] $unit"]]
     # a datasheet worst 5 % better than this run's post ss line, at a corner it does not hold
     set better [lreplace $::sheet $k $k [lreplace [lreplace $row 2 2 "post ff"] 3 3 "[expr {$v * 0.95}] $unit"]]
-    list [lindex $row 2] [llength [consistent $off $::lines]] [llength [consistent $better $::lines]] \
-	[llength [consistent [lrange $::sheet 0 end-1] $::lines]] [llength [consistent $::sheet $::lines]]
+    list [lindex $row 2] [llength [consistent $::lab $off $::lines]] [llength [consistent $::lab $better $::lines]] \
+	[llength [consistent $::lab [lrange $::sheet 0 end-1] $::lines]] [llength [consistent $::lab $::sheet $::lines]]
 } -result {{post ss} 1 1 1 0}
 
 # The stub as fetched (its netlist and its layout script: the pins alone), checked before and after

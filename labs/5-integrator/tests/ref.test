@@ -81,57 +81,14 @@ test ref-1.4 {the used blocks: the deck holds lab 2's and lab 1's references onc
 } -result {1 1 1 2}
 
 # The committed datasheet (labs/5-integrator/datasheet.md, `make datasheet LAB=5 MC=30`: every
-# corner, pre and post layout, and 30 Monte Carlo samples at tt) against this run: the same rows; a
-# row whose worst line (stage, corner) this run holds gives the datasheet's figure within 0.1 % (the
-# runs are deterministic: fixed seeds, one thread); every other line of the row is no worse than the
-# datasheet's worst (by its sense; a range row by its nearer bound).
-proc datasheetRows {text} {
-    lmap l [split $text \n] {
-	if {![regexp {^\| `(\w+)` \|} $l]} continue
-	lmap c [lrange [split $l |] 1 end-1] {string trim $c}
-    }
-}
-proc consistent {sheet lines} {
-    set bad {}
-    set specs [::zosdlab::spec::rows $::lab]
-    set rows [lmap r $specs {dict get $r row}]
-    if {[llength $sheet] != [llength $rows]} {lappend bad "[llength $sheet] rows, the spec [llength $rows]"}
-    foreach a $sheet {
-	set row [string trim [lindex $a 0] `]
-	set spec [lindex $specs [lsearch $rows $row]]
-	if {[dict get $spec check] eq "-"} continue
-	set sense [dict get $spec sense]
-	set where [lindex $a 2]
-	set worst [lindex [lindex $a 3] 0]
-	set mine [lmap l $lines {if {[dict get $l row] ne $row} continue; set l}]
-	if {![llength $mine]} {lappend bad "$row: no line in this run"; continue}
-	# a range row's worst is the figure nearest a bound: the worse side is the one it is on
-	if {$sense eq "range"} {
-	    regexp {^(.*)\.\.(.*)$} [dict get $spec limit] -> lo hi
-	    set sense [expr {$worst - $lo < $hi - $worst ? "min" : "max"}]
-	}
-	foreach l $mine {
-	    set v [dict get $l measured]
-	    if {![string is double -strict $v] || ![string is double -strict $worst]} {
-		lappend bad "$row: $v against $worst"
-		continue
-	    }
-	    set tol [expr {1e-3 * abs($worst) + 1e-9}]
-	    if {"[dict get $l stage] [dict get $l corner]" eq $where} {
-		if {abs($v - $worst) > $tol} {lappend bad "$row $where: $v, the datasheet $worst"}
-	    } elseif {($sense eq "min" && $v < $worst - $tol) || ($sense eq "max" && $v > $worst + $tol)} {
-		lappend bad "$row [dict get $l stage] [dict get $l corner]: $v, worse than the datasheet's worst $worst ($where)"
-	    }
-	}
-    }
-    return $bad
-}
+# corner, pre and post layout, and 30 Monte Carlo samples at tt) against this run (consistent, in
+# tests/helpers.tcl).
 set ::sheet [datasheetRows [slurp [file join [dict get $lab dir] datasheet.md]]]
 
 test ref-2.0 {the committed datasheet holds every row, signed off pre and post at every corner with 30 samples, and this run agrees with it} -body {
     set text [slurp [file join [dict get $lab dir] datasheet.md]]
     list [regexp {every corner, pre and post layout} $text] [regexp {30 Monte Carlo samples} $text] \
-	[consistent $::sheet $::lines]
+	[consistent $::lab $::sheet $::lines]
 } -result {1 1 {}}
 
 test ref-2.1 {the comparison catches a figure 0.2 % off, a worst line better than this run's, a missing row} -body {
@@ -142,8 +99,8 @@ test ref-2.1 {the comparison catches a figure 0.2 % off, a worst line better tha
     set off [lreplace $::sheet $k $k [lreplace $row 3 3 "[expr {$v * 1.002}] $unit"]]
     # a datasheet worst 5 % better than this run's post ss line, at a corner it does not hold
     set better [lreplace $::sheet $k $k [lreplace [lreplace $row 2 2 "post ff"] 3 3 "[expr {$v * 0.95}] $unit"]]
-    list [lindex $row 2] [llength [consistent $off $::lines]] [llength [consistent $better $::lines]] \
-	[llength [consistent [lrange $::sheet 0 end-1] $::lines]] [llength [consistent $::sheet $::lines]]
+    list [lindex $row 2] [llength [consistent $::lab $off $::lines]] [llength [consistent $::lab $better $::lines]] \
+	[llength [consistent $::lab [lrange $::sheet 0 end-1] $::lines]] [llength [consistent $::lab $::sheet $::lines]]
 } -result {{post ss} 1 1 1 0}
 
 # The stub as fetched (its netlist and its layout script: the pins alone), checked before and after

@@ -117,12 +117,7 @@ test ref-2.1 {the comparison catches a figure just past its tolerance, a changed
 # beside the run, copied; make datasheet knows only labs/): the same rows, kinds, worst lines,
 # limits, lines met and scores; the figures within the same tolerances. (Lab 2's ref.test
 # holds its committed datasheet to a check at fewer corners; this is the writer's test.)
-proc datasheetRows {text} {
-    lmap l [split $text \n] {
-	if {![regexp {^\| `(\w+)` \|} $l]} continue
-	lmap c [lrange [split $l |] 1 end-1] {string trim $c}
-    }
-}
+# datasheetRows: tests/helpers.tcl.
 
 test ref-4.0 {ref 9 --datasheet writes the datasheet, and the committed one is its figures} -body {
     regexp -line {^datasheet: (\S+)$} $::out -> path

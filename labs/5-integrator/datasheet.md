@@ -22,6 +22,6 @@ The reference through the grader (`zosdlab ref 5 --datasheet --mc 30`): corners 
 | `cap_dummies` | lab | post - | 0 count | <= 0 count | 0 | 1/1 | 1.000 |
 | `sndr_peak` | binding | - | - dB | >= 80 dB | - | - | unmet |
 
-Total: 141 of 141 lines pass, 15 of 15 rows met, score 100.0 %; 1 rows not built yet (UNMET.md); not a sign-off: 1 binding rows unmet.
+Total: 141 of 141 lines pass, 15 of 15 rows met, score 100.0 %; 1 row not built yet (UNMET.md); not a sign-off: 1 binding row unmet.
 
 Plots (gnuplot, in the reference's tt run folders): `pre-int-tt-cload0.25/int.svg`, `post-int-tt-cload0.25/int.svg`, `pre-th-tt-vin1-fin9.766-fft32/th.svg`, `post-th-tt-vin1-fin9.766-fft32/th.svg`.
