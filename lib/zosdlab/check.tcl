@@ -3,8 +3,8 @@
 #	One check of one lab. The lab and the corners are read once into a context; every
 #	row names the kind of check that measures it (checks.tcl), each kind plans its steps,
 #	and the steps the others need (the netlist, the layout, the extraction) are added.
-#	Steps run in waves, each wave on the pool: a step starts when the products it needs
-#	are there; a step whose product failed does not run, and its lines say why. Then
+#	Steps run on the pool as their products come: a step starts when the products it
+#	needs are there; a step whose product failed does not run, and its lines say why. Then
 #	every row becomes table lines. Nothing here knows a kind or a lab by name, and
 #	nothing in the student's folder is written: the runs live under the run root.
 
@@ -26,34 +26,48 @@ proc ::zosdlab::check::run {n src runroot opts} {
 # ::zosdlab::check::runAll --
 #	Arguments: the lab (spec::lab's dict, read once by the caller), a list of
 #	{student-folder run-root} pairs, options.
-#	Checks every folder side by side: the steps of all of them go to the same pool, wave
-#	by wave, so a class takes about the summed tool time over the cores.
-#	Results: a list of check results (as run's), in the folders' order.
+#	Checks every folder side by side (runEach). Results: a list of check results (as
+#	run's), in the folders' order.
 proc ::zosdlab::check::runAll {lab items opts} {
-    set n [dict get $lab n]
+    runEach [lmap item $items {
+	lassign $item src runroot
+	dict create lab $lab src $src root $runroot opts $opts
+    }]
+}
+
+# ::zosdlab::check::runEach --
+#	Arguments: a list of checks, each a dict {lab src root opts}: the lab as spec::lab
+#	gives it, the student's folder, the run root, the options (as run's). The labs and
+#	the options may differ from check to check (the planted faults: each its own lab and
+#	rows). The steps of all of them go to the same pool as they become ready, so a class
+#	takes about the summed tool time over the cores.
+#	Results: a list of check results (as run's), in the checks' order.
+proc ::zosdlab::check::runEach {checks} {
     set corners [::zosdlab::spec::corners]
     set t0 [clock milliseconds]
     set runs0 [dict get $::zosdlab::pool::stats runs]
     set cpu0 [dict get $::zosdlab::pool::stats cpu]
-    set opts [dict merge {corners tt mc 0 post 0 only {}} $opts]
-    set only [dict get $opts only]
-    set rows [lmap r [dict get $lab rows] {
-	if {[llength $only] && ([dict get $r check] eq "-"
-		|| ([set ::zosdlab::check::[dict get $r check]::family] ni $only && [dict get $r row] ni $only))} continue
-	set r
-    }]
     set all {}
-    foreach item $items {
-	lassign $item src runroot
-	set ctx [dict create lab $lab corners $corners src $src root $runroot have {} opts $opts]
-	file mkdir $runroot
-	lappend all [dict create ctx $ctx steps [Plan $ctx $rows]]
+    foreach c $checks {
+	set lab [dict get $c lab]
+	set opts [dict merge {corners tt mc 0 post 0 only {}} [dict get $c opts]]
+	set only [dict get $opts only]
+	set rows [lmap r [dict get $lab rows] {
+	    if {[llength $only] && ([dict get $r check] eq "-"
+		    || ([set ::zosdlab::check::[dict get $r check]::family] ni $only && [dict get $r row] ni $only))} continue
+	    set r
+	}]
+	set ctx [dict create lab $lab corners $corners src [dict get $c src] root [dict get $c root] have {} opts $opts]
+	file mkdir [dict get $c root]
+	lappend all [dict create ctx $ctx steps [Plan $ctx $rows] rows $rows]
     }
-    set all [Waves $all]
+    set all [Flow $all]
     set out {}
     foreach a $all {
 	set steps [dict get $a steps]
 	set results [dict get $a results]
+	set rows [dict get $a rows]
+	set n [dict get $a ctx lab n]
 	# the table's lines, row by row; the rows not built yet close the table
 	set lines {}
 	foreach r $rows {
@@ -76,7 +90,7 @@ proc ::zosdlab::check::runAll {lab items opts} {
     set cpu [expr {[dict get $::zosdlab::pool::stats cpu] - $cpu0}]
     ::zosdlab::note [format "runs: %d, wall time %.1f s, tool CPU time %.1f s (run folders in %s)" \
 	[expr {[dict get $::zosdlab::pool::stats runs] - $runs0}] $wall $cpu \
-	[join [lmap i $items {lindex $i 1}] ", "]]
+	[join [lmap c $checks {dict get $c root}] ", "]]
     variable last [dict create wall $wall cpu $cpu cores [::zosdlab::pool::cores]]
     return $out
 }
@@ -125,25 +139,58 @@ proc ::zosdlab::check::Plan {ctx rows} {
     }
 }
 
-# Runs the steps of every check in waves. A step is ready when every product it needs
-# is there; one whose product failed gets {-blocked MSG} and does not run, nor one whose
-# product holds no device ({-empty MSG}: its rows miss). Steps done inside the grader
-# run at once, so that what they give starts the next wave.
+# Runs the steps of every check as their products come: a step is ready when every
+# product it needs is there, and its run starts as soon as a worker is free (the pool
+# calls Ran after each run), so that a long run of one stage does not hold the next
+# stage's runs back. A step whose product failed gets {-blocked MSG} and does not run,
+# nor one whose product holds no device ({-empty MSG}: its rows miss). Steps done inside
+# the grader run at once, so that what they give starts the next ones.
 # Arguments: a list of {ctx steps}. Results: the same with results (step id -> result)
 # and the products in each context.
-proc ::zosdlab::check::Waves {all} {
-    set left {}
-    foreach a $all {lappend left [dict get $a steps]}
-    set all [lmap a $all {dict set a results {}}]
-    while {[llength [concat {*}$left]]} {
-	set wave {}
-	set before [llength [concat {*}$left]]
-	for {set k 0} {$k < [llength $all]} {incr k} {
-	    set a [lindex $all $k]
+proc ::zosdlab::check::Flow {all} {
+    variable W
+    set W(all) [lmap a $all {dict set a results {}}]
+    set W(left) [lmap a $all {dict get $a steps}]
+    set W(jobs) [dict create]
+    ::zosdlab::pool::run [Next] -done ::zosdlab::check::Ran
+    set all $W(all)
+    set left [concat {*}$W(left)]
+    unset W
+    if {[llength $left]} {
+	return -code error "check: steps wait for products no step gives: [lmap s $left {dict get $s id}]"
+    }
+    return $all
+}
+
+# The pool's call after a run (its job id and exit code): the step's result, then the
+# jobs of the steps that can start now.
+proc ::zosdlab::check::Ran {id rc} {
+    variable W
+    lassign [dict get $W(jobs) $id] k s job
+    set a [lindex $W(all) $k]
+    # a run stopped at its bound gives no figure of its own
+    set over [::zosdlab::pool::exceeded [dict get $job dir] $rc]
+    lset W(all) $k [Done $a $s [expr {$over ne "" ? [dict create -error "[dict get $s kind]: $over"] :
+	[::zosdlab::check::[dict get $s kind]::result [dict get $a ctx] $s]}]]
+    Next
+}
+
+# Takes every step that is ready out of the ones left: a blocked or empty one, or one done
+# inside the grader, is done at once (and the scan starts again: its product may ready
+# others); the others' jobs are the results.
+proc ::zosdlab::check::Next {} {
+    variable W
+    set jobs {}
+    set again 1
+    while {$again} {
+	set again 0
+	for {set k 0} {$k < [llength $W(all)]} {incr k} {
+	    set a [lindex $W(all) $k]
 	    set later {}
-	    foreach s [lindex $left $k] {
+	    foreach s [lindex $W(left) $k] {
 		lassign [Ready [dict get $a ctx] $s] ready blocked empty
 		if {!$ready} {lappend later $s; continue}
+		set again 1
 		if {$blocked ne ""} {
 		    set a [Done $a $s [dict create -blocked $blocked]]
 		} elseif {$empty ne ""} {
@@ -157,27 +204,17 @@ proc ::zosdlab::check::Waves {all} {
 		    } elseif {$job eq ""} {
 			set a [Done $a $s [::zosdlab::check::${kind}::result [dict get $a ctx] $s]]
 		    } else {
-			lappend wave $k $s [dict merge $job [dict create id $k:[dict get $s id] label [dict get $s label]]]
+			set job [dict merge $job [dict create id $k:[dict get $s id] label [dict get $s label]]]
+			dict set W(jobs) [dict get $job id] [list $k $s $job]
+			lappend jobs $job
 		    }
 		}
 	    }
-	    lset all $k $a
-	    lset left $k $later
-	}
-	if {![llength $wave] && [llength [concat {*}$left]] == $before} {
-	    return -code error "check: steps wait for products no step gives: [lmap s [concat {*}$left] {dict get $s id}]"
-	}
-	set ran [::zosdlab::pool::run [lmap {k s job} $wave {set job}]]
-	foreach {k s job} $wave {
-	    set a [lindex $all $k]
-	    # a run stopped at its bound gives no figure of its own
-	    set over [::zosdlab::pool::exceeded [dict get $job dir] [dict get $ran [dict get $job id] rc]]
-	    set a [Done $a $s [expr {$over ne "" ? [dict create -error "[dict get $s kind]: $over"] :
-		[::zosdlab::check::[dict get $s kind]::result [dict get $a ctx] $s]}]]
-	    lset all $k $a
+	    lset W(all) $k $a
+	    lset W(left) $k $later
 	}
     }
-    return $all
+    return $jobs
 }
 
 # Whether a step can start: {ready blocked empty}. Blocked: the error of a product it

@@ -59,10 +59,13 @@ proc ::zosdlab::faults::edit {dir fault} {
 proc ::zosdlab::faults::run {runroot} {
     set planted [dict create]
     set results {}
+    # every fault planted first, then all their checks side by side on the pool
+    set checks {}
+    set which {}
     foreach l [::zosdlab::spec::labs] {
 	set dir [dict get $l path]
 	if {![file exists [file join $dir faults.tsv]]} continue
-	set rows [::zosdlab::spec::rows [::zosdlab::spec::lab [dict get $l n]]]
+	set lab [::zosdlab::spec::lab [dict get $l n]]
 	foreach fault [::zosdlab::spec::tsv [file join $dir faults.tsv]] {
 	    set id [dict get $fault id]
 	    set want [dict get $fault check]
@@ -80,12 +83,18 @@ proc ::zosdlab::faults::run {runroot} {
 	    if {[dict exists $fault rows] && [dict get $fault rows] ni {- ""}} {
 		set only [split [dict get $fault rows] ,]
 	    }
-	    set r [::zosdlab::check::run [dict get $l n] $src [file join $runroot $id run] \
-		[dict create corners tt post $post only $only refs $refs]]
-	    set got [::zosdlab::checks::caught $rows [dict get $r lines]]
-	    lappend results [list $id [dict get $l n] $want [expr {[llength $got] ? [join $got ,] : "none"}] \
-		[expr {$want in $got ? "caught" : "escaped"}]]
+	    lappend checks [dict create lab $lab src $src root [file join $runroot $id run] \
+		opts [dict create corners tt post $post only $only refs $refs]]
+	    # its line, filled in when the checks have run
+	    lappend which [list [llength $results] $id [dict get $l n] $want [dict get $lab rows]]
+	    lappend results {}
 	}
+    }
+    foreach w $which r [::zosdlab::check::runEach $checks] {
+	lassign $w k id n want rows
+	set got [::zosdlab::checks::caught $rows [dict get $r lines]]
+	lset results $k [list $id $n $want [expr {[llength $got] ? [join $got ,] : "none"}] \
+	    [expr {$want in $got ? "caught" : "escaped"}]]
     }
     set f {%-14s %-4s %-8s %-18s %s}
     ::zosdlab::say [format $f fault lab expected "missed at" verdict]

@@ -60,26 +60,41 @@ proc ::zosdlab::pool::cores {} {
 }
 
 # ::zosdlab::pool::run --
-#	Arguments: a list of job dicts, and -quiet 1 for jobs that are no runs of a check
-#	(the plots): no progress line, not counted. Results: a dict id -> {rc N cpu S}, in
-#	the jobs' order. Progress goes to stderr, one line a finished job.
+#	Arguments: a list of job dicts; -quiet 1 for jobs that are no runs of a check (the
+#	plots): no progress line, not counted; -done CMD: after each job, CMD ID RC is called
+#	and returns the jobs that may start now (a check's next steps, which need what that
+#	job made): they go to the head of the queue, so that a core never waits for a whole
+#	batch to end. Results: a dict id -> {rc N cpu S}, in the order the jobs were given.
+#	Progress goes to stderr, one line a finished job. An error of CMD is raised once the
+#	running jobs have ended.
 proc ::zosdlab::pool::run {jobs args} {
     variable Quiet [expr {[dict exists $args -quiet] && [dict get $args -quiet]}]
+    variable Then [expr {[dict exists $args -done] ? [dict get $args -done] : ""}]
+    variable Failed {}
     variable stats
     set saved $stats
     variable Q $jobs
+    variable Ids [lmap j $jobs {dict get $j id}]
     variable Left [llength $jobs]
     variable Total [llength $jobs]
     variable Done [dict create]
     variable Running 0
     if {$Left == 0} {return {}}
-    set n [cores]
-    while {$Running < $n && [llength $Q]} {Start}
+    Fill
     while {$Left > 0} {vwait ::zosdlab::pool::Left}
     set out [dict create]
-    foreach j $jobs {dict set out [dict get $j id] [dict get $Done [dict get $j id]]}
+    foreach id $Ids {dict set out $id [dict get $Done $id]}
     if {$Quiet} {set stats $saved}
+    if {[llength $Failed]} {return -options [lindex $Failed 1] [lindex $Failed 0]}
     return $out
+}
+
+# Starts queued jobs while a worker is free.
+proc ::zosdlab::pool::Fill {} {
+    variable Q
+    variable Running
+    set n [cores]
+    while {$Running < $n && [llength $Q]} {Start}
 }
 
 proc ::zosdlab::pool::Start {} {
@@ -143,7 +158,21 @@ proc ::zosdlab::pool::Finish {f job t0} {
 	    [expr {$Total - $Left + 1}] $Total $label [expr {([clock milliseconds] - $t0) / 1000.0}] \
 	    [expr {$rc ? "  (exit $rc)" : ""}]]
     }
-    if {[llength $Q]} {Start}
+    variable Then
+    variable Failed
+    if {$Then ne "" && ![llength $Failed]} {
+	# what this job made may let further jobs start; they go first
+	if {[catch {{*}$Then [dict get $job id] $rc} more opts]} {
+	    set Failed [list $more $opts]
+	} elseif {[llength $more]} {
+	    set Q [concat $more $Q]
+	    variable Ids
+	    lappend Ids {*}[lmap j $more {dict get $j id}]
+	    incr Total [llength $more]
+	    incr Left [llength $more]
+	}
+    }
+    Fill
     incr Left -1
 }
 

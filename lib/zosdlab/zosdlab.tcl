@@ -10,8 +10,8 @@
 #	  checks.tcl   the registry of kinds of check, one file each in checks/ (netlist,
 #	               build, extract, ngspice, drc, lvs, ring, area): what each needs,
 #	               its job, its result
-#	  check.tcl    one check: the lab read once, its steps planned, run in waves on
-#	               the pool, its rows turned into table lines
+#	  check.tcl    one check: the lab read once, its steps planned, each run on the
+#	               pool once what it needs is made, its rows turned into table lines
 #	  plot.tcl     gnuplot runs of a lab's plots/*.gp on a check's tt runs
 #	  table.tcl    the printed table: the rows at their worst, the lines, the score
 #	  results.tcl  the same as CSV and JSON, the class table, a lab's datasheet

@@ -187,4 +187,32 @@ test grader-4.0 {the pool runs jobs in parallel folders and sums their CPU time}
 } -result {{1 2 3} {7
 } 1 3}
 
+# A check's steps start as what they need is made: after each job the pool asks -done for the
+# jobs that may start now. Each such job runs once, after the job that let it; its result comes
+# with the others'; an error of -done comes out of run once the running jobs end (no hang).
+proc poolJob {id {rc 0}} {
+    dict create id $id dir [file join [tmpdir] pool2 $id] cmd [list sh -c "date +%s%N > t; exit $rc"]
+}
+proc poolNext {id rc} {
+    lappend ::poolSeen $id
+    switch -- $id {
+	a {list [poolJob c] [poolJob d 4]}
+	c {list [poolJob e]}
+	default {list}
+    }
+}
+test grader-4.1 {the pool starts the jobs -done gives after the job that let them, and returns every result} -body {
+    set ::poolSeen {}
+    set r [::zosdlab::pool::run [list [poolJob a] [poolJob b 2]] -done poolNext]
+    set t [lmap id {a c e} {slurp [file join [tmpdir] pool2 $id t]}]
+    list [dict keys $r] [lmap {k v} $r {dict get $v rc}] [lsort $::poolSeen] \
+	[expr {[lindex $t 0] <= [lindex $t 1] && [lindex $t 1] <= [lindex $t 2]}]
+} -result {{a b c d e} {0 2 0 4 0} {a b c d e} 1}
+
+test grader-4.2 {an error of -done comes out of the pool's run after the running jobs end} -body {
+    set n [dict get $::zosdlab::pool::stats runs]
+    list [catch {::zosdlab::pool::run [list [poolJob x] [poolJob y]] -done {apply {{id rc} {error "no next for $id"}}}} msg] \
+	[string match {no next for [xy]} $msg] [expr {[dict get $::zosdlab::pool::stats runs] - $n}]
+} -result {1 1 2}
+
 cleanupTests

@@ -1,9 +1,11 @@
 # benches.test --
 #
-#   Lab 1: each figure of the benches against an independent method, at tt and ss of
-#   labs/corners.tsv, in the rows' own conditions (spec.tsv: thd at fft=32). Then the
-#   reference against labs/1-switches/spec.tsv's limits at those corners (the planted fault
-#   md_open is tests/tool/faults.test's, with every lab's faults).
+#   Lab 1: each figure of the benches against an independent method, at ss of
+#   labs/corners.tsv (the corner where ron, flatness and the dead band are worst; tt before
+#   and after layout is ref.test's check, which would run the same benches again here), in
+#   the rows' own conditions (spec.tsv: thd at fft=32). Then the reference against
+#   labs/1-switches/spec.tsv's limits at ss (the planted fault md_open is
+#   tests/tool/faults.test's, with every lab's faults).
 #
 #   Everything runs through the grader's own code: ::zosdlab::check::ngspice::benchJob fills
 #   the templates (benches/, and checks/ with -from checks), ::zosdlab::pool::run runs every
@@ -13,7 +15,8 @@
 #   tests/checks/vstress.tcl and checks/ton.tcl are run by tclsh on check wave's waveforms, their
 #   output kept in run folders of their own; check thd_stair runs on bench thd's samples.
 #
-#   What is compared, the tolerance, and in brackets the agreement measured at tt / ss
+#   What is compared, the tolerance, and in brackets the agreement measured at tt / ss (tt when
+#   this test ran both corners; ss is its corner now)
 #   (README.md, "Independent checks", gives each method):
 #     ron_plain, ron_boot, ron_comp: gsweep (1/g, g = I / 10 mV with the output held by an
 #       ideal source, the 1.3 and 1.4 V points interpolated) vs gtau (the time constant of a
@@ -58,7 +61,7 @@ source [file join [file dirname [file normalize [info script]]] .. .. .. tests h
 namespace eval ::bt {
     variable lab [::zosdlab::spec::lab 1]
     variable ref [file join [dict get $lab dir] ref switches.spice]
-    variable corners {tt ss}
+    variable corners {ss}
     variable memo	;# array: corner -> dict of figure -> value, plus -errors
     array set memo {}
     variable dirs	;# array: corner -> dict of run key -> run folder
@@ -488,11 +491,11 @@ foreach corner $::bt::corners {
 
 # === each comparison can fail ======================================================
 # fed the check's own value moved just past the tolerance (1.01 x), the comparison fails;
-# just inside (0.99 x), it passes. Both sides of the tolerance, with tt's figures.
+# just inside (0.99 x), it passes. Both sides of the tolerance, with ss's figures.
 
 foreach {name bench check mode tol} $::bt::pairs {
     test past-$name "$name: a bench figure 1.01 x the tolerance off its check fails, 0.99 x passes" -body {
-	set f [::bt::Figures tt]
+	set f [::bt::Figures ss]
 	set x [::bt::Fig $f $check]
 	list [::bt::Agree [::bt::Past $x $mode $tol 1.01] $x $mode $tol] \
 	    [::bt::Agree [::bt::Past $x $mode $tol -1.01] $x $mode $tol] \
@@ -504,7 +507,7 @@ foreach {name bench check mode tol} $::bt::pairs {
 test past-errors {the errors the tolerances are there for: a factor of 2 (ron, idd, gmin), a swapped
 	clock edge (ton from phi's falling edge: 179 ns earlier), min for max (flatness as 1 - gmax/gmin,
 	vstress as the smallest maximum), the sense of a dB (thd +85 dBc) each fail their comparison} -body {
-    set f [::bt::Figures tt]
+    set f [::bt::Figures ss]
     set out {}
     foreach {name wrong} {
 	ron_boot {2.0 * $x}	ron_plain {0.5 * $x}	idd_comp {2.0 * $x}	idd_boot {0.5 * $x}

@@ -4,8 +4,8 @@
 #	another kit), at tt, pre and post layout, and at the lab's post corner ssc (where
 #	vstress, flatness and the plain switch's THD are worst) after layout: every gating line
 #	passes, DRC 0, LVS 0, every gate in its ring, the conductance plots drawn over the
-#	committed reference curves, which a fresh run reproduces. benches.test grades tt and ss
-#	before layout; Monte Carlo runs in lab 2's tests and the test vehicle's. Every corner at once is
+#	committed reference curves, which a fresh run reproduces. benches.test grades ss before
+#	layout; Monte Carlo runs in lab 2's tests and the test vehicle's. Every corner at once is
 #	`zosdlab ref 1` (make ref LAB=1; README.md, "Measured"), with --mc 30 `make bench
 #	LAB=1`: too long for CI on two cores. Then the fetched stub: a table of misses, each
 #	saying what to draw.

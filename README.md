@@ -41,7 +41,9 @@ terminals), the guard-ring check (a closed p+ ring tied to vss around every MOS)
 matching check where the lab names matched groups (lab 2: the input pair's common centroid, the
 mirrors' alternation), Magic extraction with wiring R and C (resistors below 1 ohm shorted), and
 the benches again on the extracted netlist (lines
-marked `post`, at the requested corners and at least the lab's post corners). Progress
+marked `post`, at the requested corners and at least the lab's post corners). Each run
+starts once what it needs is made (the layout's checks while the slowest pre-layout benches
+still run), on a pool of one worker a core (`ZOSDLAB_JOBS` caps it). Progress
 goes to stderr; the last line says how many tool runs, the wall time and the summed tool
 CPU time. Runs go to `DIR/.zosdlab/<time>-<pid>/` (for `ref` and `faults`, to `runs/`;
 for a folder whose path holds a space, a quote or `$`, to `runs/checks/`): one folder a

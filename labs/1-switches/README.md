@@ -375,10 +375,11 @@ of gsweep (pre and post, 2.7 V and 1.5 V): the student's three curves over the r
 (`plots/gsweep_ref_2.7.tsv`, `plots/gsweep_ref_1.5.tsv`: the reference's gsweep.txt at tt, pre
 layout; `tests/ref.test` holds them to a fresh run), the 40 uS floor and the full-scale band.
 
-## 8. Independent checks (`checks/`, run by `tests/benches.test` at tt and ss)
+## 8. Independent checks (`checks/`, run by `tests/benches.test` at ss)
 
 Each figure of the benches is computed a second time by another method. `tests/benches.test`
-runs every bench and check through the grader's own code at tt and ss, in the rows' own
+runs every bench and check through the grader's own code at ss (the agreement below was
+measured at tt and ss; tt is ref.test's check now, which runs the same benches), in the rows' own
 conditions (thd at fft=32). It holds each figure to its check within the tolerance below, and it
 also checks that each comparison fails when the check's value is moved 1.01 x the tolerance
 away and passes at 0.99 x. Agreement is |bench - check|, relative where the tolerance is a
@@ -612,7 +613,7 @@ Cases just past the limits: `tests/limits.tsv` (score boundaries of every row, e
 compensated switch taken literally, which misses vstress at 3.71 V: `tests/cases.test`), the
 faults above for DRC, LVS and the ring (the reference is the at-limit case: 0, 0, 1).
 
-Tests: `tests/benches.test` (each figure against its independent check at tt and ss, the
+Tests: `tests/benches.test` (each figure against its independent check at ss, the
 reference against spec.tsv there), `tests/cases.test`, `tests/ref.test` (the reference
 through `zosdlab check` as a teacher types it at tt, pre and post layout, and at ssc after
 layout; the plots; the committed reference curves; the fetched stub's misses; Monte Carlo is
