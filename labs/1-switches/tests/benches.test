@@ -52,9 +52,9 @@
 #   Needs ngspice (with XSPICE), python3 with numpy, the kit under $PDK_ROOT. Nothing is
 #   skipped: a missing tool or kit fails the tests. Run folders go to runs/tests/benches-<pid>/
 #   and are removed at the end unless ZOSDLAB_KEEP is set; the pool's progress goes to
-#   progress.txt there. About 2.5 min on two cores: 280 s of tool CPU, the benches 147 s (thd
-#   81 s, cycle 34 s), the checks 135 s (gtau 45 s, wave 35 s, gtau15 27 s, idd_droop 24 s),
-#   plus 5 s of Tcl reading wave.raw.
+#   progress.txt there. About 105 s on two cores (CI's), half of what both corners took: at
+#   tt and ss, 280 s of tool CPU, the benches 147 s (thd 81 s, cycle 34 s), the checks 135 s
+#   (gtau 45 s, wave 35 s, gtau15 27 s, idd_droop 24 s), plus 5 s of Tcl reading wave.raw.
 
 source [file join [file dirname [file normalize [info script]]] .. .. .. tests helpers.tcl]
 

@@ -1,15 +1,16 @@
 # ref.test --
 #
 #	The main job for lab 2: the reference through the grader as a teacher types it (in a
-#	shell that names another kit), `zosdlab check 2 REF --corners tt --post`: every row
-#	at tt before layout, at tt and ss after it (lab.tsv's post_corners: ss is where fc,
-#	slew, settle, noise and swing are tightest), the offset's 30 Monte Carlo samples at tt,
+#	shell that names another kit), `zosdlab check 2 REF --corners ss --post`: every row
+#	at ss before and after layout (lab.tsv's post_corners: ss is where fc, slew, settle,
+#	noise and swing are tightest; tt before layout is benches.test's and plot.test's check,
+#	after it post.test's loop and dc), the offset's 30 Monte Carlo samples at tt,
 #	DRC, LVS, the ring and the matching rows must pass; the offset's 30 samples
 #	are drawn again on the extracted netlist. Every corner at once, pre and
 #	post, is `zosdlab ref 2` (make datasheet LAB=2: 136 runs, 720..910 s of tool CPU), too long
 #	for CI on two cores; this run's lines are held to the committed datasheet that it
 #	wrote: a row whose worst line this run has must give the datasheet's figure, every
-#	other line must be no worse than the datasheet's worst. About 300 s of tool CPU. Then
+#	other line must be no worse than the datasheet's worst. About 230 s of tool CPU. Then
 #	the fetched stub (its netlist and its layout script), and a netlist with its pair's
 #	gates swapped: tables of misses, each line saying what to fix. The planted faults:
 #	tests/tool/faults.test; the figures against independent checks: benches.test,
@@ -21,21 +22,21 @@ set lab [::zosdlab::spec::lab 2]
 set ref [file join [tmpdir] ref]
 file mkdir $ref
 foreach f [glob -directory [file join [dict get $lab dir] ref] *] {file copy $f $ref}
-lassign [zosdlab -typed -env {PDK nokit} check 2 $ref --corners tt --post] ::rc ::out ::err
+lassign [zosdlab -typed -env {PDK nokit} check 2 $ref --corners ss --post] ::rc ::out ::err
 set ::lines [tablelines $::out]
 
-test ref-1.0 {check 2 of the reference at tt, pre and post layout, exits 0 with every gating line passing} -body {
+test ref-1.0 {check 2 of the reference at ss, pre and post layout, exits 0 with every gating line passing} -body {
     list $::rc [regexp {total: (\d+) of \1 lines pass, (\d+) of \2 rows met, score 100.0 %} $::out]
 } -result {0 1}
 
-test ref-1.1 {every simulated row at pre tt, post tt and post ss, each once; the Monte Carlo rows over 30 samples at tt, pre and post; the layout rows once} -body {
+test ref-1.1 {every simulated row at pre ss and post ss, each once; the Monte Carlo rows over 30 samples at tt, pre and post; the layout rows once} -body {
     set got [lmap l $::lines {list [dict get $l row] [dict get $l stage] [dict get $l corner] [dict get $l status]}]
     set missing {}
     foreach r [::zosdlab::spec::rows $lab] {
 	if {[string match *(*) [dict get $r result]]} {
 	    set want {{pre tt-mc30} {post tt-mc30}}
 	} elseif {[dict get $r check] eq "ngspice"} {
-	    set want {{pre tt} {post tt} {post ss}}
+	    set want {{pre ss} {post ss}}
 	} else {
 	    set want {{post -}}
 	}
@@ -46,7 +47,7 @@ test ref-1.1 {every simulated row at pre tt, post tt and post ss, each once; the
 	}
     }
     list $missing [llength $::lines]
-} -result {{} 46}
+} -result {{} 34}
 
 test ref-1.2 {lab 2 has no row in UNMET.md: none prints unmet; the table says it is no sign-off (one corner)} -body {
     list [lsearch -all -inline [::zosdlab::spec::unmet] 2/*] \
@@ -66,7 +67,7 @@ test ref-1.3 {the other kit in the shell is named once on stderr, never in the t
     list [llength [lsearch -all -exact [split $::err \n] \
 	{note: the shell names PDK=nokit; zosdlab runs every tool with PDK=ihp-sg13g2}]] [regexp {nokit} $::out] \
 	[expr {[regexp -all -line {^\[\s*\d+/\d+\] } $::err] == $runs}] $runs
-} -result {1 0 1 81}
+} -result {1 0 1 76}
 
 test ref-1.4 {the offset's lines, before and after layout: the mean and the sigma of the same 30 samples, each with its span} -body {
     lmap stage {pre post} {
@@ -96,11 +97,12 @@ test ref-2.1 {the comparison catches a figure 0.2 % off, a worst line better tha
     lassign [lindex $row 3] v unit
     # settle's worst is at post ss, which this run holds
     set off [lreplace $::sheet $k $k [lreplace $row 3 3 "[expr {$v * 1.002}] $unit"]]
-    # a datasheet worst 5 % better than this run's post ss line, at a corner it does not hold
+    # a datasheet worst 5 % better than this run's post ss line, at a corner it does not hold:
+    # this run's pre ss and post ss lines are both worse than it
     set better [lreplace $::sheet $k $k [lreplace [lreplace $row 2 2 "post ff"] 3 3 "[expr {$v * 0.95}] $unit"]]
     list [lindex $row 2] [llength [consistent $::lab $off $::lines]] [llength [consistent $::lab $better $::lines]] \
 	[llength [consistent $::lab [lrange $::sheet 0 end-1] $::lines]] [llength [consistent $::lab $::sheet $::lines]]
-} -result {{post ss} 1 1 1 0}
+} -result {{post ss} 1 2 1 0}
 
 # The stub as fetched (its netlist and its layout script: the pins alone), checked before and after
 # layout: every row misses, each line says what it needs.

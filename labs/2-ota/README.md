@@ -609,6 +609,7 @@ extra nodes of each extracted output 0.0096 dB), harmless against the 5.9 dB mar
 The thinnest margins after layout: fc at ss (16.75 MHz, 1.75 MHz over 15: 11.7 %), swing at ss
 (0.131 V, 9.4 %), noise at ss (1.13 uV, 11 %), i_total at ffh (6.08 uA, 7.6 %). `zosdlab ref 2`
 takes 136 runs, 720..910 s of tool CPU (140 s wall on 6 cores); a post-layout cm run takes ~60 s
-against 10 s before layout. CI (tests/ref.test) checks tt before and after layout and ss after;
-the committed datasheet.md is every corner.
+against 10 s before layout. CI (tests/ref.test) checks ss before and after layout (the lab's post
+corner, where those margins are; tt before layout is benches.test's and plot.test's, after it
+post.test's loop and dc); the committed datasheet.md is every corner.
 
